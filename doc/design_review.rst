@@ -1,0 +1,210 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+specification and the plan, and later by a second reading of the same plan. The
+tables keep each finding that held, what was done about it, and the check that
+covers it now. Rows and benches are those of ``signoff/caelis.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 33 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The pair's gmb/gm is 0.12 to 0.14 with the kit's 2 nm oxide, not 0.36.
+       At 48 um² a side the untrimmed offset has a sigma near 4 mV and the
+       trimmed offset fails at fast_hot in about half of 20-sample sets.
+     - serious
+     - Pair of 256 um² a side (four 40u/1.6u units per side, two n-wells each),
+       mirror load of 72 um² a side. Every gmb-based budget was redone with the
+       simulated gmb (about 22 uS a side at the 4.8 uA a side that the pair carries at tt).
+     - offset_untrimmed, offset_trimmed
+   * - 2
+     - Stage2 ran at another current density than the load, so DR had to sit
+       0.13 V below DS: 3.5 mV to 8 mV of systematic offset.
+     - serious
+     - The common source is 8u/4u at 16 uA against load sides of W/L 0.5 at
+       4 uA. Their VGS agree within 2 mV at every corner (hand run of the two
+       devices). The pair's share of the tail is kept at exactly a quarter of the
+       stage2 current by feeding vgen's replica from a tail of its own size.
+     - offset_systematic (offset bench, no mismatch, every corner)
+   * - 3
+     - A 0.8 mV LSB puts code 15 exactly on the 12 mV floor, and a unit sized for
+       the wrong gmb gives a 1.6 mV LSB.
+     - serious
+     - LSB of 0.86 mV from the simulated gmb, unit sigma 1.5 % or less, a diode of
+       the DAC's own, and offsets per code divided by the slope of the same run.
+     - trim_range_pos, trim_range_neg, trim_step, trim_monotonic
+   * - 4
+     - MS sized for weak inversion leaks 60 nA or more at fast_hot while off and
+       leaves G within 0.14 V of VDDA.
+     - serious
+     - MS is 20u/1u (W/L 20, moderate inversion): VSG is 0.25 V at 2 uA in
+       fast_hot.
+     - iq_off at VCM = VDDA, gain_error at fast_hot and VCM = VDDA
+   * - 5
+     - The benches could pass on a dead, stuck or clipped circuit.
+     - serious
+     - The wake deck holds its final output to 12 x 25 mV within 5 % and prints
+       99 us otherwise. The dac deck fails any code whose output leaves 0.05 V to
+       0.58 V. The stab deck prints a failing margin for a dead or inverted loop.
+     - the planted fault iref_switch_wrong_enable must fail wakeup
+   * - 6
+     - A fixed precharge level could not follow VCM, PRE ended before the bias was
+       up, and a short low pulse on EN left END high.
+     - moderate
+     - G is preset from a one-finger replica of MS fed from RSN, X from a copy of
+       one load side. END clears at once when EN falls.
+     - wakeup at both VCM ends, with its 100 ns low pulse
+   * - 7
+     - The wake-up budget was understated (1.7 us to 2.4 us with the real gmb).
+     - moderate
+     - Loop crossover 1.1 MHz to 3 MHz over the input range, precharge of G and X.
+     - wakeup at slow_cold
+   * - 8
+     - vgen's source-to-well bias is n·UT·ln(k)/(n - 1), which left the pair too
+       little VSD at slow_cold and 0.95 V.
+     - moderate
+     - The replica is one pair unit at twice a unit's current: the wells sit
+       0.146 V above TAIL at tt.
+     - junction_wake, junction_step
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 33 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With the precharge replica's well on RSN and G held at VDDA while off, the
+       replica's drain is 0.395 V above its well at fast_hot, VDDA = 1.32 V and
+       VCM = 0.95 V. The junction maximum looked only at TAIL, DS and DR.
+     - serious
+     - G is held at RSN while off, not at VDDA, and the replica's diode node is
+       joined to G only during PRE, so its drain never rises above RSN. MS still
+       has VSG of only the shunt voltage while off. The junction maximum now covers
+       the source and drain of every PMOS of the macro against its own well, from
+       a list that tools/junctions.py writes from the cells.
+     - junction_wake, junction_step
+   * - 2
+     - The plan let OUT rest at 0 V below about 5 mV, a 4 mV input error where the
+       trimmed offset allows 3 mV.
+     - serious
+     - No floor: G swings to within 0.19 V of VDDA at 2 mV in fast_hot, and the
+       output is linear down to 1 mV at every corner without mismatch (hand DC
+       runs of the schematic).
+     - offset_4mv (trim bench: trimmed DC check at 4 mV, every corner, both VCM
+       ends, every sample)
+   * - 3
+     - The wake bench ran at code 0 only, where the DAC's bias may settle at any
+       speed.
+     - moderate
+     - The wake deck runs codes -15, 0 and +15, each held to its own settled
+       value, and reports the latest time.
+     - wakeup
+   * - 4
+     - A load at gm/ID of 5 needs about 0.6 V of VGS at slow_cold, which leaves the
+       pair too little VSD, and the mirror pole near 1.7 MHz was missing from the
+       phase budget.
+     - serious
+     - The load is set by headroom instead: W/L 0.5, VGS 0.44 V at slow_cold and
+       gm/ID near 9, area from the offset budget. The mirror pole and stage2's gate
+       capacitance are in every stab run, which simulates the whole loop.
+     - phase_margin, offset_untrimmed, offset_trimmed
+
+Review of the changed plan
+--------------------------
+
+The design moved from the plan in several places (G held at RSN while off, an inverted wake timer, a segmented
+DAC with a gate loop of its own, no kick of the bias). A fresh reviewer read only the specification and the
+changed plan (doc/architecture.md), rebuilt the blocks from it with sizes of its own where the plan gave none, and
+simulated them with the kit's models. Its findings are below, with what the built design does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 33 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Off current estimated at about 335 nA at fast_hot, partly because G held at RSN puts 1.27 V across the
+       common source at VGS = 0 (96 nA).
+     - serious
+     - Does not hold for the built design: the common source has a short-channel source switch on RUN, which the
+       plan did not name, and the simulated off current at fast_hot is 165 nA. The plan now names the switch.
+     - iq_off
+   * - 2
+     - A DAC gate loop with no compensation oscillates, and with a large capacitor on BD it settles too late for
+       codes ±15 (estimate).
+     - serious
+     - The built loop has a 0.34 pF hold capacitor with a triode zero (57° to 63° in cell runs). A kick of BD
+       during PRE lengthened the settling in cell runs, so there is none. Codes ±15 are in the wake bench; the
+       margin at slow_cold is small (see README.md).
+     - wakeup
+   * - 3
+     - The DAC's LSB follows temperature, so range and largest step miss their limits away from the trim
+       condition.
+     - moderate
+     - None needed: range and largest step are rows at the trim condition, as the specification's limits are;
+       monotonicity is held at every corner.
+     - trim_range_pos, trim_range_neg, trim_step, trim_monotonic
+   * - 4
+     - At slow MOS with fast passives, t_pre (0.396 µs) may end before the bias is up (0.33 µs to 0.56 µs,
+       depending on the mirror sizes).
+     - moderate
+     - At the three sign-off corners PRE ends after the bias (t_pre 0.41 µs to 0.585 µs) and wake-up holds. The
+       crossing runs are not done yet, so the case stays open.
+     - signoff/pending (crossings)
+   * - 5
+     - No CPU budget; the wake bench on the extracted netlist may not fit 30 minutes.
+     - moderate
+     - The whole sign-off on the schematic takes about 15 minutes on 8 cores (README.md). The extracted netlist
+       will be timed when the layouts exist.
+     - CI run time
+   * - 6
+     - A low pulse on EN of 2 ns to 20 ns gives a short or no precharge, which contradicted the plan's "however
+       short".
+     - minor
+     - The wake cell's refill PMOS is now 4 µm wide: 5 ns gives 91 % of t_pre and 10 ns 99 % at slow_cold (hand
+       runs of the cell). The plan states 10 ns.
+     - hand runs of the wake cell (doc/ctrl_wake.md); the wake bench keeps its 100 ns pulse
+   * - 7
+     - The wells sit 0.11 V to 0.15 V above TAIL, not 0.15 V, so the tail's headroom was overstated.
+     - minor
+     - The plan now gives the simulated figures, which the gain bench prints at every corner.
+     - gain bench (tail_vsd_min_v, well_reverse_min_v, printed)
+   * - 8
+     - The junction maximum looked at PMOS only, while the specification's 0.3 V covers every bulk junction.
+     - minor
+     - tools/junctions.py now lists every NMOS source and drain against the substrate as well. The first run
+       found 0.33 V below VSS inside the DAC's select switches at turn-off, which 2 fF wire estimates on those nets
+       brought back under the limit.
+     - junction_nmos_wake, junction_nmos_step
+   * - 9
+     - The supply bench passed on a macro that never enables.
+     - minor
+     - The enabled current counts only when OUT reads 12 times the shunt voltage within 5 %; otherwise it prints
+       999 µA.
+     - iq_on
+   * - 10
+     - "tt, 1.1 V, 25 °C" reads as a 1.1 V supply.
+     - minor
+     - The plan now writes VCM 1.1 V with VDDA 1.2 V.
+     - none needed

@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from pathlib import Path
+
+# CANNED OUTPUT FOR THE NAMED DECKS
+canned = os.environ.get("FAKE_NGSPICE_LOG")
+if canned and Path(sys.argv[-1]).name.startswith(os.environ.get("FAKE_NGSPICE_DECK", "")):
+    sys.stdout.write(Path(canned).read_text())
+    sys.exit(int(os.environ.get("FAKE_NGSPICE_EXIT", "0")))
+
+# DECK
+deck = Path(sys.argv[-1]).read_text()
+for needed in (os.environ["SIGNOFF_NETLIST"], "benches/fixture.spice", "sg13g2_stdcell.spice"):
+    if not re.search(rf"(?m)^\.include .*{re.escape(needed)}$", deck):
+        print(f"Error: the deck does not include {needed}")
+        sys.exit(1)
+temperature = float(re.findall(r"(?m)^\.temp (\S+)", deck)[-1])
+vcm, vsense = map(float, re.search(r"(?m)^\.param vcm=(\S+) vsense=(\S+)$", deck).groups())
+pins = {int(bit): level == "{vdd}" for bit, level in re.findall(r"(?m)^vtrim(\d) trim\d_in 0 (\S+)$", deck)}
+code = (-1 if pins[4] else 1) * sum(1 << bit for bit in range(4) if pins[bit])
+
+# RESPONSE
+# A raw offset of +2.2 mV and a PTAT step of 0.86 mV at 25 C, gain 12, output resting at 0 V.
+step = 0.86e-3 * (temperature + 273.15) / 298.15
+control = deck.split(".control", 1)[1]
+for line in control.splitlines():
+    if match := re.match(r"alter vrsn dc = (\S+)$", line):
+        vsense = vcm - float(match[1])
+    elif match := re.match(r"print (vout_\d+) (vsense_\d+)$", line):
+        print(f"{match[1]} = {max(0.0, 12 * (vsense + 2.2e-3 + step * code)):.10e}")
+        print(f"{match[2]} = {vsense:.10e}")

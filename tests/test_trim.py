@@ -1,0 +1,295 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "trim.py"
+
+specification = importlib.util.spec_from_file_location("trim", SCRIPT)
+trim = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(trim)
+
+
+def response(offset, step=0.86e-3, vsense=0.005):
+    """OUT of an ideal front end with the given raw offset, resting at 0 V."""
+    return lambda code: max(0.0, 12 * (vsense + offset + step * code))
+
+
+# CODE SEARCH
+
+@pytest.mark.parametrize("offset, expected", [
+    (2.2e-3, -3),    # -3 gives 55.44 mV, -2 gives 65.76 mV
+    (-4.0e-3, 5),    # 5 gives 63.60 mV, 4 gives 53.28 mV
+    (0.0, 0),        # 0 gives 60.00 mV exactly
+    (-1.2e-3, 1),    # 1 gives 55.92 mV, 2 gives 66.24 mV
+    (1.6e-3, -2),    # -2 gives 58.56 mV, -1 gives 68.88 mV
+    (11.0e-3, -13),  # -13 gives 57.84 mV, -12 gives 68.16 mV
+])
+def test_search_finds_known_code(offset, expected):
+    code, measured = trim.search_code(response(offset))
+    assert code == expected
+    assert len(measured) <= 7
+    assert set(measured) <= set(range(-15, 16))
+
+
+def test_search_stops_at_the_ends():
+    assert trim.search_code(response(20e-3))[0] == -15
+    assert trim.search_code(response(-30e-3))[0] == 15
+
+
+def test_search_keeps_landing_code_on_a_clipped_output():
+    # Every code leaves OUT at 0 V, so 14 and 15 tie and the search keeps 15.
+    code, measured = trim.search_code(lambda code: 0.0)
+    assert code == 15
+    assert measured[14] == measured[15] == 0.0
+
+
+def test_nearest_code_in_both_orders():
+    assert trim.nearest_code({2: 0.0590, 3: 0.0615}) == 2
+    assert trim.nearest_code({2: 0.0585, 3: 0.0610}) == 3
+    assert trim.nearest_code({-4: 0.0650, -5: 0.0580}) == -5
+    assert trim.nearest_code({-4: 0.0610, -5: 0.0580}) == -4
+
+
+def test_nearest_code_tie_goes_to_landing_code():
+    assert trim.nearest_code({4: 0.0, 5: 0.0}, landing=5) == 5
+    assert trim.nearest_code({4: 0.0, 5: 0.0}, landing=4) == 4
+    with pytest.raises(trim.TrimError):
+        trim.nearest_code({})
+
+
+# PINS
+
+@pytest.mark.parametrize("code, pins", [
+    (0, [0, 0, 0, 0, 0]),
+    (5, [0, 0, 1, 0, 1]),
+    (-5, [1, 0, 1, 0, 1]),
+    (10, [0, 1, 0, 1, 0]),
+    (-6, [1, 0, 1, 1, 0]),
+    (15, [0, 1, 1, 1, 1]),
+    (-15, [1, 1, 1, 1, 1]),
+])
+def test_trim_pins(code, pins):
+    assert trim.trim_pins(code) == pins
+
+
+@pytest.mark.parametrize("code", [16, -16, 31])
+def test_trim_pins_out_of_range(code):
+    with pytest.raises(trim.TrimError):
+        trim.trim_pins(code)
+
+
+# OFFSET ARITHMETIC
+
+@pytest.mark.parametrize("gain, offset", [(12.0, 1.5e-3), (11.9, -0.38e-3), (12.2, -2.0e-3), (11.7, 2.6e-3)])
+def test_input_offset(gain, offset):
+    low, high = gain * (0.015 + offset), gain * (0.035 + offset)
+    assert trim.input_offset(low, high) == pytest.approx(offset, abs=1e-9)
+
+
+def test_input_offset_known_numbers():
+    # Gain 11.9 and -0.38 mV: 173.978 mV at 15 mV and 411.978 mV at 35 mV.
+    assert trim.input_offset(0.173978, 0.411978) == pytest.approx(-0.38e-3, abs=1e-9)
+    assert trim.input_offset(0.198, 0.438) == pytest.approx(1.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.438, 0.198), (0.2, 0.2), (0.0, 0.0)])
+def test_input_offset_needs_a_rising_output(low, high):
+    with pytest.raises(trim.TrimError, match="does not rise"):
+        trim.input_offset(low, high)
+
+
+def test_check_offset():
+    assert trim.check_offset(0.0564) == pytest.approx(0.7e-3, abs=1e-9)
+    assert trim.check_offset(0.043078) == pytest.approx(-0.410167e-3, abs=1e-9)
+    assert trim.check_offset(0.0) == pytest.approx(-4e-3, abs=1e-12)
+
+
+# HEADER
+
+def test_typical_header_keeps_mismatch_and_seed():
+    given = (CASES / "header_slow_cold_seed7.spice").read_text()
+    assert trim.typical_header(given) == (CASES / "header_slow_cold_seed7_typical.spice").read_text()
+
+
+def test_typical_header_without_mismatch():
+    text = trim.typical_header((CASES / "header_fast_hot.spice").read_text())
+    assert "mos_tt\n" in text and "res_typ\n" in text and "cap_typ\n" in text and "dio_tt\n" in text
+    assert "_ff" not in text and "_bcs" not in text and "mismatch" not in text
+    assert ".temp 25\n" in text and ".param vdd=1.2\n" in text and ".option seed=1 " in text
+    assert trim.header_vdd(text) == 1.2
+
+
+@pytest.mark.parametrize("drop", [".temp", ".param vdd", "cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"])
+def test_typical_header_needs_every_line(drop):
+    lines = (CASES / "header_slow_cold_seed7.spice").read_text().splitlines()
+    with pytest.raises(trim.TrimError, match="no line"):
+        trim.typical_header("\n".join(line for line in lines if drop not in line))
+
+
+def test_typical_header_needs_a_seed_for_mismatch():
+    lines = (CASES / "header_slow_cold_seed7.spice").read_text().splitlines()
+    with pytest.raises(trim.TrimError, match="seed"):
+        trim.typical_header("\n".join(line for line in lines if not line.startswith(".option")))
+
+
+def test_typical_header_refuses_a_wrong_section():
+    text = (CASES / "header_fast_hot.spice").read_text().replace("cornerRES.lib res_bcs", "cornerRES.lib cap_bcs")
+    with pytest.raises(trim.TrimError, match="another kind"):
+        trim.typical_header(text)
+
+
+def test_header_params_are_dropped():
+    text = trim.without_params(".param vdd=1.32\n.param vcm=vdd\n.param vdd=1.2 vcm=0.95 vsense=0.01 other=3\n", ("vcm", "vsense"))
+    assert text == ".param vdd=1.32\n.param vdd=1.2 other=3\n"
+    assert trim.header_vdd((CASES / "header_slow_cold_seed7.spice").read_text()) == 1.08
+
+
+# NGSPICE OUTPUT
+
+POINTS = [0.015, 0.035, 0.004]
+
+
+def test_outputs_read():
+    text = (CASES / "ngspice_corner.log").read_text()
+    trim.check_log(text, 0, "log")
+    assert trim.outputs(text, POINTS) == [0.173978, 0.411978, 0.043078]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ngspice_garbled.log", "not a number"),
+    ("ngspice_truncated.log", "no value for vout_3, vsense_3"),
+    ("ngspice_nan.log", "vout_1 as nan"),
+    ("ngspice_stuck_source.log", "not 35 mV"),
+])
+def test_outputs_refuse_bad_values(case, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.outputs((CASES / case).read_text(), POINTS)
+
+
+def test_outputs_refuse_a_repeated_value():
+    text = (CASES / "ngspice_corner.log").read_text() + "vout_1 = 1.0e-01\n"
+    with pytest.raises(trim.TrimError, match="twice"):
+        trim.outputs(text, POINTS)
+
+
+def test_check_log_refuses_errors_and_exit_codes():
+    with pytest.raises(trim.TrimError, match="no such vector"):
+        trim.check_log((CASES / "ngspice_error.log").read_text(), 0, "log")
+    with pytest.raises(trim.TrimError, match="exited with code 1"):
+        trim.check_log((CASES / "ngspice_corner.log").read_text(), 1, "log")
+    trim.check_log("Warning: redefinition of .subckt sg13g2_inv_1, ignored\n", 0, "log")
+
+
+def test_deck_sets_pins_and_points():
+    text = trim.deck("title", (CASES / "header_fast_hot.spice").read_text(), CASES / "leaf_stub.spice", 1.32, POINTS, -6)
+    assert ".param vcm=vdd" not in text
+    assert ".param vcm=1.32 vsense=0.015\n" in text
+    assert "vtrim4 trim4_in 0 {vdd}\nvtrim3 trim3_in 0 0\nvtrim2 trim2_in 0 {vdd}\nvtrim1 trim1_in 0 {vdd}\nvtrim0 trim0_in 0 0\n" in text
+    assert "alter vrsn dc = 1.285\n" in text and "alter vrsn dc = 1.316\n" in text
+
+
+# WHOLE BENCH, WITH A STAND-IN FOR NGSPICE
+
+def run_bench(tmp_path, header, log=None, exit_code=0, deck="corner", **changes):
+    tools = tmp_path / "tools"
+    tools.mkdir(exist_ok=True)
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
+    fake.chmod(0o755)
+    run = tmp_path / "run"
+    run.mkdir(exist_ok=True)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))} | {
+        "PATH": f"{tools}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path), "SIGNOFF_HEADER": str(CASES / header),
+        "SIGNOFF_NETLIST": str(CASES / "leaf_stub.spice"), "SIGNOFF_DIR": str(run), "SIGNOFF_VCM": "vdd"}
+    if log:
+        environment |= {"FAKE_NGSPICE_LOG": str(CASES / log), "FAKE_NGSPICE_EXIT": str(exit_code), "FAKE_NGSPICE_DECK": deck}
+    environment |= changes
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+
+
+def test_bench_at_typical(tmp_path):
+    # Raw offset +2.2 mV: code -3 leaves -0.38 mV.
+    done = run_bench(tmp_path, "header_typical.spice", SIGNOFF_VCM="1.1")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["code"] == -3
+    assert found["offset_trimmed_mv"] == pytest.approx(-0.38, abs=1e-3)
+    assert found["offset_4mv_mv"] == pytest.approx(-0.38, abs=1e-3)
+    assert len(list((tmp_path / "run").glob("search*.sp"))) <= 7
+
+
+def test_bench_holds_the_typical_code_at_fast_hot(tmp_path):
+    # The step is 1.0908 mV at 105 C, so the held code -3 leaves -1.0723 mV. A search at 105 C would pick -2.
+    done = run_bench(tmp_path, "header_fast_hot.spice")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["code"] == -3
+    assert found["offset_trimmed_mv"] == pytest.approx(-1.0723, abs=1e-3)
+    assert ".temp 25\n" in (tmp_path / "run" / "search-3.sp").read_text()
+    assert ".temp 105\n" in (tmp_path / "run" / "corner.sp").read_text()
+
+
+@pytest.mark.parametrize("log, exit_code, message", [
+    ("ngspice_garbled.log", 0, "not a number"),
+    ("ngspice_truncated.log", 0, "no value"),
+    ("ngspice_error.log", 0, "no such vector"),
+    ("ngspice_corner.log", 1, "exited with code 1"),
+])
+def test_bench_fails_on_bad_ngspice_output(tmp_path, log, exit_code, message):
+    done = run_bench(tmp_path, "header_typical.spice", log, exit_code)
+    assert done.returncode != 0
+    assert "trim: error:" in done.stderr and message in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "No such file"),
+    ({"SIGNOFF_NETLIST": str(CASES / "ngspice_corner.log")}, "holds no subcircuit"),
+    ({"SIGNOFF_VCM": "high"}, "neither a number nor vdd"),
+    ({"SIGNOFF_DIR": ""}, "SIGNOFF_DIR is not set"),
+])
+def test_bench_fails_on_bad_environment(tmp_path, changes, message):
+    done = run_bench(tmp_path, "header_typical.spice", **changes)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
+def test_bench_fails_on_unreadable_header(tmp_path):
+    done = run_bench(tmp_path, "ngspice_corner.log")
+    assert done.returncode != 0
+    assert "no line for" in done.stderr
+    assert done.stdout == ""
+
+
+def test_bench_reads_a_canned_corner_run(tmp_path):
+    # Gain 11.9 and -0.38 mV in the canned run, after a search that settles on code -3.
+    done = run_bench(tmp_path, "header_typical.spice", "ngspice_corner.log", SIGNOFF_VCM="1.1")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"offset_trimmed_mv": -0.38, "offset_4mv_mv": -0.4102, "code": -3}
+    assert "transient" not in done.stderr
+
+
+def test_bench_notes_a_transient_operating_point(tmp_path):
+    done = run_bench(tmp_path, "header_typical.spice", "ngspice_transient_op.log", SIGNOFF_VCM="1.1")
+    assert done.returncode == 0, done.stderr
+    assert "corner converged only through a transient" in done.stderr
+    assert figures(done.stdout)["offset_trimmed_mv"] == -0.38
+
+
+def test_bench_fails_when_the_search_point_is_wrong(tmp_path):
+    # A run at 15 mV where the search asked for 5 mV.
+    done = run_bench(tmp_path, "header_typical.spice", "ngspice_corner.log", deck="search")
+    assert done.returncode != 0
+    assert "not 5 mV" in done.stderr
+    assert done.stdout == ""

@@ -1,0 +1,138 @@
+# CAELIS design
+
+CAELIS senses the current of one accelerator core rail on the high side. A PMOS sense transistor MS forces the
+shunt voltage across R1 (5 kΩ) and carries that current into R2 (60 kΩ) to ground, so OUT is 12 × (RSP − RSN):
+0 V to 0.6 V for 0 mV to 50 mV. A two-stage amplifier with a bulk-driven PMOS input pair holds the source of MS
+(N1) at RSN. The pair takes its inputs on its wells, so the common mode (VCM, the voltage on RSP) may sit anywhere
+from 0.95 V up to VDDA. The macro is built on IHP SG13G2 from sg13_lv MOS, rppd, cap_cmim and kit standard cells.
+
+```
+ core rail ─10 Ω─ RSP ─┬──────── R1 (1 unit) ──────────┬── N1
+ (shunt)               │                                │
+           ─10 Ω─ RSN ─┼──────────┐           ┌─────────┤ source
+                       │        IN_R         IN_S       │
+  IREF ──▶ bias ── TAIL, BP, BN, BD ──▶ amp ─── G ───▶ MS
+                                 (bdpair, vgen, nload,  │ drain
+  EN ──▶ wake ─END─▶ ctrl ──▶      trimdac, stage2)     ├── OUT ──▶ ADC, 2 pF
+  TRIM[4:0] ───────▶  (ENA, ENA_N, PRE, TP[3:0], TN[3:0])│
+                                                     R2 (12 units) ── VSS
+```
+
+The loop forces N1 to RSN, so the current in R1 is the shunt voltage over R1. R2 and the 2 pF load lie outside the
+loop and form the output pole (about 125 ns). The gain is a ratio of identical rppd units.
+
+## Pins
+
+| Pin | Type | Range | Notes |
+|---|---|---|---|
+| VDDA | supply | 1.08 V to 1.32 V | analog supply |
+| VSS | ground | 0 V | substrate |
+| RSP | analog input | 0.95 V to VDDA | shunt supply side, carries the sense current (up to 10 µA) |
+| RSN | analog input | RSP − 50 mV to RSP | shunt load side, drives an amplifier well |
+| OUT | analog output | 0 V to 0.6 V | R2 to VSS on chip, 2 pF load |
+| EN | digital input | 0 V or VDDA | low is off |
+| TRIM4 to TRIM0 | digital input | sign and magnitude | code c = (−1)^TRIM4 × TRIM[3:0], positive c raises OUT |
+| IREF | current input | 1.00 µA at 25 °C, PTAT | sunk by the macro, opened while EN is low |
+
+The SPICE port order of the top cell `caelis` is the order of this table.
+
+## Blocks
+
+Each leaf block is one subcircuit in cells/. The parent `amp` joins bdpair, vgen, nload, trimdac and stage2, and
+the top `caelis` joins amp, sense, bias, wake and ctrl.
+
+| Cell | Ports | Function and sizes |
+|---|---|---|
+| bdpair | TAIL VG IN_S IN_R DS DR | Bulk-driven PMOS pair, inputs on the wells, gates at VG. Each side is four 40u/1.6u units (256 µm², W/L 100) in two n-wells, placed ABBA. At its 4 µA to 5 µA a side (4.8 µA at tt) it runs in weak inversion (gm/ID near 28) with a bulk transconductance of about 22 µS a side. |
+| vgen | VSS TAIL VG BN ENA ENA_N | Gate bias: VG = TAIL − VSG of a replica, one pair unit with its well on its source, sunk at 2 µA (twice a unit's share). The pair's wells then sit about 0.15 V above TAIL at every VCM. VG is held at VSS while off. |
+| nload | DS DR VSS | NMOS mirror load, each side two 6u/6u devices in series (W/L 0.5, 72 µm²). Its VGS is 0.40 V at tt and 0.44 V at slow_cold, which leaves the pair 0.3 V of VSD at VCM = 0.95 V. The diode is on DS and the first-stage output is DR. |
+| trimdac | VDDA VSS BD DS DR TP3..TP0 TN3..TN0 | Sign-magnitude current DAC on the load. Fifteen reference units and fifteen output units (0.3/30 µm NMOS stacks) share one gate line, which a follower from VDDA drives under a loop that holds the reference units at the current fed into BD. The unit is one fifteenth of that current, near 19 nA at 25 °C (an LSB of 0.86 mV). The three upper bits are decoded into seven two-unit segments inside the switch networks, so each step adds one unit or swaps a segment for the LSB unit. A set bit sinks from DS (TP, raising OUT) or from DR (TN). |
+| stage2 | VDDA VSS RSN X G BP BN ENA ENA_N PRE | NMOS common source (8u/4u) at 16 µA with a 160u/1u PMOS load from BP. The common source has four times the load side's W/L at four times its current, so X sits at the load's VGS and the first stage has no systematic offset. Cc 0.5 pF (cap_cmim) in series with Rz 10 kΩ (rppd). The stage drives G only while RUN = ENA and not PRE, made locally: a short-channel switch on RUN sits under the common source and another in the load's drain, so neither long device is a leakage path while off. During PRE, G is joined through a transmission gate to a diode-connected one-finger replica of MS fed from RSN at 2.5 µA (MS at 5 µA), and X to a copy of one load side at 4 µA. While off, G is held at RSN and X at VSS. |
+| sense | RSP N1 G OUT VSS | MS is 20u/1u (W/L 20, moderate inversion, VSG 0.25 V at 2 µA in fast_hot), well on its source. R1 is one unit and R2 twelve units of a 1u × 19.2u rppd (5.0 kΩ), with end dummies. |
+| bias | VDDA VSS IREF TAIL BP BN BD ENA ENA_N | IREF flows through a switch into an NMOS diode (BN, 1 µA). Mirrors from identical units feed a PMOS diode (BP, 2 µA nominal, 2.36 µA at tt because the sink sees more VDS than the diode), the 10 µA tail (8 µA for the pair, 2 µA for vgen's replica), and a four-device PMOS stack that feeds about 0.29 µA into BD. While off, BN and BD are held at VSS and BP is pulled to VDDA by a weak device. |
+| wake | VDDA VSS EN END | One-shot delay. A cap_cmim (1.6 pF) is held at VDDA while EN is low and runs down through 408 kΩ of rppd once EN rises; END is the NOR of EN inverted and the ramp. t_pre is 0.41 µs to 0.585 µs over the corners. END falls at once with EN, and a low pulse of 10 ns or more refills the capacitor, so PRE fires again in full; a shorter pulse gives a shorter precharge, while the bias has had no time to fall either. No static current in either state. |
+| ctrl | VDDA VSS EN END TRIM4..TRIM0 ENA ENA_N PRE TP3..TP0 TN3..TN0 | ENA = EN, ENA_N = not EN, PRE = EN and not END, TP[k] = EN and not TRIM4 and TRIM[k], TN[k] = EN and TRIM4 and TRIM[k], from 17 kit standard cells. |
+
+## Budgets
+
+Headroom is worst at slow_cold (ss, 1.08 V, 0 °C) with VCM at VDDA for the tail and at 0.95 V for the pair.
+- vgen keeps TAIL 0.12 V to 0.18 V below the wells, so the tail has at least 0.156 V of VSD (slow_cold, VCM =
+  VDDA) and the pair at least 0.316 V (fast_hot, VCM = 0.95 V), over the gain bench's sweep at every corner in the
+  sign-off run, which prints these figures (tail_vsd_min_v, pair_vsd_min_v, well_reverse_min_v).
+- MS has 0.3 V of VSD at 50 mV and VCM = 0.95 V.
+- G swings from about 0.4 V to within 0.19 V of VDDA, so the output stays linear down to 1 mV of input at every
+  corner without mismatch. There is no dead zone at the bottom of the range.
+
+No source or drain junction may be forward-biased by more than 0.3 V at any time, PMOS against its well and NMOS
+against the substrate. The pair's wells are on N1 and
+RSN, MS and the G preset replica have their wells on their sources, and every other PMOS has its well on VDDA. VG
+is held low while off, so at EN the pair conducts before TAIL rises and TAIL approaches the wells from below. G is
+held at RSN, not at VDDA, while off, and the replica's diode node is joined to G only during PRE, so the replica's
+drain never rises above its well. BP is pulled up slowly at turn-off, because a fast edge couples through the mirror
+gates into the nodes behind the enable switches. The nets inside the DAC's stacked select switches carry wire
+estimates, because a falling select gate otherwise pulls them below VSS.
+
+The enabled supply current (VDDA and IREF pins) is about 35 µA at tt against 60 µA. The off current (VDDA, IREF,
+RSP and RSN together) is held to 300 nA at fast_hot. Every path from VDDA to VSS is cut by a short-channel switch at
+VGS = 0 or by a stack, because the long lv NMOS leaks 20 nA/µm to 70 nA/µm at VGS = 0 there. The logic takes about
+70 nA, MS (VSG equal to the shunt voltage while off) a few nA, and the whole macro about 165 nA.
+
+The gain error is about −0.4 % at tt: −0.2 % from the 10 Ω bench source on RSP, the rest from finite loop gain
+(45 dB to 53 dB of loop gain at 1 kHz).
+
+The offset before trim is held within ±12 mV for every sample. Mismatch reaches the wells through gm/gmb (about
+5), so the pair at 256 µm² a side contributes about 1.1 mV and the load at 72 µm² a side about 1.2 mV (σ). The
+offset is read at 15 mV and 35 mV, where the loop is alive for offsets down to −15 mV, as Vout(15 mV)/G − 15 mV
+with G the slope between the two points.
+
+The offset after trim must stay within ±3 mV at every corner with the typical code held. The DAC current and the
+tail are both PTAT and the pair runs in weak inversion, so the input-referred LSB is proportional to absolute
+temperature: the held correction grows by about 27 % at 105 °C and shrinks by about 8 % at 0 °C, while a ΔVT offset
+stays flat.
+
+The DAC's LSB is about 0.86 mV at the trim condition (typical, VCM 1.1 V, VDDA 1.2 V, 25 °C), so ±15 codes reach
+about ±12.9 mV. The DAC's own gate loop is compensated by a 0.34 pF hold capacitor with a triode NMOS as the zero
+(57° to 63° of margin in cell runs); BD is not kicked during PRE, because a kick lengthened its settling. The
+largest step must stay below 1.0 mV and no step may be negative from −15 to +15.
+
+The phase margin must be 55° or more. The loop crosses over between 1.1 MHz (10 mV) and 3 MHz (50 mV). The mirror
+pole, stage2's gate capacitance and the N1 well capacitance all lie inside the simulated loop of the stab bench.
+
+Wake-up must take 2 µs or less. The bias is up about 0.2 µs after EN, PRE holds G and X at their operating levels
+until END (0.41 µs to 0.58 µs), and the loop and the output pole then settle. The DAC's gate loop adds its own
+settling at codes ±15.
+
+## Sequencing
+
+- EN rising turns on ENA (bias, tail, vgen, stage2 and the IREF switch) and starts PRE. During PRE, G is held at
+  the MS replica's level and X at the load's VGS, and stage2 does not drive G. PRE ends at END, after the bias is up
+  at every corner.
+- EN falling turns everything off at once and refills the wake capacitor, so PRE fires in full on the next rising
+  edge however short the low pulse was.
+- TRIM may change at any time, because the DAC only steers current and holds no state.
+
+## Benches
+
+Every deck uses the same fixture (benches/fixture.spice and benches/sources.spice). VCM drives RSP through 10 Ω and
+VCM − vsense drives RSN through 10 Ω. OUT carries 2 pF. EN and TRIM are driven by kit buffers. IREF comes from an
+ideal PTAT current (1 µA × (T + 273.15)/298.15) mirrored by a kit PMOS pair on a supply of its own, so that VDDA
+carries only the macro's current. The decks read `{vcm}` and `{vsense}`.
+
+| Bench | Run | Figures |
+|---|---|---|
+| gain | DC sweep 50 mV to 10 mV | gain_error_pct, vout_fs_mv, headroom figures |
+| offset | code 0, DC at 15 mV and 35 mV | offset_mv |
+| dac | DC sweep over the 31 codes at 25 mV, slope from 15 mV and 35 mV | min_step_mv, max_step_mv, range_pos_mv, range_neg_mv |
+| trim | search at the trim condition (5 mV, nearest 60 mV) on the same sample, then the code held at this corner | offset_trimmed_mv, offset_4mv_mv, code |
+| wake | codes 0, +15 and −15, each from a settled off state, then a second rise after a 100 ns low pulse | t_wake_us, vbs_fwd_max_v, vbs_fwd_nmos_max_v, vout_final_mv |
+| step | shunt steps 0, 25, 45, 5 and 25 mV | vout_settled_mv, vbs_fwd_max_v, vbs_fwd_nmos_max_v, t_settle_us |
+| stab | AC loop gain with G opened by a voltage injection | pm_deg, ugf_mhz, gm_db |
+| supply | transient, EN low and then high | iq_off_na, iq_on_ua |
+
+A bench must not pass because the circuit is dead, stuck or clipped. The wake deck holds code 0 to 12 × 25 mV
+within 5 %, and codes ±15 to their own settled operating point, which must lie within 0.05 V to 0.58 V and at least
+6 mV (input-referred) on its own side of code 0; otherwise it prints 99 µs. The dac deck fails any code whose output
+leaves 0.05 V to 0.58 V. The stab deck prints a failing margin when the loop gain at 100 Hz is below 20 dB or its
+phase is more than 30° from zero. The junction maxima cover the source and drain of every PMOS of the macro against
+its own well and of every NMOS against the substrate, from a list that tools/junctions.py writes from the cells.
+The supply bench counts the enabled current only when OUT reads 12 times the shunt voltage within 5 %.

@@ -1,0 +1,110 @@
+# Control logic and wake-up timer
+
+The control cell `ctrl` turns EN, END and the trim pins into the enables, the precharge pulse and the DAC switch
+gates. The cell `wake` makes END, a copy of EN delayed by t_pre, which ends the precharge once the bias is up.
+Both run from VDDA and are built from kit standard cells, with a few kit devices in the timer.
+
+## ctrl
+
+| Output | Function | Gate |
+|---|---|---|
+| ENA_N | not EN | sg13g2_inv_2 |
+| ENA | EN | sg13g2_inv_2 driven by ENA_N |
+| PRE | EN and not END | sg13g2_nor2_1 of END and ENA_N |
+| TP[k] | EN and not TRIM4 and TRIM[k] | sg13g2_nor2_1 of bit_n and pos_n |
+| TN[k] | EN and TRIM4 and TRIM[k] | sg13g2_nor2_1 of bit_n and neg_n |
+
+Here bit_n is NAND(TRIM[k], ENA), pos_n is NAND(not TRIM4, ENA) and neg_n is NAND(TRIM4, ENA). The cell has
+17 gates.
+
+- ENA and ENA_N drive switch gates all over the macro, a few hundred fF each, so they use drive-2 inverters and
+  carry a 50 fF wire estimate. ENA is taken from ENA_N, so it lags ENA_N by one gate delay.
+- The off current sets the structure. At fast_hot a short-channel PMOS leaks about 8 nA per µm and an NMOS about
+  4 nA per µm with VGS = 0, while two off devices in series leak far less. With EN low every NAND output is high,
+  so every NOR output is held low by two off PMOS in series whatever the trim code. An AND2 decode would leave one
+  off PMOS on each of the eight outputs, about 9 nA each.
+- The bit goes to the upper PMOS of each NOR and the sign to the lower one. The bit rises first when EN falls
+  (fanout 2 against 4), so the node between the two PMOS drains into the falling output. In the other order that
+  node rose 0.21 V above VDDA at slow_cold. What remains is the case where the upper PMOS turns off alone (a set
+  bit on the unused sign), given below.
+
+## wake
+
+EN is inverted by an sg13g2_inv_1 into en_n. While EN is low, a 4/0.13 µm PMOS holds a 33 × 33 µm cap_cmim
+(1.6 pF) at VDDA. When EN rises, the PMOS opens and two stacked 0.5/0.13 µm NMOS switches let the capacitor run down
+through eight rppd legs (0.5 × 100 µm, 51 kΩ each). END is the NOR of en_n and the ramp, so it rises once the ramp
+falls through the NOR's trip point (about 0.4 VDDA), after about one RC. A weak NMOS (0.3/0.13 µm) on END then pulls
+the ramp the rest of the way down, so the slow edge does not linger at the trip point. END falls two gate delays
+after EN whatever the state of the capacitor.
+
+The direction of the ramp matters for the operating point. With EN high the ramp sits at VSS, where every gmin of
+ngspice's homotopy agrees with it, so the whole macro finds its operating point with the plain DC solver. An
+earlier timer that charged its capacitor towards VDDA while EN was high left the macro with no operating point
+(doc/failures/dc-operating-point.md).
+
+A low pulse of 10 ns or more on EN refills the capacitor, so the next rise gives the full t_pre. Shorter pulses
+give a shorter precharge, which is harmless, because the bias has had no time to fall either.
+
+Neither state draws static current beyond leakage. With EN high the capacitor sits at VSS and no current flows in
+the resistor, and with EN low the discharge path is open.
+
+## Simulated results
+
+All figures come from the schematic, in hand decks with the kit models of each corner (tt: 1.2 V, 25 °C;
+slow_cold: ss, 1.08 V, 0 °C, res and cap wcs; fast_hot: ff, 1.32 V, 105 °C, res and cap bcs). These decks are not
+part of sign-off.
+
+The wake runs drive `wake` alone from a kit buffer on the same supply, with 20 fF on END. EN rises at 1 µs, falls
+at 3 µs for 100 ns, rises again and falls at 5 µs. The currents are VDDA averages over a late window of each state
+and include the driving buffer.
+
+| Corner | t_pre, first rise | t_pre after the 100 ns pulse | END fall after EN | VDDA, EN high | VDDA, EN low |
+|---|---|---|---|---|---|
+| tt | 0.485 µs | 0.486 µs | 0.13 ns | 0.37 nA | 0.32 nA |
+| slow_cold | 0.585 µs | 0.585 µs | 0.21 ns | 0.02 nA | 0.04 nA |
+| fast_hot | 0.409 µs | 0.409 µs | 0.10 ns | 52 nA | 19 nA |
+
+At slow_cold a low pulse of 5 ns gave a t_pre of 0.532 µs, 10 ns gave 0.577 µs and 20 ns gave 0.581 µs; at
+fast_hot 20 ns gave 0.408 µs.
+
+The ctrl runs load ENA and ENA_N with 300 fF each and PRE with 100 fF. All 128 combinations of EN, END and the five
+trim pins were stepped through every 20 ns, and the eleven outputs were checked against the table above at each
+corner with no mismatch. The leakage run holds EN low at fast_hot, drives the pins from kit buffers and averages
+the VDDA current of ctrl from 0.5 µs to 1 µs of a transient.
+
+| Trim pins at fast_hot, EN low | ctrl VDDA current |
+|---|---|
+| all low (code 0) | 66 nA |
+| TRIM3 to TRIM0 high (code +15) | 73 nA |
+| all high (code −15) | 78 nA |
+| TRIM4 alone high | 71 nA |
+
+With wake at about 19 nA (its own table above, buffer included), the logic stays near the 100 nA that the off
+current budget gives it. The whole macro's off current and junction figures come from the sign-off benches, and
+README.md gives them.
+
+## Testbenches
+
+`benches/supply.sp` holds EN low for 4 µs from a settled operating point and then high for 6 µs. It prints the off
+current (VDDA, IREF, RSP and RSN pins, mean over 2.5 µs to 4 µs) as iq_off_na and the enabled current (VDDA and
+IREF, mean over 8.5 µs to 10 µs) as iq_on_ua. The enabled current counts only when OUT reads 12 times the shunt
+voltage within 5 % in the same window; otherwise it prints 999 µA, so a macro that never enables cannot pass.
+
+`benches/wake.sp` runs codes 0, +15 and −15 at 25 mV. Each run starts from a settled off state, raises EN at 1 µs,
+pulses it low for 100 ns at 7.5 µs and runs 6.5 µs after the second rise. For each rise the final output is the
+mean of its last 0.5 µs, and the wake time is the last exit from the ±1 % band around it, from the 50 % point of
+EN. A rise fails (99 µs) when its final output is more than 5 % of 300 mV away from the expected value, or when the
+output is still outside the band at the end of the window. The expected value at code 0 is 12 times the shunt
+voltage. At ±15 it is that code's operating point with EN high, which must itself lie within 0.05 V to 0.58 V and
+at least 72 mV on its own side of code 0's output. The deck also takes the largest forward bias of every PMOS and
+every NMOS source or drain against its own bulk over every time step of every run, from benches/junctions.spice.
+
+| Figure | Meaning |
+|---|---|
+| t_wake_us | latest wake time over both rises and the three codes |
+| vbs_fwd_max_v | largest PMOS forward bias, negative when every junction is reverse-biased |
+| vbs_fwd_nmos_max_v | largest NMOS forward bias |
+| vout_final_mv | final output at code 0, second rise |
+
+The maximum step is 5 ns, and the project's ngspice options hold trtol=1 and chgtol=1e-16
+(doc/failures/timestep-too-small.md).
