@@ -1,14 +1,19 @@
 CAELIS shunt steps 0, 25, 45, 5 and 25 mV
 .include fixture.spice
-.include junctions.spice
+.include ../build/junctions.spice
 .param vdd=1.2 vcm=1.1 vsense=0
 
 ven en_in 0 pwl(0 0 0.2u 0 0.205u {vdd})
-vt4 trim4_in 0 0
-vt3 trim3_in 0 0
-vt2 trim2_in 0 0
-vt1 trim1_in 0 0
-vt0 trim0_in 0 0
+
+* LIVE TRIM CHANGE
+* After the shunt steps the code moves 0 to -15 at 23 us, then -15 to +7 at 25 us
+* (TRIM4 and TRIM3 fall together) and back to -15 at 27 us, so that the junction
+* maxima see the trim pins switching while the macro is enabled.
+vt4 trim4_in 0 pwl(0 0 23u 0 23.005u {vdd} 25u {vdd} 25.005u 0 27u 0 27.005u {vdd})
+vt3 trim3_in 0 pwl(0 0 23u 0 23.005u {vdd} 25u {vdd} 25.005u 0 27u 0 27.005u {vdd})
+vt2 trim2_in 0 pwl(0 0 23u 0 23.005u {vdd})
+vt1 trim1_in 0 pwl(0 0 23u 0 23.005u {vdd})
+vt0 trim0_in 0 pwl(0 0 23u 0 23.005u {vdd})
 
 .control
 * SHUNT STEPS
@@ -20,10 +25,12 @@ let v45 = vc - 0.045
 let v05 = vc - 0.005
 alter @vrsn[pwl] = [ 0 $&vc 3u $&vc 3.1u $&v25 8u $&v25 8.1u $&v45 13u $&v45 13.1u $&v05 18u $&v05 18.1u $&v25 ]
 save v(out) v(vbs_fwd) v(vbs_fwd_nmos)
-tran 2n 23u
+tran 2n 29u
 
-meas tran vbs_fwd_max_v max v(vbs_fwd)
-meas tran vbs_fwd_nmos_max_v max v(vbs_fwd_nmos)
+meas tran vbs_fwd_pmos_v max v(vbs_fwd)
+meas tran vbs_fwd_nmos_v max v(vbs_fwd_nmos)
+let vbs_fwd_max_v = (vbs_fwd_pmos_v gt vbs_fwd_nmos_v) * vbs_fwd_pmos_v + (vbs_fwd_pmos_v le vbs_fwd_nmos_v) * vbs_fwd_nmos_v
+echo "vbs_fwd_max_v = $&vbs_fwd_max_v"
 meas tran vout_settled avg v(out) from=22.5u to=23u
 let vout_settled_mv = 1e3 * vout_settled
 

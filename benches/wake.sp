@@ -1,8 +1,12 @@
 CAELIS wake-up from enable at 25 mV
 .include fixture.spice
-.include junctions.spice
+.include ../build/junctions.spice
 .param vdd=1.2 vcm=1.1 vsense=0.025
 .param en_start=0 trim_neg=0 bit3=0 bit2=0 bit1=0 bit0=0
+
+* codes=1 runs code 0 alone, for input levels where codes +15 and -15 would clip
+.param codes=3
+.csparam code_count={codes}
 
 * STIMULUS
 * EN rises at 1 us, drops for 100 ns at 7.5 us and rises again at 7.6 us.
@@ -24,7 +28,12 @@ set vbs_fwd_nmos = -10
 set vout_final = 0
 set code_zero_out = 0
 
-foreach code 0 15 -15
+if code_count eq 1
+  set code_list = ( 0 )
+else
+  set code_list = ( 0 15 -15 )
+end
+foreach code $code_list
 
 * TRIM PINS, sign and magnitude
   let magnitude = abs($code)
@@ -124,8 +133,13 @@ foreach code 0 15 -15
 end
 
 echo "t_wake_us = $t_wake"
-echo "vbs_fwd_max_v = $vbs_fwd"
-echo "vbs_fwd_nmos_max_v = $vbs_fwd_nmos"
+echo "vbs_fwd_pmos_v = $vbs_fwd"
+echo "vbs_fwd_nmos_v = $vbs_fwd_nmos"
+let forward = $vbs_fwd
+if $vbs_fwd_nmos gt $vbs_fwd
+  let forward = $vbs_fwd_nmos
+end
+echo "vbs_fwd_max_v = $&forward"
 echo "vout_final_mv = $vout_final"
 .endc
 .end

@@ -1,5 +1,5 @@
 * bulk-driven input pair
-.subckt bdpair TAIL VG IN_S IN_R DS DR
+.subckt bdpair TAIL VG IN_S IN_R DS DR VSS
 * SIDE S, wells on IN_S
 * Each side is four 40u/1.6u units in two n-wells (ABBA), 256 um2 a side, W/L 100,
 * so that 4 uA a side stays in weak inversion and ΔVT at the wells stays near 1 mV.

@@ -39,9 +39,14 @@ xprsn G PRE pr VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; transmission gate: G spans 0
 xprsp G PRE_N pr VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xsksw pr PRE sk VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsk sk BN VSS VSS sg13_lv_nmos w=10u l=4u ng=5 ; five bias units, 2.5 uA
+xskhold sk PRE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeps BN's fall at turn-off from pulling the idle node below VSS
 xprhold pr PRE RSN VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the idle replica's node at RSN, not floating
 
 * X PRESET
+* The G preset is fed from BN and pulls G down about 0.2 us before BP lets the X
+* preset lift X, so Cc drags X below VSS. This follower from VDDA, its gate on BN,
+* holds X near 0 V until then and is off once X sits at its operating level.
+xxclamp VDDA BN X VSS sg13_lv_nmos w=1u l=1u ng=1
 * A copy of one side of the mirror load at 4 uA sets X to the stage's VGS
 xxr1 xr xr xm VSS sg13_lv_nmos w=6u l=6u ng=1
 xxr2 xm xr VSS VSS sg13_lv_nmos w=6u l=6u ng=1
