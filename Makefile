@@ -7,17 +7,18 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIG = signoff/caelis.toml
+ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout junctions
+.PHONY: sim test pytest signoff generated check-generated pending layout junctions mc crossings
 
 LAYOUTS = bdpair nload trimdac
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# every bench once at the typical corner, without mismatch, and a table of the figures
-# (--samples 0 leaves out the rows that draw samples; the benches still run)
+# every bench at the typical corner, with two mismatch samples where a row draws samples
+# (the fewest that signoff takes), and a table of the figures
 sim: check-generated junctions
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 2 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
 # the test suite and the whole sign-off; SIGNOFF FAIL or ERROR fails
@@ -26,8 +27,11 @@ test: check-generated junctions pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# the drawn blocks first (DRC, LVS, their own rows), then the whole circuit; each must end in PASS or OPEN
+signoff: layout
+	for config in $(ANALOG_CONFIGS) $(CONFIG); do \
+	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -57,3 +61,30 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 	@rm -f $@ build/layout/$*.mag
 	$(MAGIC) $< < /dev/null
 	@test -s $@ || { echo "$< wrote no $@" >&2; exit 1; }
+
+# LONG SWEEPS, outside CI; each writes its record into doc/
+
+# 200 fixed-seed samples of the dac and offset benches at the trim condition
+MC_COMMAND = $(SIGNOFF) sim $(CONFIG) dac offset --corner tt --samples 200 --at vcm=1.1 -j $(JOBS) --out build/mc
+mc: check-generated junctions
+	$(MC_COMMAND)
+	$(PYTHON) tools/sweep_report.py --config $(CONFIG) --values build/mc/spec/values.csv --by sample \
+	    --title "Monte Carlo run of the trim DAC and the offset" --command "$(MC_COMMAND)" \
+	    --text "Schematic of the logic and the analog cells, with the drawn blocks extracted; tt, VCM 1.1 V, VDDA 1.2 V, 25 C." \
+	    --output doc/monte-carlo.md
+
+# each block's benches once (two mismatch samples where a row draws them) at the crossings of the
+# specification's ranges that the three sign-off corners leave out
+CROSSINGS = ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_cold_high_bcs,ff_hot_high_wcs,sf_cold_wcs,sf_hot_bcs,sf_cold_bcs,sf_hot_wcs,fs_cold_wcs,fs_hot_bcs,fs_cold_bcs,fs_hot_wcs
+CROSSING_RUNS = caelis:gain,offset,dac,stab,dacstab,supply,wake,step bdpair:cin nload:pole trimdac:gate
+crossings: check-generated junctions
+	for run in $(CROSSING_RUNS); do \
+	    config=$${run%%:*}; benches=$$(echo $${run#*:} | tr , ' '); \
+	    $(SIGNOFF) sim benches/crossings-$$config.toml $$benches --corner $(CROSSINGS) --samples 2 -j $(JOBS) \
+	        --out build/crossings/$$config || exit 1; \
+	done
+	$(PYTHON) tools/sweep_report.py $(foreach config,caelis bdpair nload trimdac,--config benches/crossings-$(config).toml \
+	    --values build/crossings/$(config)/spec/values.csv) --by corner --every \
+	    --title "Crossings" --command "make crossings (signoff sim benches/crossings-CONFIG.toml BENCHES --corner CROSSINGS --samples 2)" \
+	    --text "Crossings as named in benches/crossings-caelis.toml; schematic with the drawn blocks extracted." \
+	    --output doc/crossings.md

@@ -6,6 +6,7 @@ CAELIS trim DAC reference loop gain, loop opened at the gate-line driver
 .include sources.spice
 
 .nodeset v(ena)={vdd} v(ena_n)=0 v(end)={vdd} v(pre)=0 v(xwake.ramp)=0
+.nodeset v(bd)=0.65 v(gate)=0.27 v(ref)=0.28 v(xdref.hold)=0.28
 .param vdd=1.2 vcm=1.1 vsense=0.025
 
 xwake vdda 0 en end wake

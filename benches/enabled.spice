@@ -4,3 +4,23 @@
 * the wrong configuration. These values only start the search; the result is the
 * circuit's own.
 .nodeset v(xdut.ena)={vdd} v(xdut.ena_n)=0 v(xdut.end)={vdd} v(xdut.pre)=0 v(xdut.xwake.ramp)=0
+
+* The trim DAC's reference loop is the other: from scratch, one operating point in about
+* a hundred at slow_cold with mismatch ended in NaN. Mid-range levels of its nodes let
+* every one converge (hand rerun of that sample).
+.nodeset v(xdut.bd)=0.65 v(xdut.xamp.gate)=0.27 v(xdut.xamp.ref)=0.28 v(xdut.xamp.xdref.hold)=0.28
+
+* The sense cell's output chain is the third. From scratch, Newton's first steps put the
+* rppd units far outside their range, and in about one run in a hundred with mismatch
+* every homotopy failed (doc/failures/operating-point-from-scratch.md). Starting OUT, N1,
+* G and the chain's taps near the ideal transfer fixed both cases found.
+.nodeset v(out)={12*vsense} v(xdut.n1)={vcm-vsense} v(xdut.g)={vcm-0.4}
+.nodeset v(xdut.xsense.o1)={11*vsense} v(xdut.xsense.o2)={10*vsense} v(xdut.xsense.o3)={9*vsense}
+.nodeset v(xdut.xsense.o4)={8*vsense} v(xdut.xsense.o5)={7*vsense} v(xdut.xsense.o6)={6*vsense}
+.nodeset v(xdut.xsense.o7)={5*vsense} v(xdut.xsense.o8)={4*vsense} v(xdut.xsense.o9)={3*vsense}
+.nodeset v(xdut.xsense.o10)={2*vsense} v(xdut.xsense.o11)={vsense}
+
+* Even so, the plain Newton iteration from the hint has not converged in these benches:
+* ngspice always goes on to gmin stepping. Going there at once saves the iterations before
+* it (hand reruns: 33 s against 27 s for the dac deck, results equal to 1e-7 mV).
+.option noopiter

@@ -8,6 +8,7 @@ CAELIS sense-loop gain, loop opened at G
 
 * The operating-point hint of enabled.spice, for this deck's own node names
 .nodeset v(ena)={vdd} v(ena_n)=0 v(end)={vdd} v(pre)=0 v(xwake.ramp)=0
+.nodeset v(bd)=0.65 v(xamp.gate)=0.27 v(xamp.ref)=0.28 v(xamp.xdref.hold)=0.28
 .param vdd=1.2 vcm=1.1 vsense=0.025
 
 xwake vdda 0 en end wake

@@ -3,7 +3,9 @@ CAELIS shunt steps 0, 25, 45, 5 and 25 mV
 .include ../build/junctions.spice
 .param vdd=1.2 vcm=1.1 vsense=0
 
-ven en_in 0 pwl(0 0 0.2u 0 0.205u {vdd})
+* EN falls at 29 us and the run goes on until BP, pulled up slowly, is back at VDDA, so
+* that the junction maxima also see a whole turn-off.
+ven en_in 0 pwl(0 0 0.2u 0 0.205u {vdd} 29u {vdd} 29.005u 0)
 
 * LIVE TRIM CHANGE
 * After the shunt steps the code moves 0 to -15 at 23 us, then -15 to +7 at 25 us
@@ -25,7 +27,7 @@ let v45 = vc - 0.045
 let v05 = vc - 0.005
 alter @vrsn[pwl] = [ 0 $&vc 3u $&vc 3.1u $&v25 8u $&v25 8.1u $&v45 13u $&v45 13.1u $&v05 18u $&v05 18.1u $&v25 ]
 save v(out) v(vbs_fwd) v(vbs_fwd_nmos)
-tran 2n 29u
+tran 2n 31u
 
 meas tran vbs_fwd_pmos_v max v(vbs_fwd)
 meas tran vbs_fwd_nmos_v max v(vbs_fwd_nmos)

@@ -33,7 +33,13 @@ if code_count eq 1
 else
   set code_list = ( 0 15 -15 )
 end
+* Once code 0 has failed, the figure is already 99 us and codes +15 and -15 are not run:
+* a dead bias leaves the EN-high operating point with nothing but leakage to define it.
+set dead = 0
 foreach code $code_list
+if $dead eq 1
+  echo "wake: code $code not run, because code 0 already fails"
+else
 
 * TRIM PINS, sign and magnitude
   let magnitude = abs($code)
@@ -119,6 +125,9 @@ foreach code $code_list
     let final_mv = final2*1e3
     set vout_final = "$&final_mv"
     set code_zero_out = "$&final2"
+    if $t_wake ge 99
+      set dead = 1
+    end
   end
 
 * LARGEST FORWARD BIAS, over every run
@@ -130,6 +139,7 @@ foreach code $code_list
   if forward gt $vbs_fwd_nmos
     set vbs_fwd_nmos = "$&forward"
   end
+end
 end
 
 echo "t_wake_us = $t_wake"

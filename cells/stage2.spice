@@ -46,7 +46,8 @@ xprhold pr PRE RSN VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds the idle replic
 * The G preset is fed from BN and pulls G down about 0.2 us before BP lets the X
 * preset lift X, so Cc drags X below VSS. This follower from VDDA, its gate on BN,
 * holds X near 0 V until then and is off once X sits at its operating level.
-xxclamp VDDA BN X VSS sg13_lv_nmos w=1u l=1u ng=1
+xxclamp xc BN X VSS sg13_lv_nmos w=1u l=1u ng=1
+xxclampsw xc ENA VDDA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; cuts the clamp's leakage from VDDA while off
 * A copy of one side of the mirror load at 4 uA sets X to the stage's VGS
 xxr1 xr xr xm VSS sg13_lv_nmos w=6u l=6u ng=1
 xxr2 xm xr VSS VSS sg13_lv_nmos w=6u l=6u ng=1
@@ -70,4 +71,5 @@ xcw11 xr VSS cparasitic c=2f
 xcw12 xm VSS cparasitic c=2f
 xcw13 xf VSS cparasitic c=2f
 xcw14 nz VSS cparasitic c=2f
+xcw15 xc VSS cparasitic c=2f
 .ends stage2

@@ -208,3 +208,139 @@ simulated them with the kit's models. Its findings are below, with what the buil
      - minor
      - The plan now writes VCM 1.1 V with VDDA 1.2 V.
      - none needed
+
+Review of the first cut
+-----------------------
+
+The first cut was read cell by cell and run at the three corners and at seven crossings. Every case below was
+measured on the schematic of that version. The fix column says what the design does now, and the last column the
+row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 33 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Wake-up at ss, 1.08 V, 105 °C with wcs passives is 2.03 µs, over 2 µs, and 1.87 µs at slow_cold. The trim
+       DAC's reference charges its 0.34 pF hold capacitor from about 0.29 µA, so codes ±15 settle 0.6 µs to
+       0.8 µs after code 0.
+     - serious
+     - The DAC is split into its unit array, switches, reference loop and gate-line driver. During PRE a replica
+       diode presets the hold capacitor and REF to their settled level, and the follower runs eight times
+       stronger. The wake timer is a quarter shorter. Worst hand run on the schematic over tt, slow_cold,
+       fast_hot, both VCM ends, codes 0 and ±15 and the crossings ss/105 °C/wcs and ss/0 °C/bcs: 1.58 µs
+       (doc/failures/dac-start.md).
+     - wakeup (extracted core), wakeup_slow_hot
+   * - 2
+     - The G preset is a PTAT current sized for 25 mV at 25 °C; at 105 °C OUT reaches 380 mV during PRE and dips
+       to 245 mV after it.
+     - moderate
+     - Part of the dip was the DAC and the stage2 load's drain dump, part the preset's level. A preset that is
+       right at every input needs the loop itself, so the level was chosen by sweep instead: 1 µA, 1.5 µA and
+       2.5 µA gave the same worst wake-up within 0.1 µs once the DAC was fixed, and 2.5 µA stays. Wake-up is held
+       at 10 mV, where the loop is slowest, and codes ±15 at 25 mV move the loop as 9 mV and 41 mV would. Two
+       other repairs of the dump failed and are recorded in doc/failures/precharge-end.md.
+     - wakeup_low_input, wakeup (codes ±15)
+   * - 3
+     - DS and DR fall to −0.25 V just after EN at slow_cold, 0.05 V from the junction limit.
+     - moderate
+     - The cause is Cc: the G preset (from BN) pulls G down before the X preset (from BP) can hold X. An NMOS
+       follower from VDDA with its gate on BN holds X near 0 V, and its drain is cut by an ENA switch while off.
+       The dip fell to −0.06 V (doc/failures/x-below-vss.md).
+     - junction_wake (every MOS junction, extracted core)
+   * - 4
+     - The trim DAC's reference loop has no stability row.
+     - moderate
+     - A deck opens the loop at the gate-line driver's input. The loop gain at 1 kHz had fallen to 17 dB at
+       fast_hot, because REF sat below the gate line and left the reference units out of saturation; a wider level
+       shift fixed it (doc/failures/dac-loop-gain.md).
+     - dac_phase_margin (55° or more, every corner)
+   * - 5
+     - trim_step (0.970 mV) and trim_range_pos (12.53 mV) rest on 20 samples.
+     - moderate
+     - The unit grew from 0.3/30 µm to 0.6/30 µm (1.92 % to 1.61 % σ in a hand mismatch run). make mc runs the
+       dac and offset benches with 200 fixed-seed samples at the trim condition.
+     - doc/monte-carlo.md
+   * - 6
+     - With TRIM4 and TRIM3 falling together while enabled, the stack node inside TN3's NOR rises 0.236 V above
+       VDDA, and no bench moves the trim pins while enabled.
+     - moderate
+     - The step deck now changes the code live (0 to −15, −15 to +7, back to −15) and ends with a whole turn-off.
+       The node reaches 0.214 V above VDDA at slow_cold. Swapping the NOR's inputs made it 0.33 V at tt, so the
+       order stays; the NOR is a kit cell and its inner node cannot be loaded.
+     - junction_step
+   * - 7
+     - A code step while enabled overshoots by about 31 % and settles in 0.79 µs; a 5 ns low glitch on EN restarts
+       the wake-up.
+     - minor
+     - Not a fault. Both go into the datasheet, from runs of the project's own.
+     - datasheet (open, signoff/pending)
+   * - 8
+     - make sim, the README's first command, ends in SIGNOFF ERROR on a fresh clone (--samples 1 is refused).
+     - serious
+     - make sim runs every bench with --samples 2, and .ci/run runs both README commands.
+     - .ci/run
+
+Review of the changed plan (second)
+-----------------------------------
+
+The DAC's restructuring changed the architecture, so one fresh reviewer read only the specification and the
+changed plan (doc/architecture.md) and simulated parts of it with the kit's models. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 33 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The wake timer follows the passives, not the transistors. At ss, 1.08 V, 0 °C with bcs passives PRE lasts
+       0.296 µs while the bias needs about 0.35 µs, so the presets are incomplete when PRE ends.
+     - serious
+     - Not changed. The presets then help less, but the loop still wakes in time: the worst hand run there was
+       1.57 µs on the schematic (code −15, VCM at VDDA), and the crossing is in make crossings. An end of PRE
+       that waits for the bias would remove the dependence and is left for later work.
+     - doc/crossings.md (ss_cold_bcs)
+   * - 2
+     - The DAC's step is PTAT, so the step and range limits fail away from 25 °C, and 0.86 mV is not the
+       specification's 0.8 mV.
+     - moderate
+     - None needed: trim_step and trim_range hold at the trim condition, as the specification's limits do, and
+       monotonicity at every corner. 0.8 mV would put code 15 exactly on the 12 mV range limit (first review,
+       finding 3).
+     - trim_step, trim_range_pos, trim_range_neg, trim_monotonic
+   * - 3
+     - The X clamp is a VDDA-to-VSS path while off (about 25 nA at fast_hot), and MS takes up to 20 nA at 50 mV,
+       not a few nA.
+     - moderate
+     - A short-channel switch on ENA now cuts the clamp's drain, and the plan's budget names both.
+     - iq_off
+   * - 4
+     - A 2 ns low pulse on EN gives no PRE, a power-up with EN high gives none, and the plan said "however short".
+     - minor
+     - The plan now states the behaviour. A latched PRE is left for later work.
+     - doc/architecture.md (Sequencing)
+   * - 5
+     - END has no hysteresis: 40 mV of 50 MHz ripple made PRE chatter once in a model of the timer.
+     - minor
+     - Stated in the plan; not changed.
+     - doc/architecture.md (Sequencing)
+   * - 6
+     - No bench judges the junctions over a whole turn-off, where BP rises slowly.
+     - minor
+     - The step deck ends with EN falling and runs on 2 µs, until BP is back at VDDA.
+     - junction_step
+   * - 7
+     - "Linear down to 1 mV" does not hold at fast_hot with VCM at VDDA (about 2.6 mV), and the wake-up range
+       claim covers 9 mV to 41 mV.
+     - minor
+     - The plan now says what is checked.
+     - offset_4mv, wakeup_low_input

@@ -67,7 +67,9 @@ if {[catch {
     rect m2 [expr {$dr_left - 0.02}] 2.25 [expr {$dr_left + 0.28}] $edge_top
 
     # no
-    rect m1 [lindex [strip $x(xo1) right] 0] $strip_bottom [lindex [strip $x(xo2) left] 1] $strip_top
+    # The bridge stops 0.02 um under the strips' top, so that the wide bridge keeps the
+    # 0.22 um wide-metal space to the DS bus above it.
+    rect m1 [lindex [strip $x(xo1) right] 0] $strip_bottom [lindex [strip $x(xo2) left] 1] [expr {$strip_top - 0.02}]
 
     # nd
     set nd_a [lindex [strip $x(xd1) right] 0]

@@ -38,19 +38,24 @@ The SPICE port order of the top cell `caelis` is the order of this table.
 
 ## Blocks
 
-Each leaf block is one subcircuit in cells/. The parent `amp` joins bdpair, vgen, nload, trimdac and stage2, and
-the top `caelis` joins amp, sense, bias, wake and ctrl.
+Each leaf block is one subcircuit in cells/. The parent `amp` joins bdpair, vgen, nload, the four cells of the trim
+DAC (trimdac, trimswitch, dacref, dacdrive) and stage2, and the top `caelis` joins amp, sense, bias, wake and ctrl.
+The input pair, the mirror load and the DAC's unit array are drawn in Magic (layout/), and every whole-circuit bench
+simulates their extraction.
 
 | Cell | Ports | Function and sizes |
 |---|---|---|
-| bdpair | TAIL VG IN_S IN_R DS DR | Bulk-driven PMOS pair, inputs on the wells, gates at VG. Each side is four 40u/1.6u units (256 µm², W/L 100) in two n-wells, placed ABBA. At its 4 µA to 5 µA a side (4.8 µA at tt) it runs in weak inversion (gm/ID near 28) with a bulk transconductance of about 22 µS a side. |
+| bdpair | TAIL VG IN_S IN_R DS DR VSS | Bulk-driven PMOS pair, inputs on the wells, gates at VG. Each side is four 40u/1.6u units (256 µm², W/L 100) in two n-wells, placed ABBA. At its 4 µA to 5 µA a side (4.8 µA at tt) it runs in weak inversion (gm/ID near 28) with a bulk transconductance of about 22 µS a side. VSS is the substrate ring of the layout and has no device in the schematic. |
 | vgen | VSS TAIL VG BN ENA ENA_N | Gate bias: VG = TAIL − VSG of a replica, one pair unit with its well on its source, sunk at 2 µA (twice a unit's share). The pair's wells then sit about 0.15 V above TAIL at every VCM. VG is held at VSS while off. |
 | nload | DS DR VSS | NMOS mirror load, each side two 6u/6u devices in series (W/L 0.5, 72 µm²). Its VGS is 0.40 V at tt and 0.44 V at slow_cold, which leaves the pair 0.3 V of VSD at VCM = 0.95 V. The diode is on DS and the first-stage output is DR. |
-| trimdac | VDDA VSS BD DS DR TP3..TP0 TN3..TN0 | Sign-magnitude current DAC on the load. Fifteen reference units and fifteen output units (0.3/30 µm NMOS stacks) share one gate line, which a follower from VDDA drives under a loop that holds the reference units at the current fed into BD. The unit is one fifteenth of that current, near 19 nA at 25 °C (an LSB of 0.86 mV). The three upper bits are decoded into seven two-unit segments inside the switch networks, so each step adds one unit or swaps a segment for the LSB unit. A set bit sinks from DS (TP, raising OUT) or from DR (TN). |
-| stage2 | VDDA VSS RSN X G BP BN ENA ENA_N PRE | NMOS common source (8u/4u) at 16 µA with a 160u/1u PMOS load from BP. The common source has four times the load side's W/L at four times its current, so X sits at the load's VGS and the first stage has no systematic offset. Cc 0.5 pF (cap_cmim) in series with Rz 10 kΩ (rppd). The stage drives G only while RUN = ENA and not PRE, made locally: a short-channel switch on RUN sits under the common source and another in the load's drain, so neither long device is a leakage path while off. During PRE, G is joined through a transmission gate to a diode-connected one-finger replica of MS fed from RSN at 2.5 µA (MS at 5 µA), and X to a copy of one load side at 4 µA. While off, G is held at RSN and X at VSS. |
+| trimdac | VSS GATE REF SEG1..SEG7 LSB | The DAC's unit array (drawn). Thirty units of three 0.6/10 µm NMOS in series (1.6 % σ) share the gate line GATE: fifteen reference units drain into REF, seven segments of two units into SEG1 to SEG7 and one unit into LSB, with fourteen dummy units round the array. |
+| trimswitch | VSS DS DR SEG1..SEG7 LSB TP3..TP0 TN3..TN0 | The select networks. The three upper bits are decoded into the seven segments inside the networks, so each step adds one unit or swaps a segment for the LSB unit. A set bit sinks from DS (TP, raising OUT) or from DR (TN). |
+| dacref | VDDA VSS BD BP PRE REF | The reference loop. The current fed into BD flows through a level shift into REF, and the loop (through dacdrive) settles where the reference units sink exactly that current, so the unit is one fifteenth of it, near 19 nA at 25 °C (an LSB of 0.86 mV). A 0.34 pF hold capacitor behind a triode NMOS is the loop's dominant pole and zero. During PRE a replica diode fed from one BP finger presets the hold capacitor and REF to the level that the loop will settle at. |
+| dacdrive | VDDA VSS BD GATE | Source follower from VDDA at about 2.3 µA that drives the gate line (about 3 pF) from BD. |
+| stage2 | VDDA VSS RSN X G BP BN ENA ENA_N PRE | NMOS common source (8u/4u) at 16 µA with a 160u/1u PMOS load from BP. The common source has four times the load side's W/L at four times its current, so X sits at the load's VGS and the first stage has no systematic offset. Cc 0.5 pF (cap_cmim) in series with Rz 10 kΩ (rppd). The stage drives G only while RUN = ENA and not PRE, made locally: a short-channel switch on RUN sits under the common source and another in the load's drain, so neither long device is a leakage path while off. During PRE, G is joined through a transmission gate to a diode-connected one-finger replica of MS fed from RSN at 2.5 µA (MS at 5 µA), and X to a copy of one load side at 4 µA. A follower from VDDA with its gate on BN holds X near 0 V at the start of PRE, before the X preset is fed. While off, G is held at RSN and X at VSS. |
 | sense | RSP N1 G OUT VSS | MS is 20u/1u (W/L 20, moderate inversion, VSG 0.25 V at 2 µA in fast_hot), well on its source. R1 is one unit and R2 twelve units of a 1u × 19.2u rppd (5.0 kΩ), with end dummies. |
 | bias | VDDA VSS IREF TAIL BP BN BD ENA ENA_N | IREF flows through a switch into an NMOS diode (BN, 1 µA). Mirrors from identical units feed a PMOS diode (BP, 2 µA nominal, 2.36 µA at tt because the sink sees more VDS than the diode), the 10 µA tail (8 µA for the pair, 2 µA for vgen's replica), and a four-device PMOS stack that feeds about 0.29 µA into BD. While off, BN and BD are held at VSS and BP is pulled to VDDA by a weak device. |
-| wake | VDDA VSS EN END | One-shot delay. A cap_cmim (1.6 pF) is held at VDDA while EN is low and runs down through 408 kΩ of rppd once EN rises; END is the NOR of EN inverted and the ramp. t_pre is 0.41 µs to 0.585 µs over the corners. END falls at once with EN, and a low pulse of 10 ns or more refills the capacitor, so PRE fires again in full; a shorter pulse gives a shorter precharge, while the bias has had no time to fall either. No static current in either state. |
+| wake | VDDA VSS EN END | One-shot delay. A cap_cmim (1.6 pF) is held at VDDA while EN is low and runs down through 306 kΩ of rppd once EN rises; END is the NOR of EN inverted and the ramp. t_pre is 0.31 µs to 0.45 µs over the corners and crossings. END falls at once with EN, and a low pulse of 10 ns or more refills the capacitor, so PRE fires again in full; a shorter pulse gives a shorter precharge, while the bias has had no time to fall either. No static current in either state. |
 | ctrl | VDDA VSS EN END TRIM4..TRIM0 ENA ENA_N PRE TP3..TP0 TN3..TN0 | ENA = EN, ENA_N = not EN, PRE = EN and not END, TP[k] = EN and not TRIM4 and TRIM[k], TN[k] = EN and TRIM4 and TRIM[k], from 17 kit standard cells. |
 
 ## Budgets
@@ -60,8 +65,9 @@ Headroom is worst at slow_cold (ss, 1.08 V, 0 °C) with VCM at VDDA for the tail
   VDDA) and the pair at least 0.316 V (fast_hot, VCM = 0.95 V), over the gain bench's sweep at every corner in the
   sign-off run, which prints these figures (tail_vsd_min_v, pair_vsd_min_v, well_reverse_min_v).
 - MS has 0.3 V of VSD at 50 mV and VCM = 0.95 V.
-- G swings from about 0.4 V to within 0.19 V of VDDA, so the output stays linear down to 1 mV of input at every
-  corner without mismatch. There is no dead zone at the bottom of the range.
+- G swings from about 0.4 V to within 0.19 V of VDDA. MS needs VSG of 0.146 V at 0.2 µA at fast_hot with VCM at
+  VDDA, so there the output is linear only above about 2.6 mV; elsewhere hand DC runs without mismatch stay linear
+  down to 1 mV. The offset_4mv row holds the trimmed output at 4 mV at every corner.
 
 No source or drain junction may be forward-biased by more than 0.3 V at any time, PMOS against its well and NMOS
 against the substrate. The pair's wells are on N1 and
@@ -75,7 +81,8 @@ estimates, because a falling select gate otherwise pulls them below VSS.
 The enabled supply current (VDDA and IREF pins) is about 35 µA at tt against 60 µA. The off current (VDDA, IREF,
 RSP and RSN together) is held to 300 nA at fast_hot. Every path from VDDA to VSS is cut by a short-channel switch at
 VGS = 0 or by a stack, because the long lv NMOS leaks 20 nA/µm to 70 nA/µm at VGS = 0 there. The logic takes about
-70 nA, MS (VSG equal to the shunt voltage while off) a few nA, and the whole macro about 165 nA.
+70 nA, and MS (VSG equal to the shunt voltage while off) up to 20 nA at 50 mV. The X clamp's drain is cut by a
+short-channel switch on ENA, since the clamp alone would leak about 25 nA.
 
 The gain error is about −0.4 % at tt: −0.2 % from the 10 Ω bench source on RSP, the rest from finite loop gain
 (45 dB to 53 dB of loop gain at 1 kHz).
@@ -91,25 +98,39 @@ temperature: the held correction grows by about 27 % at 105 °C and shrinks by a
 stays flat.
 
 The DAC's LSB is about 0.86 mV at the trim condition (typical, VCM 1.1 V, VDDA 1.2 V, 25 °C), so ±15 codes reach
-about ±12.9 mV. The DAC's own gate loop is compensated by a 0.34 pF hold capacitor with a triode NMOS as the zero
-(57° to 63° of margin in cell runs); BD is not kicked during PRE, because a kick lengthened its settling. The
-largest step must stay below 1.0 mV and no step may be negative from −15 to +15.
+about ±12.9 mV. The largest step must stay below 1.0 mV and no step may be negative from −15 to +15. The unit of
+0.6/30 µm matches to about 1.6 % (σ), so with the segmented decoding a step has a spread of √3·σ about the LSB. The
+reference loop crosses over near 1 MHz with 55° or more of margin at every corner (row dac_phase_margin). REF sits
+about 15 mV above the gate line, so the reference units stay saturated at fast_hot, where the gate line is lowest.
 
 The phase margin must be 55° or more. The loop crosses over between 1.1 MHz (10 mV) and 3 MHz (50 mV). The mirror
 pole, stage2's gate capacitance and the N1 well capacitance all lie inside the simulated loop of the stab bench.
 
-Wake-up must take 2 µs or less. The bias is up about 0.2 µs after EN, PRE holds G and X at their operating levels
-until END (0.41 µs to 0.58 µs), and the loop and the output pole then settle. The DAC's gate loop adds its own
-settling at codes ±15.
+Wake-up must take 2 µs or less with the extracted core, and the schematic is held to 1.6 µs at every corner and at
+the crossings to leave room for it. The bias is up 0.2 µs to 0.35 µs after EN. PRE then holds G at the MS replica's
+level, X at the load's VGS, and the DAC's hold capacitor and REF at the level their loop settles at, until END
+(0.31 µs to 0.45 µs). The sense loop and the output pole (120 ns) settle after that. The DAC no longer slews its
+hold capacitor from the 0.29 µA fed into BD, so codes ±15 settle with code 0.
+
+The G preset is a fixed current (2.5 µA, PTAT) and can be right at one input level only. Wake-up is therefore held
+over the input range, not only at the 25 mV of the wakeup row: codes ±15 at 25 mV move the loop's operating point
+as 9 mV and 41 mV of input would, and a row of our own holds code 0 at 10 mV, where the loop is slowest. Presets of
+1 µA, 1.5 µA and 2.5 µA gave the same worst case within 0.1 µs once the DAC and the stage2 switching were fixed.
 
 ## Sequencing
 
 - EN rising turns on ENA (bias, tail, vgen, stage2 and the IREF switch) and starts PRE. During PRE, G is held at
-  the MS replica's level and X at the load's VGS, and stage2 does not drive G. PRE ends at END, after the bias is up
-  at every corner.
-- EN falling turns everything off at once and refills the wake capacitor, so PRE fires in full on the next rising
-  edge however short the low pulse was.
-- TRIM may change at any time, because the DAC only steers current and holds no state.
+  the MS replica's level, X at the load's VGS and the DAC's hold capacitor at its loop's level, and stage2 does not
+  drive G. PRE ends at END.
+- EN falling turns everything off at once and refills the wake capacitor. A low pulse of 10 ns or more gives a
+  full PRE on the next rising edge, a shorter one a shorter PRE, and one of about 2 ns none, while the bias has
+  had little time to fall. The supply coming up with EN already high gives no PRE either, and the loop then wakes
+  from its off state without the presets.
+- END has no hysteresis. Ripple of 40 mV at 50 MHz on VDDA made PRE chatter once near the trip point in a review
+  model of the timer; 20 mV did not.
+- TRIM may change at any time, because the DAC only steers current and holds no state. A code step while enabled
+  moves OUT through the sense loop's transient, and the step bench changes the code live so that the junction
+  figure covers it.
 
 ## Benches
 
@@ -124,15 +145,17 @@ carries only the macro's current. The decks read `{vcm}` and `{vsense}`.
 | offset | code 0, DC at 15 mV and 35 mV | offset_mv |
 | dac | DC sweep over the 31 codes at 25 mV, slope from 15 mV and 35 mV | min_step_mv, max_step_mv, range_pos_mv, range_neg_mv |
 | trim | search at the trim condition (5 mV, nearest 60 mV) on the same sample, then the code held at this corner | offset_trimmed_mv, offset_4mv_mv, code |
-| wake | codes 0, +15 and −15, each from a settled off state, then a second rise after a 100 ns low pulse | t_wake_us, vbs_fwd_max_v, vbs_fwd_nmos_max_v, vout_final_mv |
-| step | shunt steps 0, 25, 45, 5 and 25 mV | vout_settled_mv, vbs_fwd_max_v, vbs_fwd_nmos_max_v, t_settle_us |
+| wake | codes 0, +15 and −15 (or code 0 alone with codes=1), each from a settled off state, then a second rise after a 100 ns low pulse | t_wake_us, vbs_fwd_max_v, vout_final_mv |
+| step | shunt steps 0, 25, 45, 5 and 25 mV, then live trim changes 0 to −15, −15 to +7 and back | vout_settled_mv, vbs_fwd_max_v, t_settle_us |
 | stab | AC loop gain with G opened by a voltage injection | pm_deg, ugf_mhz, gm_db |
+| dacstab | AC loop gain of the DAC's reference loop, opened at dacdrive's input | pm_deg, ugf_mhz |
 | supply | transient, EN low and then high | iq_off_na, iq_on_ua |
 
 A bench must not pass because the circuit is dead, stuck or clipped. The wake deck holds code 0 to 12 × 25 mV
 within 5 %, and codes ±15 to their own settled operating point, which must lie within 0.05 V to 0.58 V and at least
 6 mV (input-referred) on its own side of code 0; otherwise it prints 99 µs. The dac deck fails any code whose output
 leaves 0.05 V to 0.58 V. The stab deck prints a failing margin when the loop gain at 100 Hz is below 20 dB or its
-phase is more than 30° from zero. The junction maxima cover the source and drain of every PMOS of the macro against
-its own well and of every NMOS against the substrate, from a list that tools/junctions.py writes from the cells.
+phase is more than 30° from zero. The junction maximum vbs_fwd_max_v covers the source and drain of every PMOS of the macro
+against its own well and of every NMOS against the substrate, from a list that tools/junctions.py writes into
+build/ from the schematics and, for the drawn blocks, from their extracted netlists.
 The supply bench counts the enabled current only when OUT reads 12 times the shunt voltage within 5 %.

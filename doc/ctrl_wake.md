@@ -32,7 +32,7 @@ Here bit_n is NAND(TRIM[k], ENA), pos_n is NAND(not TRIM4, ENA) and neg_n is NAN
 
 EN is inverted by an sg13g2_inv_1 into en_n. While EN is low, a 4/0.13 µm PMOS holds a 33 × 33 µm cap_cmim
 (1.6 pF) at VDDA. When EN rises, the PMOS opens and two stacked 0.5/0.13 µm NMOS switches let the capacitor run down
-through eight rppd legs (0.5 × 100 µm, 51 kΩ each). END is the NOR of en_n and the ramp, so it rises once the ramp
+through six rppd legs (0.5 × 100 µm, 51 kΩ each). END is the NOR of en_n and the ramp, so it rises once the ramp
 falls through the NOR's trip point (about 0.4 VDDA), after about one RC. A weak NMOS (0.3/0.13 µm) on END then pulls
 the ramp the rest of the way down, so the slow edge does not linger at the trip point. END falls two gate delays
 after EN whatever the state of the capacitor.
@@ -53,6 +53,12 @@ the resistor, and with EN low the discharge path is open.
 All figures come from the schematic, in hand decks with the kit models of each corner (tt: 1.2 V, 25 °C;
 slow_cold: ss, 1.08 V, 0 °C, res and cap wcs; fast_hot: ff, 1.32 V, 105 °C, res and cap bcs). These decks are not
 part of sign-off.
+
+The timer had eight legs in these runs (t_pre 0.41 µs to 0.585 µs). It now has six, which shortens t_pre by a
+quarter, because the DAC's preset made the bias, not the DAC, the last thing PRE waits for. With six legs, END rose
+0.362 µs after EN at tt, 0.435 µs at slow_cold, 0.307 µs at fast_hot, 0.445 µs at ss, 1.08 V, 105 °C with wcs
+passives, and 0.296 µs at ss, 1.08 V, 0 °C with bcs passives (hand runs of the whole macro at 25 mV, schematic).
+The table below is the eight-leg cell.
 
 The wake runs drive `wake` alone from a kit buffer on the same supply, with 20 fF on END. EN rises at 1 µs, falls
 at 3 µs for 100 ns, rises again and falls at 5 µs. The currents are VDDA averages over a late window of each state

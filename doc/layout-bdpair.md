@@ -4,6 +4,8 @@ The bulk-driven pair is a row of four n-wells, placed ABBA, inside a p-tap ring 
 and sit on IN_S, wells B and C hold side R and sit on IN_R. The block is 102.3 µm × 22.8 µm (2328 µm²) and is
 drawn by layout/bdpair.tcl from the kit's device generator.
 
+![bdpair layout, from its GDS by tools/layout_png.py](layout-bdpair.png)
+
 ## Floorplan and matching
 
 | Well | A | B | C | D |

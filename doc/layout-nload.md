@@ -3,6 +3,8 @@
 The mirror load is one row of six identical sg13_lv_nmos 6u/6u cells from the kit's generator, inside a p-tap ring
 on VSS. The block is 45.56 µm × 9.56 µm (435.6 µm²), drawn by layout/nload.tcl.
 
+![nload layout, from its GDS by tools/layout_png.py](layout-nload.png)
+
 ## Floorplan and matching
 
 From left to right the row holds a dummy, xd1, xo1, xo2, xd2 and a second dummy, so the two sides are placed ABBA:
@@ -26,7 +28,8 @@ Routing:
 - The VSS strips run down on Metal1 into the ring. Each dummy joins its gate contact to both of its strips.
 
 The ring is 0.9 µm or more from the row, and no N+ area lies farther than about 4.5 µm from it, so LU.b holds
-without a waiver. No metal is wide.
+without a waiver. The no bridge (1.16 µm wide) and the DS bus above it (0.4 µm) are wide Metal1, and the bridge
+stops 0.23 µm below the bus, over the 0.22 µm that the wide-metal rule asks for.
 
 | Port | Layer | Where (µm from the block centre) |
 |---|---|---|

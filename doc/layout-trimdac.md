@@ -4,6 +4,8 @@ The unit array of the trim DAC is 132 identical sg13_lv_nmos 0.6u/10u cells from
 poly contact on top, inside a p-tap ring on VSS. The block is 99.88 µm × 29.20 µm (2916.5 µm²), drawn by
 layout/trimdac.tcl.
 
+![trimdac layout, from its GDS by tools/layout_png.py](layout-trimdac.png)
+
 ## Floorplan and matching
 
 Every unit is its three devices stacked in one column, s1 at the bottom with its source on VSS. Six unit columns of

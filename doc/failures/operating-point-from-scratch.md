@@ -1,0 +1,33 @@
+# Operating points from scratch that did not converge
+
+In the sign-off spec run of the whole circuit (`signoff run signoff/caelis.toml`, run as the clean baseline of the
+faults check), two of about 260 DC runs with mismatch gave no value:
+- trim bench, tt, VCM = VDDA, sample 5: the operating point at 4 mV, after those at 15 mV and 35 mV had converged;
+- dac bench, slow_cold, VCM = VDDA, sample 18: the operating point at code +4.
+
+In both, dynamic and true gmin stepping, source stepping and the transient operating point all failed. The logs
+show the sense cell's rppd units (r3_cmc) warning of voltages far beyond their range, a singular matrix at an
+internal node of one of R2's units, and then NaN on every node: an iteration from scratch that ran away in the
+output chain. The circuit itself has a solution there: a DC sweep of the shunt source from 15 mV went through 4 mV
+smoothly (OUT 42.75 mV, an offset of -0.44 mV, hand run of the failing trim sample).
+
+## Cause
+
+Each point is an `op` from scratch, which in ngspice does not start from the previous solution. Nothing told the
+homotopy where OUT, N1, G and the eleven taps of R2 lie, and the rppd model does not survive the first Newton steps
+from zero there.
+
+## Attempts
+
+1. DC sweeps instead of separate operating points (the trim deck's three points from one sweep of the shunt source,
+   the dac deck's codes from a swept code source decoded to the pins). The trim case converged, but the code steps
+   of the dac deck still fell back to gmin stepping at every code, ran 1.7 times longer, and three of 40 slow_cold
+   samples failed in the transient fallback (`signoff sim signoff/caelis.toml dac --corner slow_cold --samples 20`).
+   Dropped.
+2. A hint for the output chain in benches/enabled.spice, which every deck with EN high includes: OUT at 12 times the
+   shunt voltage, N1 at RSN, G 0.4 V below the common mode, and each tap of R2 on the ideal divider. Both failing
+   runs then converge, in 3 s instead of a failure after 54 s (trim) and in 33 s (dac), with their decks unchanged.
+   Kept.
+
+The plain Newton iteration still fails from the hint, and ngspice always goes on to gmin stepping, so the enabled
+decks also set `.option noopiter`, which starts there: 27 s for the same dac run, results equal to 1e-7 mV.
