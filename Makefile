@@ -10,13 +10,14 @@ CONFIG = signoff/caelis.toml
 ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout junctions mc crossings
+.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings
 
 LAYOUTS = bdpair nload trimdac
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# every bench at the typical corner, with two mismatch samples where a row draws samples
-# (the fewest that signoff takes), and a table of the figures
+# every bench at the typical corner, at each row's conditions and at two mismatch samples (--samples 2, the
+# fewest that signoff takes: rows that draw samples take two, and each bench also runs two samples of its own),
+# and a table of the figures
 sim: check-generated junctions
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 2 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
@@ -62,29 +63,42 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 	$(MAGIC) $< < /dev/null
 	@test -s $@ || { echo "$< wrote no $@" >&2; exit 1; }
 
-# LONG SWEEPS, outside CI; each writes its record into doc/
+# the committed pictures doc/layout-BLOCK.png, from the GDS of `make layout`
+pictures: layout
+	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py
+
+# LONG SWEEPS, outside CI; each writes its record into doc/, failures too, and then fails if a row missed or a
+# run gave no value
 
 # 200 fixed-seed samples of the dac and offset benches at the trim condition
 MC_COMMAND = $(SIGNOFF) sim $(CONFIG) dac offset --corner tt --samples 200 --at vcm=1.1 -j $(JOBS) --out build/mc
+MC_TEXT = Schematic of the logic and the analog cells, with the drawn blocks extracted; tt, VCM 1.1 V, VDDA 1.2 V, \
+    25 C. A run that gives no value is listed at the end; doc/failures/operating-point-from-scratch.md explains the one known.
 mc: check-generated junctions
-	$(MC_COMMAND)
-	$(PYTHON) tools/sweep_report.py --config $(CONFIG) --values build/mc/spec/values.csv --by sample \
+	@mkdir -p build
+	status=0; $(MC_COMMAND) > build/mc.log 2>&1 || status=$$?; tail -n 30 build/mc.log; \
+	$(PYTHON) tools/sweep_report.py --config $(CONFIG) --values build/mc/spec/values.csv --runs build/mc/spec/dac \
+	    --log build/mc.log --by sample \
 	    --title "Monte Carlo run of the trim DAC and the offset" --command "$(MC_COMMAND)" \
-	    --text "Schematic of the logic and the analog cells, with the drawn blocks extracted; tt, VCM 1.1 V, VDDA 1.2 V, 25 C." \
-	    --output doc/monte-carlo.md
+	    --text "$(MC_TEXT)" --output doc/monte-carlo.md || exit 1; \
+	exit $$status
 
-# each block's benches once (two mismatch samples where a row draws them) at the crossings of the
-# specification's ranges that the three sign-off corners leave out
+# each block's benches at the crossings of the specification's ranges that the three sign-off corners leave out,
+# with --samples 2 as in sim: each row's conditions, two samples where a row draws them, and two samples of each
+# bench
 CROSSINGS = ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_cold_high_bcs,ff_hot_high_wcs,sf_cold_wcs,sf_hot_bcs,sf_cold_bcs,sf_hot_wcs,fs_cold_wcs,fs_hot_bcs,fs_cold_bcs,fs_hot_wcs
 CROSSING_RUNS = caelis:gain,offset,dac,stab,dacstab,supply,wake,step bdpair:cin nload:pole trimdac:gate
 crossings: check-generated junctions
-	for run in $(CROSSING_RUNS); do \
+	@mkdir -p build/crossings
+	status=0; for run in $(CROSSING_RUNS); do \
 	    config=$${run%%:*}; benches=$$(echo $${run#*:} | tr , ' '); \
 	    $(SIGNOFF) sim benches/crossings-$$config.toml $$benches --corner $(CROSSINGS) --samples 2 -j $(JOBS) \
-	        --out build/crossings/$$config || exit 1; \
-	done
+	        --out build/crossings/$$config > build/crossings/$$config.log 2>&1 || status=1; \
+	    tail -n 20 build/crossings/$$config.log; \
+	done; \
 	$(PYTHON) tools/sweep_report.py $(foreach config,caelis bdpair nload trimdac,--config benches/crossings-$(config).toml \
-	    --values build/crossings/$(config)/spec/values.csv) --by corner --every \
+	    --values build/crossings/$(config)/spec/values.csv --log build/crossings/$(config).log) --by corner --every \
 	    --title "Crossings" --command "make crossings (signoff sim benches/crossings-CONFIG.toml BENCHES --corner CROSSINGS --samples 2)" \
 	    --text "Crossings as named in benches/crossings-caelis.toml; schematic with the drawn blocks extracted." \
-	    --output doc/crossings.md
+	    --output doc/crossings.md || exit 1; \
+	exit $$status

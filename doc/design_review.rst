@@ -234,7 +234,9 @@ row or run that covers it.
        diode presets the hold capacitor and REF to their settled level, and the follower runs eight times
        stronger. The wake timer is a quarter shorter. Worst hand run on the schematic over tt, slow_cold,
        fast_hot, both VCM ends, codes 0 and ±15 and the crossings ss/105 °C/wcs and ss/0 °C/bcs: 1.58 µs
-       (doc/failures/dac-start.md).
+       (doc/failures/dac-start.md). With the drawn core extracted, the sign-off run (make signoff) gives
+       1.41 µs over the three corners and 1.61 µs at ss, 1.08 V, 105 °C (wakeup_slow_hot), and the crossing runs
+       at most 1.61 µs (doc/crossings.md).
      - wakeup (extracted core), wakeup_slow_hot
    * - 2
      - The G preset is a PTAT current sized for 25 mV at 25 °C; at 105 °C OUT reaches 380 mV during PRE and dips
@@ -264,7 +266,9 @@ row or run that covers it.
      - trim_step (0.970 mV) and trim_range_pos (12.53 mV) rest on 20 samples.
      - moderate
      - The unit grew from 0.3/30 µm to 0.6/30 µm (1.92 % to 1.61 % σ in a hand mismatch run). make mc runs the
-       dac and offset benches with 200 fixed-seed samples at the trim condition.
+       dac and offset benches with 200 fixed-seed samples at the trim condition: trim_step at most 0.972 mV and
+       trim_range_pos at least 12.53 mV over 199 samples; sample 83 gives no value (no operating point at one
+       code, doc/failures/operating-point-from-scratch.md).
      - doc/monte-carlo.md
    * - 6
      - With TRIM4 and TRIM3 falling together while enabled, the stack node inside TN3's NOR rises 0.236 V above

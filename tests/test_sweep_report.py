@@ -115,3 +115,80 @@ def test_garbled_configuration_fails(tmp_path):
     config.write_text("[[spec]\nname = ")
     with pytest.raises(sweep_report.ReportError):
         sweep_report.read_rows(config)
+
+
+def test_runs_without_a_value_are_listed(tmp_path):
+    values = values_file(tmp_path, ["step,tt sample 1,0.9,mV,schematic"])
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    log = tmp_path / "sim.log"
+    log.write_text("dac tt mismatch: max_step_mv=0.9\n"
+                   "row step, met on the schematic: 0.9 mV (at most 1) at tt sample 1\n"
+                   "row range, not measured: 1 of 2 runs gave no value: at tt sample 2, ngspice: Error\n")
+    output = tmp_path / "report.md"
+    sweep_report.main(["--config", str(config), "--values", str(values), "--by", "sample", "--title", "T",
+                       "--command", "c", "--log", str(log), "--output", str(output)])
+    text = output.read_text()
+    assert "## Runs without a value" in text
+    assert "- row range, not measured: 1 of 2 runs gave no value" in text
+    assert "row step, met" not in text
+
+
+def test_log_without_verdicts_fails(tmp_path):
+    values = values_file(tmp_path, ["step,tt sample 1,0.9,mV,schematic"])
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    log = tmp_path / "sim.log"
+    log.write_text("Traceback (most recent call last):\n")
+    with pytest.raises(sweep_report.ReportError, match="not the output of a sweep"):
+        sweep_report.main(["--config", str(config), "--values", str(values), "--by", "sample", "--title", "T",
+                           "--command", "c", "--log", str(log), "--output", str(tmp_path / "r.md")])
+    with pytest.raises(sweep_report.ReportError, match="no such sweep output"):
+        sweep_report.main(["--config", str(config), "--values", str(values), "--by", "sample", "--title", "T",
+                           "--command", "c", "--log", str(tmp_path / "none.log"), "--output", str(tmp_path / "r.md")])
+
+
+def run_folder(tmp_path, runs):
+    folder = tmp_path / "dac"
+    for name, text in runs.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(text)
+    return folder
+
+
+def test_runs_give_the_figures_of_good_runs_and_name_the_failed(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    folder = run_folder(tmp_path, {
+        "tt_vcm_1.1_sample_1": "Circuit: x\nmin_step_mv = 0.8\nmax_step_mv = 9.1e-01\nrange_pos_mv = 12.5\n",
+        "tt_vcm_1.1_sample_2": "Note: x\nError: Transient op failed, timestep too small\n",
+        "tt_vcm_1.1_sample_3": "max_step_mv = 1.02\nrange_pos_mv = 11.9\n",
+    })
+    values, failed = sweep_report.read_runs(folder, [config])
+    assert sorted(values) == [("range", "tt_vcm_1.1 sample 1", 12.5), ("range", "tt_vcm_1.1 sample 3", 11.9),
+                              ("step", "tt_vcm_1.1 sample 1", 0.91), ("step", "tt_vcm_1.1 sample 3", 1.02)]
+    assert failed == ["tt_vcm_1.1 sample 2"]
+    lines = sweep_report.summarise(sweep_report.read_rows(config), values, "sample")
+    assert lines[0] == "| step | at most 1 | 2 | 1.02 mV | tt_vcm_1.1 sample 3 | 1 | missed |"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("min_step_mv = 0.8\n", "no value printed for max_step_mv"),
+    ("max_step_mv = 0.8\nrange_pos_mv = abc\n", "not a number"),
+])
+def test_garbled_run_logs_fail(tmp_path, text, message):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    folder = run_folder(tmp_path, {"tt_sample_1": text})
+    with pytest.raises(sweep_report.ReportError, match=message):
+        sweep_report.read_runs(folder, [config])
+
+
+def test_missing_run_folder_or_log_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    with pytest.raises(sweep_report.ReportError, match="no such run folder"):
+        sweep_report.read_runs(tmp_path / "dac", [config])
+    (tmp_path / "dac" / "tt_sample_1").mkdir(parents=True)
+    with pytest.raises(sweep_report.ReportError, match="missing"):
+        sweep_report.read_runs(tmp_path / "dac", [config])

@@ -18,9 +18,9 @@ class ReportError(Exception):
     pass
 
 
-def read_rows(config):
-    """{row name: (min, max, unit, stretch)} from a configuration and every file it includes."""
-    rows = {}
+def read_specs(config):
+    """Every [[spec]] table of a configuration and of every file it includes."""
+    specs = []
     seen = set()
 
     def read(path):
@@ -35,11 +35,58 @@ def read_rows(config):
             raise ReportError(f"{path}: {error}") from error
         for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
             read(ROOT / include)
-        for spec in data.get("spec", []):
-            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("stretch", False))
+        specs.extend(data.get("spec", []))
 
     read(config)
-    return rows
+    return specs
+
+
+def read_rows(config):
+    """{row name: (min, max, unit, stretch)} from a configuration and every file it includes."""
+    return {spec["name"]: (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("stretch", False))
+            for spec in read_specs(config)}
+
+
+# An ngspice error voids a run, as it does in signoff (these are the error lines of ngspice's own that this
+# project's failed runs printed, not all of signoff's patterns); such a run gives no figure here.
+NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small")
+PRINTED = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_runs(folder, configs):
+    """[(row, where, value)] read from the run logs of one bench's folder of a sweep (folder name = bench name),
+    for the rows whose figure the bench prints, and the names of the runs that gave no figure. For a row with a
+    failed run, signoff keeps no value at all, so the record reads the other runs' figures from their logs."""
+    if not folder.is_dir():
+        raise ReportError(f"{folder}: no such run folder")
+    bench = folder.name
+    figures = {spec["name"]: spec["figure"].split(".", 1)[1] for config in configs for spec in read_specs(config)
+               if spec.get("figure", "").startswith(bench + ".")}
+    if not figures:
+        raise ReportError(f"{folder}: no row reads a figure of a bench named {bench}")
+    values, failed = [], []
+    runs = sorted(path for path in folder.iterdir() if path.is_dir())
+    if not runs:
+        raise ReportError(f"{folder}: no runs")
+    for run in runs:
+        log = run / "run.log"
+        if not log.is_file():
+            raise ReportError(f"{log}: missing")
+        text = log.read_text(errors="replace")
+        where = re.sub(r"_sample_(\d+)$", r" sample \1", run.name)
+        if NGSPICE_ERROR.search(text):
+            failed.append(where)
+            continue
+        printed = {name: value for name, value in PRINTED.findall(text)}
+        for row, name in figures.items():
+            if name not in printed:
+                raise ReportError(f"{log}: no value printed for {name}")
+            try:
+                value = float(printed[name])
+            except ValueError:
+                raise ReportError(f"{log}: {name} = {printed[name]!r} is not a number") from None
+            values.append((row, where, value))
+    return values, failed
 
 
 def read_values(path):
@@ -62,6 +109,17 @@ def read_values(path):
     if not values:
         raise ReportError(f"{path}: no figures")
     return values
+
+
+def read_unmeasured(path):
+    """The lines of a `signoff sim` output that report runs without a value, as printed."""
+    if not path.is_file():
+        raise ReportError(f"{path}: no such sweep output")
+    lines = path.read_text(errors="replace").splitlines()
+    verdicts = [line for line in lines if re.match(r"row \S+, ", line)]
+    if not verdicts:
+        raise ReportError(f"{path}: no 'row NAME, ...' verdict lines, so it is not the output of a sweep")
+    return [line for line in verdicts if re.match(r"row \S+, not measured", line)]
 
 
 def fails(value, low, high):
@@ -132,6 +190,10 @@ def main(argv=None):
     parser.add_argument("--title", required=True)
     parser.add_argument("--command", required=True, help="the command that made the values")
     parser.add_argument("--text", default="", help="a paragraph before the table")
+    parser.add_argument("--runs", type=Path, action="append", default=[],
+                        help="a bench's folder of run folders, whose logs give that bench's rows (in place of the values)")
+    parser.add_argument("--log", type=Path, action="append", default=[],
+                        help="the printed output of a sweep, whose runs without a value are listed")
     parser.add_argument("--every", action="store_true", help="list every figure after the table")
     parser.add_argument("--output", type=Path, required=True)
     args = parser.parse_args(argv)
@@ -139,11 +201,25 @@ def main(argv=None):
     for config in args.config:
         rows.update(read_rows(config))
     values = [entry for path in args.values for entry in read_values(path)]
+    failed_runs = []
+    for folder in args.runs:
+        found, failed = read_runs(folder, args.config)
+        covered = {row for row, _, _ in found}
+        values = [entry for entry in values if entry[0] not in covered] + found
+        failed_runs += [f"{folder.name} {where}" for where in failed]
     lines = [f"# {args.title}", ""]
     if args.text:
         lines += [args.text, ""]
     lines += [f"Made by `{args.command}` (written by tools/sweep_report.py).", ""]
     lines += HEADERS[args.by] + summarise(rows, values, args.by)
+    if args.runs:
+        lines += ["", f"The rows of {', '.join(folder.name for folder in args.runs)} were read from the runs' logs, "
+                  "because signoff keeps no value of a row that has a failed run. Runs with an ngspice error: "
+                  + (", ".join(failed_runs) if failed_runs else "none") + "."]
+    if args.log:
+        unmeasured = [line for path in args.log for line in read_unmeasured(path)]
+        lines += ["", "## Runs without a value", ""]
+        lines += [f"- {line}" for line in unmeasured] if unmeasured else ["Every run gave its figures."]
     if args.every:
         lines += ["", "## Every figure", "", "| Row | Where | Value |", "|---|---|---|"]
         lines += [f"| {row} | {where} | {value:.5g} {rows[row][2]} |" for row, where, value in values]

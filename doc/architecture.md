@@ -143,19 +143,22 @@ carries only the macro's current. The decks read `{vcm}` and `{vsense}`.
 |---|---|---|
 | gain | DC sweep 50 mV to 10 mV | gain_error_pct, vout_fs_mv, headroom figures |
 | offset | code 0, DC at 15 mV and 35 mV | offset_mv |
-| dac | DC sweep over the 31 codes at 25 mV, slope from 15 mV and 35 mV | min_step_mv, max_step_mv, range_pos_mv, range_neg_mv |
+| dac | an operating point at each of the 31 codes at 25 mV, slope from 15 mV and 35 mV | min_step_mv, max_step_mv, range_pos_mv, range_neg_mv |
 | trim | search at the trim condition (5 mV, nearest 60 mV) on the same sample, then the code held at this corner | offset_trimmed_mv, offset_4mv_mv, code |
 | wake | codes 0, +15 and −15 (or code 0 alone with codes=1), each from a settled off state, then a second rise after a 100 ns low pulse | t_wake_us, vbs_fwd_max_v, vout_final_mv |
-| step | shunt steps 0, 25, 45, 5 and 25 mV, then live trim changes 0 to −15, −15 to +7 and back | vout_settled_mv, vbs_fwd_max_v, t_settle_us |
+| step | shunt steps 0, 25, 45, 5 and 25 mV, then live trim changes 0 to −15, −15 to +7 and back, then EN falls | vout_settled_mv, vbs_fwd_max_v, t_settle_us |
 | stab | AC loop gain with G opened by a voltage injection | pm_deg, ugf_mhz, gm_db |
 | dacstab | AC loop gain of the DAC's reference loop, opened at dacdrive's input | pm_deg, ugf_mhz |
 | supply | transient, EN low and then high | iq_off_na, iq_on_ua |
 
 A bench must not pass because the circuit is dead, stuck or clipped. The wake deck holds code 0 to 12 × 25 mV
 within 5 %, and codes ±15 to their own settled operating point, which must lie within 0.05 V to 0.58 V and at least
-6 mV (input-referred) on its own side of code 0; otherwise it prints 99 µs. The dac deck fails any code whose output
+6 mV (input-referred) on its own side of code 0; otherwise it prints 99 µs, and once code 0 has printed 99 µs codes ±15 are not run (it says so in its log). The dac deck fails any code whose output
 leaves 0.05 V to 0.58 V. The stab deck prints a failing margin when the loop gain at 100 Hz is below 20 dB or its
 phase is more than 30° from zero. The junction maximum vbs_fwd_max_v covers the source and drain of every PMOS of the macro
 against its own well and of every NMOS against the substrate, from a list that tools/junctions.py writes into
 build/ from the schematics and, for the drawn blocks, from their extracted netlists.
 The supply bench counts the enabled current only when OUT reads 12 times the shunt voltage within 5 %.
+Every deck with EN high includes benches/enabled.spice, which starts the operating point near the enabled state
+(logic levels, the DAC's reference loop, the output chain) and sets `.option noopiter`; the result is the
+circuit's own (doc/failures/operating-point-from-scratch.md).

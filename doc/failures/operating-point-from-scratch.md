@@ -28,6 +28,16 @@ from zero there.
    shunt voltage, N1 at RSN, G 0.4 V below the common mode, and each tap of R2 on the ideal divider. Both failing
    runs then converge, in 3 s instead of a failure after 54 s (trim) and in 33 s (dac), with their decks unchanged.
    Kept.
+3. The 200-sample run of the dac bench at tt (`make mc`) then failed once, at code -9 of sample 83, the same way
+   (trouble at RSN). Hints for the amplifier's own nodes as well (the tail, the pair's gates and drains, BP, BN and
+   stage2's load drain, at their tt levels) made that run converge in 3 s, but in the whole 200-sample rerun two
+   other samples failed instead (62 at code +15 and 145 at code -13, trouble at the bench's IREF mirror), which
+   had converged before. A hint moves the homotopy's path rather than making it safe, so this one was dropped and
+   the hints stand as in attempt 2, under which the three sign-off corners converged in every run.
+
+The failure is not solved: about one sample in 200 still gives no value at some code. The 200-sample record
+(doc/monte-carlo.md) lists it; a path to the operating point that does not depend on where ngspice starts (a code
+sweep that follows the circuit continuously from code 0) is left open.
 
 The plain Newton iteration still fails from the hint, and ngspice always goes on to gmin stepping, so the enabled
 decks also set `.option noopiter`, which starts there: 27 s for the same dac run, results equal to 1e-7 mV.
