@@ -84,21 +84,23 @@ mc: check-generated junctions
 	exit $$status
 
 # each block's benches at the crossings of the specification's ranges that the three sign-off corners leave out,
-# with --samples 2 as in sim: each row's conditions, two samples where a row draws them, and two samples of each
-# bench
+# for caelis with --samples 2 as in sim (each row's conditions, two samples where a row draws them, and two samples
+# of each bench); the drawn blocks' rows draw no samples, and their decks have no supply, which signoff sim's own
+# sample runs ask for, so they run without
 CROSSINGS = ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_cold_high_bcs,ff_hot_high_wcs,sf_cold_wcs,sf_hot_bcs,sf_cold_bcs,sf_hot_wcs,fs_cold_wcs,fs_hot_bcs,fs_cold_bcs,fs_hot_wcs
 CROSSING_RUNS = caelis:gain,offset,dac,stab,dacstab,supply,wake,step bdpair:cin nload:pole trimdac:gate
 crossings: check-generated junctions
 	@mkdir -p build/crossings
 	status=0; for run in $(CROSSING_RUNS); do \
 	    config=$${run%%:*}; benches=$$(echo $${run#*:} | tr , ' '); \
-	    $(SIGNOFF) sim benches/crossings-$$config.toml $$benches --corner $(CROSSINGS) --samples 2 -j $(JOBS) \
+	    samples=$$(test $$config = caelis && echo --samples 2); \
+	    $(SIGNOFF) sim benches/crossings-$$config.toml $$benches --corner $(CROSSINGS) $$samples -j $(JOBS) \
 	        --out build/crossings/$$config > build/crossings/$$config.log 2>&1 || status=1; \
 	    tail -n 20 build/crossings/$$config.log; \
 	done; \
 	$(PYTHON) tools/sweep_report.py $(foreach config,caelis bdpair nload trimdac,--config benches/crossings-$(config).toml \
 	    --values build/crossings/$(config)/spec/values.csv --log build/crossings/$(config).log) --by corner --every \
-	    --title "Crossings" --command "make crossings (signoff sim benches/crossings-CONFIG.toml BENCHES --corner CROSSINGS --samples 2)" \
+	    --title "Crossings" --command "make crossings (signoff sim benches/crossings-CONFIG.toml BENCHES --corner CROSSINGS, --samples 2 for caelis)" \
 	    --text "Crossings as named in benches/crossings-caelis.toml; schematic with the drawn blocks extracted." \
 	    --output doc/crossings.md || exit 1; \
 	exit $$status

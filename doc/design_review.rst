@@ -310,7 +310,8 @@ changed plan (doc/architecture.md) and simulated parts of it with the kit's mode
        0.296 µs while the bias needs about 0.35 µs, so the presets are incomplete when PRE ends.
      - serious
      - Not changed. The presets then help less, but the loop still wakes in time: the worst hand run there was
-       1.57 µs on the schematic (code −15, VCM at VDDA), and the crossing is in make crossings. An end of PRE
+       1.57 µs on the schematic (code −15, VCM at VDDA), and make crossings gives 1.56 µs there with the drawn
+       core extracted (doc/crossings.md). An end of PRE
        that waits for the bias would remove the dependence and is left for later work.
      - doc/crossings.md (ss_cold_bcs)
    * - 2

@@ -7,6 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import sweep_report  # noqa: E402
 
 CONFIG = """
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "slow_cold"
+
 [[spec]]
 name = "step"
 figure = "dac.max_step_mv"
@@ -165,11 +171,30 @@ def test_runs_give_the_figures_of_good_runs_and_name_the_failed(tmp_path):
         "tt_vcm_1.1_sample_3": "max_step_mv = 1.02\nrange_pos_mv = 11.9\n",
     })
     values, failed = sweep_report.read_runs(folder, [config])
-    assert sorted(values) == [("range", "tt_vcm_1.1 sample 1", 12.5), ("range", "tt_vcm_1.1 sample 3", 11.9),
-                              ("step", "tt_vcm_1.1 sample 1", 0.91), ("step", "tt_vcm_1.1 sample 3", 1.02)]
-    assert failed == ["tt_vcm_1.1 sample 2"]
+    assert sorted(values) == [("range", "tt vcm_1.1 sample 1", 12.5), ("range", "tt vcm_1.1 sample 3", 11.9),
+                              ("step", "tt vcm_1.1 sample 1", 0.91), ("step", "tt vcm_1.1 sample 3", 1.02)]
+    assert failed == ["tt vcm_1.1 sample 2"]
     lines = sweep_report.summarise(sweep_report.read_rows(config), values, "sample")
-    assert lines[0] == "| step | at most 1 | 2 | 1.02 mV | tt_vcm_1.1 sample 3 | 1 | missed |"
+    assert lines[0] == "| step | at most 1 | 2 | 1.02 mV | tt vcm_1.1 sample 3 | 1 | missed |"
+
+
+def test_runs_at_several_conditions_fail(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    folder = run_folder(tmp_path, {
+        "tt_vcm_1.1_sample_1": "max_step_mv = 0.9\nrange_pos_mv = 12.5\n",
+        "tt_vcm_0.95_sample_1": "max_step_mv = 0.9\nrange_pos_mv = 12.5\n",
+    })
+    with pytest.raises(sweep_report.ReportError, match="several conditions"):
+        sweep_report.read_runs(folder, [config])
+
+
+def test_run_of_an_unknown_corner_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    folder = run_folder(tmp_path, {"nokit_sample_1": "max_step_mv = 0.9\nrange_pos_mv = 12.5\n"})
+    with pytest.raises(sweep_report.ReportError, match="no corner"):
+        sweep_report.read_runs(folder, [config])
 
 
 @pytest.mark.parametrize("text, message", [

@@ -20,6 +20,11 @@ class ReportError(Exception):
 
 def read_specs(config):
     """Every [[spec]] table of a configuration and of every file it includes."""
+    return read_tables(config, "spec")
+
+
+def read_tables(config, kind):
+    """Every [[KIND]] table of a configuration and of every file it includes."""
     specs = []
     seen = set()
 
@@ -35,7 +40,7 @@ def read_specs(config):
             raise ReportError(f"{path}: {error}") from error
         for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
             read(ROOT / include)
-        specs.extend(data.get("spec", []))
+        specs.extend(data.get(kind, []))
 
     read(config)
     return specs
@@ -64,6 +69,7 @@ def read_runs(folder, configs):
                if spec.get("figure", "").startswith(bench + ".")}
     if not figures:
         raise ReportError(f"{folder}: no row reads a figure of a bench named {bench}")
+    corners = {corner["name"] for config in configs for corner in read_tables(config, "corner")}
     values, failed = [], []
     runs = sorted(path for path in folder.iterdir() if path.is_dir())
     if not runs:
@@ -73,7 +79,11 @@ def read_runs(folder, configs):
         if not log.is_file():
             raise ReportError(f"{log}: missing")
         text = log.read_text(errors="replace")
-        where = re.sub(r"_sample_(\d+)$", r" sample \1", run.name)
+        corner = max((name for name in corners if run.name == name or run.name.startswith(name + "_")), key=len,
+                     default=None)
+        if corner is None:
+            raise ReportError(f"{run}: the run's name starts with no corner of the configuration")
+        where = " ".join(filter(None, [corner, re.sub(r"_?sample_(\d+)$", r" sample \1", run.name[len(corner) + 1:])]))
         if NGSPICE_ERROR.search(text):
             failed.append(where)
             continue
@@ -86,6 +96,11 @@ def read_runs(folder, configs):
             except ValueError:
                 raise ReportError(f"{log}: {name} = {printed[name]!r} is not a number") from None
             values.append((row, where, value))
+    conditions = {re.sub(r"^\S+ ?|sample \d+$", "", where).strip() for where in
+                  [entry[1] for entry in values] + failed}
+    if len(conditions) > 1:
+        raise ReportError(f"{folder}: the runs are at several conditions ({', '.join(sorted(conditions))}), and which "
+                          "run belongs to which row is signoff's to say; read runs of one condition only")
     return values, failed
 
 
@@ -191,7 +206,8 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command that made the values")
     parser.add_argument("--text", default="", help="a paragraph before the table")
     parser.add_argument("--runs", type=Path, action="append", default=[],
-                        help="a bench's folder of run folders, whose logs give that bench's rows (in place of the values)")
+                        help="a bench's folder of run folders, all at one condition (as in make mc), whose logs give that bench's "
+                             "rows in place of the values")
     parser.add_argument("--log", type=Path, action="append", default=[],
                         help="the printed output of a sweep, whose runs without a value are listed")
     parser.add_argument("--every", action="store_true", help="list every figure after the table")

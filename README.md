@@ -91,8 +91,11 @@ layout_rules row. The caelis run took 28 minutes of spec and 1 minute of faults 
 sweep.
 
 The crossings of the specification's ranges beyond the three corners are in doc/crossings.md and 200 fixed-seed
-samples of the trim DAC and the offset in doc/monte-carlo.md, each with the command that made it. In the 200-sample
-run (tt, trim condition, drawn core extracted) trim_step is at most 0.972 mV, trim_range_pos at least 12.53 mV,
+samples of the trim DAC and the offset in doc/monte-carlo.md, each with the command that made it. At the 13
+crossings (drawn core extracted) every row that the specification judges at every corner holds: wake-up at most 1.61 µs (ss, 1.08 V, 105 °C, wcs), phase margin
+at least 65.2°, the DAC loop's at least 61.9°, junctions at most 0.214 V, gain error within −0.65 %; one dac run
+(sf, 0 °C, wcs, sample 2) gives no value, for the reason below. In the
+200-sample run (tt, trim condition, drawn core extracted) trim_step is at most 0.972 mV, trim_range_pos at least 12.53 mV,
 trim_range_neg at least 12.74 mV and the smallest step 0.771 mV over 199 samples, and offset_untrimmed lies within
 −6.10 mV to 4.07 mV over 200; the dac bench gives no value for sample 83, where ngspice finds no operating point at
 one code (doc/failures/operating-point-from-scratch.md).

@@ -7,13 +7,13 @@ Made by `signoff sim signoff/caelis.toml dac offset --corner tt --samples 200 --
 | Row | Limit | Samples | Worst | Where | Failing samples | Status |
 |---|---|---|---|---|---|---|
 | offset_untrimmed | at least -12, at most 12 | 200 | -6.096 mV | tt vcm=1.1 sample 110 | 0 | met |
-| trim_monotonic | at least 0 | 199 | 0.771 mV | tt_vcm_1.1 sample 70 | 0 | met |
-| trim_range_pos | at least 12 | 199 | 12.53 mV | tt_vcm_1.1 sample 13 | 0 | met |
-| trim_range_neg | at least 12 | 199 | 12.74 mV | tt_vcm_1.1 sample 141 | 0 | met |
-| trim_step | at most 1 | 199 | 0.9723 mV | tt_vcm_1.1 sample 191 | 0 | met |
+| trim_monotonic | at least 0 | 199 | 0.771 mV | tt vcm_1.1 sample 70 | 0 | met |
+| trim_range_pos | at least 12 | 199 | 12.53 mV | tt vcm_1.1 sample 13 | 0 | met |
+| trim_range_neg | at least 12 | 199 | 12.74 mV | tt vcm_1.1 sample 141 | 0 | met |
+| trim_step | at most 1 | 199 | 0.9723 mV | tt vcm_1.1 sample 191 | 0 | met |
 | offset_systematic | at least -0.5, at most 0.5 | 1 | 0.04865 mV | tt vcm=1.1 | 0 | met |
 
-The rows of dac were read from the runs' logs, because signoff keeps no value of a row that has a failed run. Runs with an ngspice error: dac tt_vcm_1.1 sample 83.
+The rows of dac were read from the runs' logs, because signoff keeps no value of a row that has a failed run. Runs with an ngspice error: dac tt vcm_1.1 sample 83.
 
 ## Runs without a value
 
