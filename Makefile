@@ -89,6 +89,10 @@ mc: check-generated junctions
 # sample runs ask for, so they run without
 CROSSINGS = ss_cold_bcs,ss_hot_wcs,ff_hot_low_bcs,ff_cold_high_bcs,ff_hot_high_wcs,sf_cold_wcs,sf_hot_bcs,sf_cold_bcs,sf_hot_wcs,fs_cold_wcs,fs_hot_bcs,fs_cold_bcs,fs_hot_wcs
 CROSSING_RUNS = caelis:gain,offset,dac,stab,dacstab,supply,wake,step bdpair:cin nload:pole trimdac:gate
+CROSSING_TEXT = Crossings as named in benches/crossings-caelis.toml; schematic with the drawn blocks extracted. Every \
+    row of caelis and of the three drawn blocks was run at each crossing, also the rows that the specification sets at \
+    the trim condition or at one corner (trim_range, trim_step, iq_on, iq_off, function_typ), which are shown here as \
+    figures and judged only where the specification sets them.
 crossings: check-generated junctions
 	@mkdir -p build/crossings
 	status=0; for run in $(CROSSING_RUNS); do \
@@ -101,6 +105,6 @@ crossings: check-generated junctions
 	$(PYTHON) tools/sweep_report.py $(foreach config,caelis bdpair nload trimdac,--config benches/crossings-$(config).toml \
 	    --values build/crossings/$(config)/spec/values.csv --log build/crossings/$(config).log) --by corner --every \
 	    --title "Crossings" --command "make crossings (signoff sim benches/crossings-CONFIG.toml BENCHES --corner CROSSINGS, --samples 2 for caelis)" \
-	    --text "Crossings as named in benches/crossings-caelis.toml; schematic with the drawn blocks extracted." \
+	    --text "$(CROSSING_TEXT)" \
 	    --output doc/crossings.md || exit 1; \
 	exit $$status

@@ -154,6 +154,13 @@ def test_log_without_verdicts_fails(tmp_path):
                            "--command", "c", "--log", str(tmp_path / "none.log"), "--output", str(tmp_path / "r.md")])
 
 
+@pytest.fixture
+def config(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text(CONFIG)
+    return path
+
+
 def run_folder(tmp_path, runs):
     folder = tmp_path / "dac"
     for name, text in runs.items():
@@ -162,9 +169,7 @@ def run_folder(tmp_path, runs):
     return folder
 
 
-def test_runs_give_the_figures_of_good_runs_and_name_the_failed(tmp_path):
-    config = tmp_path / "config.toml"
-    config.write_text(CONFIG)
+def test_runs_give_the_figures_of_good_runs_and_name_the_failed(tmp_path, config):
     folder = run_folder(tmp_path, {
         "tt_vcm_1.1_sample_1": "Circuit: x\nmin_step_mv = 0.8\nmax_step_mv = 9.1e-01\nrange_pos_mv = 12.5\n",
         "tt_vcm_1.1_sample_2": "Note: x\nError: Transient op failed, timestep too small\n",
@@ -178,9 +183,7 @@ def test_runs_give_the_figures_of_good_runs_and_name_the_failed(tmp_path):
     assert lines[0] == "| step | at most 1 | 2 | 1.02 mV | tt vcm_1.1 sample 3 | 1 | missed |"
 
 
-def test_runs_at_several_conditions_fail(tmp_path):
-    config = tmp_path / "config.toml"
-    config.write_text(CONFIG)
+def test_runs_at_several_conditions_fail(tmp_path, config):
     folder = run_folder(tmp_path, {
         "tt_vcm_1.1_sample_1": "max_step_mv = 0.9\nrange_pos_mv = 12.5\n",
         "tt_vcm_0.95_sample_1": "max_step_mv = 0.9\nrange_pos_mv = 12.5\n",
@@ -189,10 +192,8 @@ def test_runs_at_several_conditions_fail(tmp_path):
         sweep_report.read_runs(folder, [config])
 
 
-def test_run_of_an_unknown_corner_fails(tmp_path):
-    config = tmp_path / "config.toml"
-    config.write_text(CONFIG)
-    folder = run_folder(tmp_path, {"nokit_sample_1": "max_step_mv = 0.9\nrange_pos_mv = 12.5\n"})
+def test_run_of_an_unknown_corner_fails(tmp_path, config):
+    folder = run_folder(tmp_path, {"hot_sample_1": "max_step_mv = 0.9\nrange_pos_mv = 12.5\n"})
     with pytest.raises(sweep_report.ReportError, match="no corner"):
         sweep_report.read_runs(folder, [config])
 
@@ -201,17 +202,13 @@ def test_run_of_an_unknown_corner_fails(tmp_path):
     ("min_step_mv = 0.8\n", "no value printed for max_step_mv"),
     ("max_step_mv = 0.8\nrange_pos_mv = abc\n", "not a number"),
 ])
-def test_garbled_run_logs_fail(tmp_path, text, message):
-    config = tmp_path / "config.toml"
-    config.write_text(CONFIG)
+def test_garbled_run_logs_fail(tmp_path, config, text, message):
     folder = run_folder(tmp_path, {"tt_sample_1": text})
     with pytest.raises(sweep_report.ReportError, match=message):
         sweep_report.read_runs(folder, [config])
 
 
-def test_missing_run_folder_or_log_fails(tmp_path):
-    config = tmp_path / "config.toml"
-    config.write_text(CONFIG)
+def test_missing_run_folder_or_log_fails(tmp_path, config):
     with pytest.raises(sweep_report.ReportError, match="no such run folder"):
         sweep_report.read_runs(tmp_path / "dac", [config])
     (tmp_path / "dac" / "tt_sample_1").mkdir(parents=True)
