@@ -81,12 +81,12 @@ def circle(radius):
     ])
 
 
-def untied_n_active(layout, top):
-    active = shapes(layout, top, ACTIVE)
-    p_implant = shapes(layout, top, P_IMPLANT)
-    wells = shapes(layout, top, NWELL) + shapes(layout, top, PWELL_BLOCK)
+def untied_n_active(layout, region):
+    active = region[ACTIVE]
+    p_implant = region[P_IMPLANT]
+    wells = region[NWELL] + region[PWELL_BLOCK]
 
-    n_active = (active - p_implant - shapes(layout, top, N_IMPLANT_BLOCK) - wells).merged()
+    n_active = (active - p_implant - region[N_IMPLANT_BLOCK] - wells).merged()
     ties = ((active & p_implant) - wells).merged()
     if ties.is_empty():
         return n_active
@@ -130,18 +130,20 @@ def check_ports(layout, top, netlist):
 
 
 def measure(layout, top):
-    read = [ACTIVE, N_IMPLANT_BLOCK, P_IMPLANT, NWELL, PWELL_BLOCK, *METAL.values()]
-    if all(shapes(layout, top, layer).is_empty() for layer in read):
+    # each layer merged once, for every rule that reads it
+    region = {layer: shapes(layout, top, layer)
+              for layer in [ACTIVE, N_IMPLANT_BLOCK, P_IMPLANT, NWELL, PWELL_BLOCK, *METAL.values()]}
+    if all(layer.is_empty() for layer in region.values()):
         raise RuleError(f"the top cell {top.name} holds no shape on Activ, the implants, the wells or the metals")
 
     figures = {}
-    untied = untied_n_active(layout, top)
+    untied = untied_n_active(layout, region)
     figures["lu_b_violations"] = untied.count()
     figures["lu_b_area_um2"] = untied.area() * layout.dbu ** 2
 
     metal_total = 0
     for name, layers, width, run, space in WIDE_METAL:
-        count = sum(wide_space_markers(layout, shapes(layout, top, METAL[layer]), width, run, space).count()
+        count = sum(wide_space_markers(layout, region[METAL[layer]], width, run, space).count()
                     for layer in layers)
         figures[name] = count
         metal_total += count
