@@ -10,7 +10,7 @@ CONFIG = signoff/caelis.toml
 ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings
+.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings datasheet
 
 LAYOUTS = bdpair nload trimdac
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -66,6 +66,14 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 # the committed pictures doc/layout-BLOCK.png, from the GDS of `make layout`
 pictures: layout
 	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py
+
+# the datasheet's curves doc/datasheet-*.png, from the sign-off run that `make signoff` leaves in build/signoff/caelis
+# and from a run of the events deck (a live trim change and a short EN glitch), which no row reads
+datasheet: check-generated junctions
+	@test -f build/signoff/caelis/spec/values.csv || { echo "datasheet: run make signoff first" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) events --corner tt --out build/events
+	$(PYTHON) tools/datasheet_plots.py --run build/signoff/caelis --events build/events \
+	    --source "schematic, drawn core extracted" --output doc
 
 # LONG SWEEPS, outside CI; each writes its record into doc/, failures too, and then fails if a row missed or a
 # run gave no value

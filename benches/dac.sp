@@ -73,6 +73,15 @@ while k lt 31
   let k = k + 1
 end
 
+* OFFSET AGAINST CODE FOR THE DATASHEET
+* The vectors have no scale, so they are printed to a file rather than written with wrdata.
+let codes = vector(31) - 15
+let offset_mv = offset * 1000
+set nobreak
+set width=200
+set numdgt=8
+print codes offset_mv vout > codes.txt
+
 * FIGURES
 let step = offset[1,30] - offset[0,29]
 let min_step_mv = vecmin(step) * 1000

@@ -33,6 +33,11 @@ let gain_error_pct = (slope / 12 - 1) * 100
 let vout_fs_mv = vout[0] * 1000
 print gain_error_pct vout_fs_mv
 
+* TRANSFER FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.txt vin vout
+
 * HEADROOM OVER THE SWEEP
 * Printed for the record: the pair's VSD, the tail's VSD and the reverse bias of
 * the pair's wells against TAIL.

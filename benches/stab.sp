@@ -31,6 +31,11 @@ let loop = -v(g_amp) / v(g_ms)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 
+* LOOP GAIN FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_deg
+
 meas ac gain_low_db find loop_db at=100
 meas ac phase_low find loop_deg at=100
 meas ac ugf when loop_db=0 fall=1

@@ -76,6 +76,11 @@ else
   alterparam en_start = 0
   reset
   tran 2n 14.1u 0 5n
+  if $code eq 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata wake_code0.txt v(en) v(out)
+  end
   let nominal = 12*(v(shunt_p)[0] - v(shunt_n)[0])
   let tolerance = 0.05*nominal
   let expected = nominal
