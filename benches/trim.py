@@ -1,21 +1,9 @@
 #!/usr/bin/env python3
-import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).absolute().parents[1]
-FIXTURE = ROOT / "benches" / "fixture.spice"
-ENABLED = ROOT / "benches" / "enabled.spice"
-STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-# TRIM CONDITION
-TARGET = 0.060
-SEARCH_VCM = 1.1
-SEARCH_VSENSE = 0.005
-CODES = range(-15, 16)
+from trimsearch import OFF_TARGET, TARGET, TrimError, check_netlist, deck, find_code, header_vdd, simulate, typical_header
 
 # OFFSET READ
 LOW_VSENSE = 0.015
@@ -23,186 +11,8 @@ HIGH_VSENSE = 0.035
 CHECK_VSENSE = 0.004
 GAIN = 12.0
 
-TYPICAL_SECTIONS = {"moslv": "mos_tt", "moshv": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"}
-NEEDED = ("moslv", "res", "cap", "temp", "vdd")
 
-NGSPICE_ERROR = re.compile(
-    r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|no such command|unable to open|"
-    r"cannot open|could not find|undefined parameter|unknown subckt|too (few|many) parameters for subcircuit")
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
-
-
-class TrimError(Exception):
-    pass
-
-
-# HEADER
-
-
-def typical_header(text):
-    """The corner header with every model section, the temperature and the supply set to typical."""
-    lines, found = [], set()
-    for line in text.splitlines():
-        library = re.match(r"(?i)^(\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT|DIO)\.lib\s+)(\w+?)(_mismatch)?\s*$", line)
-        if library:
-            kind = library[2].lower()
-            typical = TYPICAL_SECTIONS[kind]
-            if not library[3].lower().startswith(typical.split("_")[0] + "_"):
-                raise TrimError(f"the header's line '{line}' names a section of another kind")
-            line = library[1] + typical + (library[4] or "")
-            found.add(kind)
-        elif re.match(r"(?i)^\.temp\s", line):
-            line = ".temp 25"
-            found.add("temp")
-        elif re.match(r"(?i)^\.param\s.*\bvdd\s*=", line):
-            line = re.sub(r"(?i)\bvdd\s*=\s*\S+", "vdd=1.2", line)
-            found.add("vdd")
-        lines.append(line)
-    if missing := [kind for kind in NEEDED if kind not in found]:
-        raise TrimError(f"the header has no line for {', '.join(missing)} to set to typical")
-    if "_mismatch" in text.lower() and not re.search(r"(?im)^\.options?\s.*\bseed\s*=\s*\d+", text):
-        raise TrimError("the header draws mismatch without an .option seed, so the typical search would see another sample")
-    return "\n".join(lines) + "\n"
-
-
-def header_vdd(text):
-    values = re.findall(r"(?im)^\.param\s.*\bvdd\s*=\s*([-+.\deE]+)", text)
-    if not values:
-        raise TrimError("the header sets no numeric vdd")
-    return float(values[-1])
-
-
-def without_params(text, names):
-    """The header less its own definitions of the parameters that the deck sets."""
-    lines = []
-    for line in text.splitlines():
-        if re.match(r"(?i)^\.param\s", line):
-            for name in names:
-                line = re.sub(rf"(?i)\s+{name}\s*=\s*\S+", "", line)
-            if line.strip().lower() == ".param":
-                continue
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-# DECK
-
-
-def trim_pins(code):
-    """Levels of TRIM4 to TRIM0 (1 is high) for a sign-magnitude code, TRIM4 set for a negative code."""
-    if code not in CODES:
-        raise TrimError(f"trim code {code} is outside -15 to +15")
-    magnitude = abs(code)
-    return [int(code < 0)] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
-
-
-def deck(title, header, netlist, vcm, points, code):
-    """One operating point for each shunt voltage in points, with the trim code held."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise TrimError("PDK_ROOT is not set, so the kit's standard cells can't be found")
-    lines = [f"* {title}", without_params(header, ("vcm", "vsense")).rstrip("\n"),
-             f".include {netlist}", f".include {Path(pdk) / STANDARD_CELLS}", f".include {FIXTURE}",
-             f".include {ENABLED}", "",
-             f".param vcm={vcm:.9g} vsense={points[0]:.9g}", "ven en_in 0 {vdd}"]
-    for bit, level in zip((4, 3, 2, 1, 0), trim_pins(code)):
-        lines.append(f"vtrim{bit} trim{bit}_in 0 " + ("{vdd}" if level else "0"))
-    lines += ["", ".control", "set num_threads=1", "set numdgt=10"]
-    for index, vsense in enumerate(points, 1):
-        if index > 1:
-            lines.append(f"alter vrsn dc = {vcm - vsense:.9g}")
-        lines += ["op", f"let vout_{index} = v(out)", f"let vsense_{index} = v(shunt_p) - v(shunt_n)",
-                  f"print vout_{index} vsense_{index}"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-# NGSPICE OUTPUT
-
-
-def check_log(text, returncode, log):
-    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-    if errors:
-        raise TrimError(f"ngspice reported '{errors[0][:160]}' (see {log})")
-    if returncode:
-        raise TrimError(f"ngspice exited with code {returncode} (see {log})")
-
-
-def read_values(text, names, log="the ngspice log"):
-    """{name: value} of the lines 'name = number' that ngspice printed. Each name must be there once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match and match[1].lower() in names:
-            if match[1].lower() in found:
-                raise TrimError(f"ngspice printed {match[1]} twice (see {log})")
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise TrimError(f"ngspice printed {match[1]} as '{match[2]}', which is not a number (see {log})") from None
-            if not math.isfinite(value):
-                raise TrimError(f"ngspice printed {match[1]} as {match[2]} (see {log})")
-            found[match[1].lower()] = value
-    if missing := [name for name in names if name not in found]:
-        raise TrimError(f"ngspice printed no value for {', '.join(missing)} (see {log})")
-    return found
-
-
-def outputs(text, points, log="the ngspice log"):
-    """OUT at each shunt voltage, after checking that the shunt nodes really held that voltage."""
-    names = [f"{kind}_{index}" for index in range(1, len(points) + 1) for kind in ("vout", "vsense")]
-    values = read_values(text, names, log)
-    result = []
-    for index, vsense in enumerate(points, 1):
-        if abs(values[f"vsense_{index}"] - vsense) > 1e-6:
-            raise TrimError(f"point {index} ran at {values[f'vsense_{index}'] * 1e3:.4f} mV, not {vsense * 1e3:g} mV (see {log})")
-        result.append(values[f"vout_{index}"])
-    return result
-
-
-def simulate(folder, name, text, points):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    log.write_text(done.stdout)
-    check_log(done.stdout, done.returncode, log)
-    if "Transient op finished" in done.stdout:
-        print(f"trim: note, the operating point of {name} converged only through a transient", file=sys.stderr)
-    return outputs(done.stdout, points, log)
-
-
-# SEARCH AND ARITHMETIC
-
-
-def nearest_code(measured, target=TARGET, landing=None):
-    """The code whose output is nearest the target. A tie goes to the landing code, then to the smaller magnitude."""
-    if not measured:
-        raise TrimError("no code was measured")
-    return min(measured, key=lambda code: (abs(measured[code] - target), code != landing, abs(code)))
-
-
-def search_code(measure, target=TARGET, codes=CODES):
-    """Binary search of a rising output for the target, then the nearest of the codes next to it. Returns (code, measured)."""
-    measured = {}
-
-    def output(code):
-        if code not in measured:
-            measured[code] = measure(code)
-        return measured[code]
-
-    low, high = codes[0], codes[-1]
-    while low < high:
-        middle = (low + high) // 2
-        if output(middle) < target:
-            low = middle + 1
-        else:
-            high = middle
-    for code in (low - 1, low, low + 1):
-        if code in codes:
-            output(code)
-    # A clipped output gives equal neighbours, and the code that the search landed on is then kept.
-    return nearest_code({code: measured[code] for code in (low - 1, low, low + 1) if code in measured}, target, low), measured
+# OFFSET ARITHMETIC
 
 
 def input_offset(vout_low, vout_high, low=LOW_VSENSE, high=HIGH_VSENSE):
@@ -233,25 +43,20 @@ def main():
     try:
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = Path(environment("SIGNOFF_NETLIST"))
-        if not re.search(r"(?im)^\.subckt\s", netlist.read_text()):
-            raise TrimError(f"{netlist} holds no subcircuit")
+        check_netlist(netlist)
         folder = Path(environment("SIGNOFF_DIR"))
         given = environment("SIGNOFF_VCM").strip()
-        typical = typical_header(header)
+        typical_header(header)  # a header that the search can't use fails before any run
         vdd = header_vdd(header)
         try:
             vcm = vdd if given.lower() == "vdd" else float(given)
         except ValueError:
             raise TrimError(f"SIGNOFF_VCM is '{given}', neither a number nor vdd") from None
 
-        def measure(code):
-            text = deck(f"CAELIS trim search, code {code:+d}", typical, netlist, SEARCH_VCM, [SEARCH_VSENSE], code)
-            return simulate(folder, f"search{code:+d}", text, [SEARCH_VSENSE])[0]
-
-        code, measured = search_code(measure)
+        code, measured = find_code(header, netlist, folder)
         for tried in sorted(measured):
             print(f"trim: code {tried:+d} gives OUT {measured[tried] * 1e3:.3f} mV at typical", file=sys.stderr)
-        if abs(measured[code] - TARGET) > 0.012:
+        if abs(measured[code] - TARGET) > OFF_TARGET:
             print(f"trim: note, the best code {code:+d} leaves OUT {(measured[code] - TARGET) * 1e3:+.1f} mV from the target",
                   file=sys.stderr)
 

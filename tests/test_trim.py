@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -10,9 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "trim.py"
 
-specification = importlib.util.spec_from_file_location("trim", SCRIPT)
-trim = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(trim)
+sys.path.insert(0, str(ROOT / "benches"))
+import trim  # noqa: E402
+import trimsearch  # noqa: E402
 
 
 def response(offset, step=0.86e-3, vsense=0.005):
@@ -31,36 +30,66 @@ def response(offset, step=0.86e-3, vsense=0.005):
     (11.0e-3, -13),  # -13 gives 57.84 mV, -12 gives 68.16 mV
 ])
 def test_search_finds_known_code(offset, expected):
-    code, measured = trim.search_code(response(offset))
+    code, measured = trimsearch.search_code(response(offset))
     assert code == expected
     assert len(measured) <= 7
     assert set(measured) <= set(range(-15, 16))
 
 
 def test_search_stops_at_the_ends():
-    assert trim.search_code(response(20e-3))[0] == -15
-    assert trim.search_code(response(-30e-3))[0] == 15
+    assert trimsearch.search_code(response(20e-3))[0] == -15
+    assert trimsearch.search_code(response(-30e-3))[0] == 15
 
 
 def test_search_keeps_landing_code_on_a_clipped_output():
     # Every code leaves OUT at 0 V, so 14 and 15 tie and the search keeps 15.
-    code, measured = trim.search_code(lambda code: 0.0)
+    code, measured = trimsearch.search_code(lambda code: 0.0)
     assert code == 15
     assert measured[14] == measured[15] == 0.0
 
 
+def test_search_keeps_landing_code_at_the_top_rail():
+    # Every code leaves OUT at 1.2 V, so -15 and -14 tie and the search keeps -15.
+    code, measured = trimsearch.search_code(lambda code: 1.2)
+    assert code == -15
+    assert measured[-15] == measured[-14] == 1.2
+
+
+@pytest.mark.parametrize("offset", [tenths * 1e-4 for tenths in range(-300, 301, 7)])
+def test_search_is_as_near_as_every_code(offset):
+    code, _ = trimsearch.search_code(response(offset))
+    best = min(abs(response(offset)(other) - 0.060) for other in range(-15, 16))
+    assert abs(response(offset)(code) - 0.060) == best
+
+
+def test_search_tie_between_neighbours():
+    # Codes 0 and 1 sit 0.5 either side of the target. The search lands on 1, the first code at or above it.
+    code, measured = trimsearch.search_code(lambda code: code + 0.5, target=1.0)
+    assert code == 1
+    assert measured[0] == 0.5 and measured[1] == 1.5
+    # A flat step: 2 gives 0.5, and 3 and 4 give 1.5. The search lands on 3 and keeps it.
+    code, _ = trimsearch.search_code(lambda code: 1.5 if code >= 3 else 0.5, target=1.0)
+    assert code == 3
+
+
 def test_nearest_code_in_both_orders():
-    assert trim.nearest_code({2: 0.0590, 3: 0.0615}) == 2
-    assert trim.nearest_code({2: 0.0585, 3: 0.0610}) == 3
-    assert trim.nearest_code({-4: 0.0650, -5: 0.0580}) == -5
-    assert trim.nearest_code({-4: 0.0610, -5: 0.0580}) == -4
+    assert trimsearch.nearest_code({2: 0.0590, 3: 0.0615}) == 2
+    assert trimsearch.nearest_code({2: 0.0585, 3: 0.0610}) == 3
+    assert trimsearch.nearest_code({-4: 0.0650, -5: 0.0580}) == -5
+    assert trimsearch.nearest_code({-4: 0.0610, -5: 0.0580}) == -4
 
 
 def test_nearest_code_tie_goes_to_landing_code():
-    assert trim.nearest_code({4: 0.0, 5: 0.0}, landing=5) == 5
-    assert trim.nearest_code({4: 0.0, 5: 0.0}, landing=4) == 4
-    with pytest.raises(trim.TrimError):
-        trim.nearest_code({})
+    assert trimsearch.nearest_code({4: 0.0, 5: 0.0}, landing=5) == 5
+    assert trimsearch.nearest_code({4: 0.0, 5: 0.0}, landing=4) == 4
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.nearest_code({})
+
+
+def test_nearest_code_tie_without_landing_goes_to_smaller_magnitude():
+    assert trimsearch.nearest_code({1: 0.5, -2: 1.5}, target=1.0) == 1
+    assert trimsearch.nearest_code({-2: 0.5, 1: 1.5}, target=1.0) == 1
+    assert trimsearch.nearest_code({-2: 0.5, 1: 1.5}, target=1.0, landing=-2) == -2
 
 
 # PINS
@@ -75,13 +104,13 @@ def test_nearest_code_tie_goes_to_landing_code():
     (-15, [1, 1, 1, 1, 1]),
 ])
 def test_trim_pins(code, pins):
-    assert trim.trim_pins(code) == pins
+    assert trimsearch.trim_pins(code) == pins
 
 
 @pytest.mark.parametrize("code", [16, -16, 31])
 def test_trim_pins_out_of_range(code):
-    with pytest.raises(trim.TrimError):
-        trim.trim_pins(code)
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.trim_pins(code)
 
 
 # OFFSET ARITHMETIC
@@ -100,7 +129,7 @@ def test_input_offset_known_numbers():
 
 @pytest.mark.parametrize("low, high", [(0.438, 0.198), (0.2, 0.2), (0.0, 0.0)])
 def test_input_offset_needs_a_rising_output(low, high):
-    with pytest.raises(trim.TrimError, match="does not rise"):
+    with pytest.raises(trimsearch.TrimError, match="does not rise"):
         trim.input_offset(low, high)
 
 
@@ -114,40 +143,40 @@ def test_check_offset():
 
 def test_typical_header_keeps_mismatch_and_seed():
     given = (CASES / "header_slow_cold_seed7.spice").read_text()
-    assert trim.typical_header(given) == (CASES / "header_slow_cold_seed7_typical.spice").read_text()
+    assert trimsearch.typical_header(given) == (CASES / "header_slow_cold_seed7_typical.spice").read_text()
 
 
 def test_typical_header_without_mismatch():
-    text = trim.typical_header((CASES / "header_fast_hot.spice").read_text())
+    text = trimsearch.typical_header((CASES / "header_fast_hot.spice").read_text())
     assert "mos_tt\n" in text and "res_typ\n" in text and "cap_typ\n" in text and "dio_tt\n" in text
     assert "_ff" not in text and "_bcs" not in text and "mismatch" not in text
     assert ".temp 25\n" in text and ".param vdd=1.2\n" in text and ".option seed=1 " in text
-    assert trim.header_vdd(text) == 1.2
+    assert trimsearch.header_vdd(text) == 1.2
 
 
 @pytest.mark.parametrize("drop", [".temp", ".param vdd", "cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"])
 def test_typical_header_needs_every_line(drop):
     lines = (CASES / "header_slow_cold_seed7.spice").read_text().splitlines()
-    with pytest.raises(trim.TrimError, match="no line"):
-        trim.typical_header("\n".join(line for line in lines if drop not in line))
+    with pytest.raises(trimsearch.TrimError, match="no line"):
+        trimsearch.typical_header("\n".join(line for line in lines if drop not in line))
 
 
 def test_typical_header_needs_a_seed_for_mismatch():
     lines = (CASES / "header_slow_cold_seed7.spice").read_text().splitlines()
-    with pytest.raises(trim.TrimError, match="seed"):
-        trim.typical_header("\n".join(line for line in lines if not line.startswith(".option")))
+    with pytest.raises(trimsearch.TrimError, match="seed"):
+        trimsearch.typical_header("\n".join(line for line in lines if not line.startswith(".option")))
 
 
 def test_typical_header_refuses_a_wrong_section():
     text = (CASES / "header_fast_hot.spice").read_text().replace("cornerRES.lib res_bcs", "cornerRES.lib cap_bcs")
-    with pytest.raises(trim.TrimError, match="another kind"):
-        trim.typical_header(text)
+    with pytest.raises(trimsearch.TrimError, match="another kind"):
+        trimsearch.typical_header(text)
 
 
 def test_header_params_are_dropped():
-    text = trim.without_params(".param vdd=1.32\n.param vcm=vdd\n.param vdd=1.2 vcm=0.95 vsense=0.01 other=3\n", ("vcm", "vsense"))
+    text = trimsearch.without_params(".param vdd=1.32\n.param vcm=vdd\n.param vdd=1.2 vcm=0.95 vsense=0.01 other=3\n", ("vcm", "vsense"))
     assert text == ".param vdd=1.32\n.param vdd=1.2 other=3\n"
-    assert trim.header_vdd((CASES / "header_slow_cold_seed7.spice").read_text()) == 1.08
+    assert trimsearch.header_vdd((CASES / "header_slow_cold_seed7.spice").read_text()) == 1.08
 
 
 # NGSPICE OUTPUT
@@ -157,8 +186,8 @@ POINTS = [0.015, 0.035, 0.004]
 
 def test_outputs_read():
     text = (CASES / "ngspice_corner.log").read_text()
-    trim.check_log(text, 0, "log")
-    assert trim.outputs(text, POINTS) == [0.173978, 0.411978, 0.043078]
+    trimsearch.check_log(text, 0, "log")
+    assert trimsearch.outputs(text, POINTS) == [0.173978, 0.411978, 0.043078]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -168,26 +197,26 @@ def test_outputs_read():
     ("ngspice_stuck_source.log", "not 35 mV"),
 ])
 def test_outputs_refuse_bad_values(case, message):
-    with pytest.raises(trim.TrimError, match=message):
-        trim.outputs((CASES / case).read_text(), POINTS)
+    with pytest.raises(trimsearch.TrimError, match=message):
+        trimsearch.outputs((CASES / case).read_text(), POINTS)
 
 
 def test_outputs_refuse_a_repeated_value():
     text = (CASES / "ngspice_corner.log").read_text() + "vout_1 = 1.0e-01\n"
-    with pytest.raises(trim.TrimError, match="twice"):
-        trim.outputs(text, POINTS)
+    with pytest.raises(trimsearch.TrimError, match="twice"):
+        trimsearch.outputs(text, POINTS)
 
 
 def test_check_log_refuses_errors_and_exit_codes():
-    with pytest.raises(trim.TrimError, match="no such vector"):
-        trim.check_log((CASES / "ngspice_error.log").read_text(), 0, "log")
-    with pytest.raises(trim.TrimError, match="exited with code 1"):
-        trim.check_log((CASES / "ngspice_corner.log").read_text(), 1, "log")
-    trim.check_log("Warning: redefinition of .subckt sg13g2_inv_1, ignored\n", 0, "log")
+    with pytest.raises(trimsearch.TrimError, match="no such vector"):
+        trimsearch.check_log((CASES / "ngspice_error.log").read_text(), 0, "log")
+    with pytest.raises(trimsearch.TrimError, match="exited with code 1"):
+        trimsearch.check_log((CASES / "ngspice_corner.log").read_text(), 1, "log")
+    trimsearch.check_log("Warning: redefinition of .subckt sg13g2_inv_1, ignored\n", 0, "log")
 
 
 def test_deck_sets_pins_and_points():
-    text = trim.deck("title", (CASES / "header_fast_hot.spice").read_text(), CASES / "leaf_stub.spice", 1.32, POINTS, -6)
+    text = trimsearch.deck("title", (CASES / "header_fast_hot.spice").read_text(), CASES / "leaf_stub.spice", 1.32, POINTS, -6)
     assert ".param vcm=vdd" not in text
     assert ".param vcm=1.32 vsense=0.015\n" in text
     assert "vtrim4 trim4_in 0 {vdd}\nvtrim3 trim3_in 0 0\nvtrim2 trim2_in 0 {vdd}\nvtrim1 trim1_in 0 {vdd}\nvtrim0 trim0_in 0 0\n" in text
@@ -196,12 +225,17 @@ def test_deck_sets_pins_and_points():
 
 # WHOLE BENCH, WITH A STAND-IN FOR NGSPICE
 
-def run_bench(tmp_path, header, log=None, exit_code=0, deck="corner", **changes):
+def fake_ngspice(tmp_path):
     tools = tmp_path / "tools"
     tools.mkdir(exist_ok=True)
     fake = tools / "ngspice"
     fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
     fake.chmod(0o755)
+    return tools
+
+
+def run_bench(tmp_path, header, log=None, exit_code=0, deck="corner", **changes):
+    tools = fake_ngspice(tmp_path)
     run = tmp_path / "run"
     run.mkdir(exist_ok=True)
     environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))} | {
@@ -293,3 +327,4 @@ def test_bench_fails_when_the_search_point_is_wrong(tmp_path):
     assert done.returncode != 0
     assert "not 5 mV" in done.stderr
     assert done.stdout == ""
+
