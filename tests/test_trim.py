@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,8 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "trim.py"
+TOOL = ROOT / "tools" / "production_trim.py"
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tools")]
+import production_trim  # noqa: E402
 import trim  # noqa: E402
 import trimsearch  # noqa: E402
 
@@ -328,3 +331,169 @@ def test_bench_fails_when_the_search_point_is_wrong(tmp_path):
     assert "not 5 mV" in done.stderr
     assert done.stdout == ""
 
+
+# PRODUCTION TRIM TOOL
+
+RUNS = CASES / "trim_runs"
+# Raw offsets of the fake's seeds 2 to 4 (seed 1 keeps +2.2 mV): past both ends of the range, and at the top rail.
+OFFSETS = "2:20,3:-30,4:200"
+FUSES = """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv
+1,-3,1,0,0,1,1,55.440
+2,-15,1,1,1,1,1,145.200
+3,15,0,1,1,1,1,0.000
+4,-15,1,1,1,1,1,1200.000
+"""
+
+
+def run_tool(tmp_path, runs=RUNS, parts=4, log=None, exit_code=0, deck="search", extra=(), **changes):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))} | {
+        "PATH": f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path), "FAKE_NGSPICE_OFFSETS": OFFSETS}
+    if log:
+        environment |= {"FAKE_NGSPICE_LOG": str(CASES / log), "FAKE_NGSPICE_EXIT": str(exit_code), "FAKE_NGSPICE_DECK": deck}
+    environment |= changes
+    command = [sys.executable, str(TOOL), "--runs", str(runs), "--parts", str(parts), "--work", str(tmp_path / "parts"),
+               "--output", str(tmp_path / "fuses.csv"), "-j", "2", *extra]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def copy_runs(tmp_path, names):
+    """The case runs under other folder names: {new name: case folder}."""
+    runs = tmp_path / "runs"
+    for name, case in names.items():
+        shutil.copytree(RUNS / case, runs / name)
+    return runs
+
+
+@pytest.mark.parametrize("code, row", [
+    (-3, [7, -3, 1, 0, 0, 1, 1, "55.440"]),
+    (0, [7, 0, 0, 0, 0, 0, 0, "55.440"]),
+    (15, [7, 15, 0, 1, 1, 1, 1, "55.440"]),
+    (-15, [7, -15, 1, 1, 1, 1, 1, "55.440"]),
+    (6, [7, 6, 0, 0, 1, 1, 0, "55.440"]),
+])
+def test_fuse_row_carries_the_pins(code, row):
+    assert list(production_trim.fuse_rows([(7, code, 0.05544)])) == [row]
+
+
+def test_fuse_row_refuses_a_code_out_of_range():
+    with pytest.raises(trimsearch.TrimError):
+        list(production_trim.fuse_rows([(1, 16, 0.06)]))
+
+
+def test_tool_writes_known_codes(tmp_path):
+    done = run_tool(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == FUSES
+    assert "part 1: fuse code -3, OUT 55.440 mV" in done.stderr
+    assert "part 3: note, the best code +15 leaves OUT -60.0 mV from the target" in done.stderr
+    for part in range(1, 5):
+        searched = list((tmp_path / "parts" / f"part_{part}").glob("search*.sp"))
+        assert 1 <= len(searched) <= 7
+        assert all(".temp 25\n" in deck.read_text() and ".param vcm=1.1 vsense=0.005\n" in deck.read_text()
+                   for deck in searched)
+
+
+def test_tool_takes_the_part_from_the_title_line(tmp_path):
+    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_4", "b": "tt_vcm_1.1_sample_3",
+                                "c": "tt_vcm_1.1_sample_2", "d": "tt_vcm_1.1_sample_1"})
+    done = run_tool(tmp_path, runs)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == FUSES
+
+
+def test_tool_searches_at_typical_whatever_the_run(tmp_path):
+    # At 105 C the fake's step is 1.0908 mV and a search there would pick -2. The typical search picks -3.
+    runs = copy_runs(tmp_path, {"fast_hot": "tt_vcm_1.1_sample_1"})
+    text = (CASES / "header_fast_hot.spice").read_text().replace("* fast_hot vcm=vdd\n", "* fast_hot vcm=vdd sample 1\n")
+    (runs / "fast_hot" / "header.spice").write_text(text)
+    done = run_tool(tmp_path, runs, parts=1)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440"
+    assert ".temp 25\n" in (tmp_path / "parts" / "part_1" / "search-3.sp").read_text()
+
+
+def test_tool_notes_samples_beyond_the_parts(tmp_path):
+    done = run_tool(tmp_path, parts=2)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == "".join(FUSES.splitlines(keepends=True)[:3])
+    assert "samples 3 to 4 of the runs are not trimmed" in done.stderr
+
+
+@pytest.mark.parametrize("log, exit_code, message", [
+    ("ngspice_search_no_value.log", 0, "no value for vout_1"),
+    ("ngspice_search_garbled.log", 0, "vout_1 as '8.64000000-02', which is not a number"),
+    ("ngspice_search_nan.log", 0, "vout_1 as nan"),
+    ("ngspice_search_truncated.log", 0, "no value for vout_1, vsense_1"),
+    ("ngspice_search_error.log", 0, "Timestep too small"),
+    ("ngspice_search.log", 1, "exited with code 1"),
+])
+def test_tool_fails_on_bad_simulator_output(tmp_path, log, exit_code, message):
+    (tmp_path / "fuses.csv").write_text("stale\n")
+    done = run_tool(tmp_path, log=log, exit_code=exit_code)
+    assert done.returncode != 0
+    for part in range(1, 5):
+        assert f"part {part}: error:" in done.stderr
+    assert message in done.stderr
+    assert "no code for part 1, 2, 3, 4" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_reads_a_canned_search_point(tmp_path):
+    # Every point reads 86.4 mV, so the search walks down to -15 and keeps it.
+    done = run_tool(tmp_path, parts=1, log="ngspice_search.log")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-15,1,1,1,1,1,86.400"
+
+
+def test_tool_fails_when_one_part_fails(tmp_path):
+    # Only part 1 (+2.2 mV) passes code -3 on its way.
+    done = run_tool(tmp_path, log="ngspice_search_garbled.log", deck="search-3")
+    assert done.returncode != 0
+    assert "part 1: error:" in done.stderr and "search-3.log" in done.stderr
+    assert "part 2: fuse code -15" in done.stderr and "part 4: fuse code -15" in done.stderr
+    assert "no code for part 1;" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_fails_on_a_missing_part(tmp_path):
+    done = run_tool(tmp_path, parts=5)
+    assert done.returncode != 0
+    assert "part 5: error: the runs hold no sample 5" in done.stderr
+    assert "no code for part 5;" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_refuses_two_runs_of_one_sample(tmp_path):
+    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1", "b": "tt_vcm_1.1_sample_1"})
+    done = run_tool(tmp_path, runs, parts=1)
+    assert done.returncode != 0
+    assert "sample 1 has two runs" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_refuses_a_run_without_a_sample(tmp_path):
+    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
+    (runs / "a" / "header.spice").write_text((CASES / "header_fast_hot.spice").read_text())
+    done = run_tool(tmp_path, runs, parts=1)
+    assert done.returncode != 0
+    assert "names no mismatch sample" in done.stderr
+
+
+def test_tool_refuses_an_empty_netlist(tmp_path):
+    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
+    (runs / "a" / "cells.spice").write_text("* nothing\n")
+    done = run_tool(tmp_path, runs, parts=1)
+    assert done.returncode != 0
+    assert "holds no subcircuit" in done.stderr and "no code for part 1" in done.stderr
+
+
+@pytest.mark.parametrize("runs, parts, message", [
+    (CASES / "nonexistent", 1, "is not a folder"),
+    (CASES, 1, "holds no run folder with a header.spice"),
+    (RUNS, 0, "--parts must be 1 or more"),
+])
+def test_tool_refuses_bad_arguments(tmp_path, runs, parts, message):
+    done = run_tool(tmp_path, runs, parts)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()

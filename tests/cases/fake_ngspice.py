@@ -12,7 +12,7 @@ if canned and Path(sys.argv[-1]).name.startswith(os.environ.get("FAKE_NGSPICE_DE
 
 # DECK
 deck = Path(sys.argv[-1]).read_text()
-for needed in (os.environ["SIGNOFF_NETLIST"], "benches/fixture.spice", "sg13g2_stdcell.spice"):
+for needed in (os.environ.get("SIGNOFF_NETLIST", "cells.spice"), "benches/fixture.spice", "sg13g2_stdcell.spice"):
     if not re.search(rf"(?m)^\.include .*{re.escape(needed)}$", deck):
         print(f"Error: the deck does not include {needed}")
         sys.exit(1)
@@ -22,12 +22,17 @@ pins = {int(bit): level == "{vdd}" for bit, level in re.findall(r"(?m)^vtrim(\d)
 code = (-1 if pins[4] else 1) * sum(1 << bit for bit in range(4) if pins[bit])
 
 # RESPONSE
-# A raw offset of +2.2 mV and a PTAT step of 0.86 mV at 25 C, gain 12, output resting at 0 V.
+# A raw offset of +2.2 mV and a PTAT step of 0.86 mV at 25 C, gain 12, output held between 0 V and 1.2 V.
+# FAKE_NGSPICE_OFFSETS ("seed:mV,...") gives the raw offset of other seeds.
+offsets = {int(seed): float(value) * 1e-3 for seed, value in
+           (item.split(":") for item in os.environ.get("FAKE_NGSPICE_OFFSETS", "").split(",") if item)}
+seed = int(re.search(r"(?m)^\.option .*\bseed=(\d+)", deck)[1])
+offset = offsets.get(seed, 2.2e-3)
 step = 0.86e-3 * (temperature + 273.15) / 298.15
 control = deck.split(".control", 1)[1]
 for line in control.splitlines():
     if match := re.match(r"alter vrsn dc = (\S+)$", line):
         vsense = vcm - float(match[1])
     elif match := re.match(r"print (vout_\d+) (vsense_\d+)$", line):
-        print(f"{match[1]} = {max(0.0, 12 * (vsense + 2.2e-3 + step * code)):.10e}")
+        print(f"{match[1]} = {min(1.2, max(0.0, 12 * (vsense + offset + step * code))):.10e}")
         print(f"{match[2]} = {vsense:.10e}")
