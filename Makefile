@@ -10,7 +10,7 @@ CONFIG = signoff/caelis.toml
 ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings
+.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings trim
 
 LAYOUTS = bdpair nload trimdac
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -66,6 +66,18 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 # the committed pictures doc/layout-BLOCK.png, from the GDS of `make layout`
 pictures: layout
 	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py
+
+# production trim: part N is mismatch sample N of the trim bench's runs at tt, whose header and netlist the tool
+# searches again at the trim condition; the fuse file is written only when every part has a code
+TRIM_PARTS = 20
+TRIM_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_PARTS) --at vcm=1.1 -j $(JOBS) --out build/trim/signoff
+trim: check-generated junctions
+	@mkdir -p build/trim
+	status=0; $(TRIM_COMMAND) > build/trim/signoff.log 2>&1 || status=$$?; tail -n 5 build/trim/signoff.log; \
+	$(PYTHON) tools/production_trim.py --runs build/trim/signoff/spec/trim --parts $(TRIM_PARTS) --work build/trim/parts \
+	    --output build/trim/fuses.csv -j $(JOBS) || exit 1; \
+	cat build/trim/fuses.csv; \
+	exit $$status
 
 # LONG SWEEPS, outside CI; each writes its record into doc/, failures too, and then fails if a row missed or a
 # run gave no value
