@@ -101,7 +101,7 @@ def deck(title, header, netlist, vcm, points, code):
     if not pdk:
         raise TrimError("PDK_ROOT is not set, so the kit's standard cells can't be found")
     lines = [f"* {title}", without_params(header, ("vcm", "vsense")).rstrip("\n"),
-             f".include {netlist}", f".include {Path(pdk) / STANDARD_CELLS}", f".include {FIXTURE}",
+             f".include {Path(netlist).absolute()}", f".include {Path(pdk) / STANDARD_CELLS}", f".include {FIXTURE}",
              f".include {ENABLED}", "",
              f".param vcm={vcm:.9g} vsense={points[0]:.9g}", "ven en_in 0 {vdd}"]
     for bit, level in zip((4, 3, 2, 1, 0), trim_pins(code)):

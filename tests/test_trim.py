@@ -393,6 +393,14 @@ def test_tool_writes_known_codes(tmp_path):
                    for deck in searched)
 
 
+def test_tool_takes_a_relative_runs_folder(tmp_path):
+    # ngspice runs in each part's folder, so the netlist must be included by its absolute path.
+    done = run_tool(tmp_path, RUNS.relative_to(ROOT))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == FUSES
+    assert f".include {RUNS}/tt_vcm_1.1_sample_2/cells.spice\n" in (tmp_path / "parts" / "part_2" / "search+0.sp").read_text()
+
+
 def test_tool_takes_the_part_from_the_title_line(tmp_path):
     runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_4", "b": "tt_vcm_1.1_sample_3",
                                 "c": "tt_vcm_1.1_sample_2", "d": "tt_vcm_1.1_sample_1"})
