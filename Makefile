@@ -74,7 +74,7 @@ TRIM_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_PARTS)
 trim: check-generated junctions
 	@mkdir -p build/trim
 	status=0; $(TRIM_COMMAND) > build/trim/signoff.log 2>&1 || status=$$?; tail -n 5 build/trim/signoff.log; \
-	$(PYTHON) tools/production_trim.py --runs build/trim/signoff/spec/trim --parts $(TRIM_PARTS) --work build/trim/parts \
+	$(PYTHON) tools/production_trim.py --signoff build/trim/signoff --parts $(TRIM_PARTS) --work build/trim/parts \
 	    --output build/trim/fuses.csv -j $(JOBS) || exit 1; \
 	cat build/trim/fuses.csv; \
 	exit $$status

@@ -334,7 +334,8 @@ def test_bench_fails_when_the_search_point_is_wrong(tmp_path):
 
 # PRODUCTION TRIM TOOL
 
-RUNS = CASES / "trim_runs"
+SIGNOFF_OUT = CASES / "trim_signoff"
+RUNS = SIGNOFF_OUT / "spec" / "trim"
 # Raw offsets of the fake's seeds 2 to 4 (seed 1 keeps +2.2 mV): past both ends of the range, and at the top rail.
 OFFSETS = "2:20,3:-30,4:200"
 FUSES = """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv
@@ -345,23 +346,26 @@ FUSES = """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv
 """
 
 
-def run_tool(tmp_path, runs=RUNS, parts=4, log=None, exit_code=0, deck="search", extra=(), **changes):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))} | {
-        "PATH": f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path), "FAKE_NGSPICE_OFFSETS": OFFSETS}
+def run_tool(tmp_path, signoff=SIGNOFF_OUT, parts=4, log=None, exit_code=0, deck="search", extra=(), **changes):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE", "SPICE_USERINIT_DIR"))} | {
+        "PATH": f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path), "FAKE_NGSPICE_OFFSETS": OFFSETS,
+        "FAKE_NGSPICE_INIT": str((ROOT / signoff / "spice").resolve())}
     if log:
         environment |= {"FAKE_NGSPICE_LOG": str(CASES / log), "FAKE_NGSPICE_EXIT": str(exit_code), "FAKE_NGSPICE_DECK": deck}
     environment |= changes
-    command = [sys.executable, str(TOOL), "--runs", str(runs), "--parts", str(parts), "--work", str(tmp_path / "parts"),
+    command = [sys.executable, str(TOOL), "--signoff", str(signoff), "--parts", str(parts), "--work", str(tmp_path / "parts"),
                "--output", str(tmp_path / "fuses.csv"), "-j", "2", *extra]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def copy_runs(tmp_path, names):
-    """The case runs under other folder names: {new name: case folder}."""
-    runs = tmp_path / "runs"
+    """A copy of the case runs under other folder names, {new name: case folder}, and the copy's run folder."""
+    signoff = tmp_path / "signoff"
+    shutil.copytree(SIGNOFF_OUT / "spice", signoff / "spice")
     for name, case in names.items():
-        shutil.copytree(RUNS / case, runs / name)
-    return runs
+        shutil.copytree(RUNS / case, signoff / "spec" / "trim" / name)
+    return signoff, signoff / "spec" / "trim"
 
 
 @pytest.mark.parametrize("code, row", [
@@ -395,26 +399,26 @@ def test_tool_writes_known_codes(tmp_path):
 
 def test_tool_takes_a_relative_runs_folder(tmp_path):
     # ngspice runs in each part's folder, so the netlist must be included by its absolute path.
-    done = run_tool(tmp_path, RUNS.relative_to(ROOT))
+    done = run_tool(tmp_path, SIGNOFF_OUT.relative_to(ROOT))
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "fuses.csv").read_text() == FUSES
     assert f".include {RUNS}/tt_vcm_1.1_sample_2/cells.spice\n" in (tmp_path / "parts" / "part_2" / "search+0.sp").read_text()
 
 
 def test_tool_takes_the_part_from_the_title_line(tmp_path):
-    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_4", "b": "tt_vcm_1.1_sample_3",
-                                "c": "tt_vcm_1.1_sample_2", "d": "tt_vcm_1.1_sample_1"})
-    done = run_tool(tmp_path, runs)
+    signoff, _ = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_4", "b": "tt_vcm_1.1_sample_3",
+                                      "c": "tt_vcm_1.1_sample_2", "d": "tt_vcm_1.1_sample_1"})
+    done = run_tool(tmp_path, signoff)
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "fuses.csv").read_text() == FUSES
 
 
 def test_tool_searches_at_typical_whatever_the_run(tmp_path):
     # At 105 C the fake's step is 1.0908 mV and a search there would pick -2. The typical search picks -3.
-    runs = copy_runs(tmp_path, {"fast_hot": "tt_vcm_1.1_sample_1"})
+    signoff, runs = copy_runs(tmp_path, {"fast_hot": "tt_vcm_1.1_sample_1"})
     text = (CASES / "header_fast_hot.spice").read_text().replace("* fast_hot vcm=vdd\n", "* fast_hot vcm=vdd sample 1\n")
     (runs / "fast_hot" / "header.spice").write_text(text)
-    done = run_tool(tmp_path, runs, parts=1)
+    done = run_tool(tmp_path, signoff, parts=1)
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440"
     assert ".temp 25\n" in (tmp_path / "parts" / "part_1" / "search-3.sp").read_text()
@@ -472,36 +476,54 @@ def test_tool_fails_on_a_missing_part(tmp_path):
 
 
 def test_tool_refuses_two_runs_of_one_sample(tmp_path):
-    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1", "b": "tt_vcm_1.1_sample_1"})
-    done = run_tool(tmp_path, runs, parts=1)
+    signoff, _ = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1", "b": "tt_vcm_1.1_sample_1"})
+    done = run_tool(tmp_path, signoff, parts=1)
     assert done.returncode != 0
     assert "sample 1 has two runs" in done.stderr
     assert not (tmp_path / "fuses.csv").exists()
 
 
 def test_tool_refuses_a_run_without_a_sample(tmp_path):
-    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
+    signoff, runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
     (runs / "a" / "header.spice").write_text((CASES / "header_fast_hot.spice").read_text())
-    done = run_tool(tmp_path, runs, parts=1)
+    done = run_tool(tmp_path, signoff, parts=1)
     assert done.returncode != 0
     assert "names no mismatch sample" in done.stderr
 
 
 def test_tool_refuses_an_empty_netlist(tmp_path):
-    runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
+    signoff, runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
     (runs / "a" / "cells.spice").write_text("* nothing\n")
-    done = run_tool(tmp_path, runs, parts=1)
+    done = run_tool(tmp_path, signoff, parts=1)
     assert done.returncode != 0
     assert "holds no subcircuit" in done.stderr and "no code for part 1" in done.stderr
 
 
-@pytest.mark.parametrize("runs, parts, message", [
-    (CASES / "nonexistent", 1, "is not a folder"),
-    (CASES, 1, "holds no run folder with a header.spice"),
-    (RUNS, 0, "--parts must be 1 or more"),
+@pytest.mark.parametrize("signoff, parts, message", [
+    (CASES / "nonexistent", 1, "holds no .spiceinit"),
+    (RUNS, 1, "holds no .spiceinit"),
+    (SIGNOFF_OUT, 0, "--parts must be 1 or more"),
 ])
-def test_tool_refuses_bad_arguments(tmp_path, runs, parts, message):
-    done = run_tool(tmp_path, runs, parts)
+def test_tool_refuses_bad_arguments(tmp_path, signoff, parts, message):
+    done = run_tool(tmp_path, signoff, parts)
     assert done.returncode != 0
     assert message in done.stderr
     assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_refuses_a_folder_without_trim_runs(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {})
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode != 0
+    assert "holds no run of the trim bench" in done.stderr
+    runs.mkdir(parents=True)
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode != 0
+    assert "holds no run folder with a header.spice" in done.stderr
+
+
+def test_tool_runs_ngspice_with_the_runs_own_init(tmp_path):
+    # The fake stands for ngspice without the kit's OSDI models when it is given another init folder.
+    done = run_tool(tmp_path, FAKE_NGSPICE_INIT=str(tmp_path))
+    assert done.returncode != 0
+    assert "Error on line 920" in done.stderr

@@ -21,11 +21,19 @@ TITLE = re.compile(r"^\*.*\bsample (\d+)\s*$")
 # PARTS
 
 
-def sample_folders(runs):
+def simulator_init(signoff):
+    """The folder of the .spiceinit that loaded the kit's OSDI models for the trim bench's runs."""
+    folder = Path(signoff).absolute() / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise TrimError(f"{folder} holds no .spiceinit, so ngspice would run without the kit's OSDI models")
+    return folder
+
+
+def sample_folders(signoff):
     """{sample: run folder}, from the title line of each run's header.spice."""
-    runs = Path(runs)
+    runs = Path(signoff) / "spec" / "trim"
     if not runs.is_dir():
-        raise TrimError(f"{runs} is not a folder")
+        raise TrimError(f"{runs} is not a folder, so {signoff} holds no run of the trim bench")
     folders = {}
     for header in sorted(runs.glob("*/header.spice")):
         title = header.read_text().split("\n", 1)[0]
@@ -90,7 +98,7 @@ def write_fuses(path, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Search the trim code of each part at the trim condition and write the codes to fuse.")
-    parser.add_argument("--runs", required=True, help="the trim bench's run folders (spec/trim under signoff sim's --out)")
+    parser.add_argument("--signoff", required=True, help="the --out folder of a signoff sim run of the trim bench")
     parser.add_argument("--parts", required=True, type=int, help="parts 1 to N, each the mismatch sample of that number")
     parser.add_argument("--work", required=True, help="folder for each part's decks and logs")
     parser.add_argument("--output", required=True, help="fuse file (CSV) to write")
@@ -104,7 +112,8 @@ def main(argv=None):
     output = Path(args.output)
     output.unlink(missing_ok=True)
     try:
-        folders = sample_folders(args.runs)
+        os.environ["SPICE_USERINIT_DIR"] = str(simulator_init(args.signoff))
+        folders = sample_folders(args.signoff)
     except (TrimError, OSError) as error:
         print(f"production_trim: error: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,13 @@ if canned and Path(sys.argv[-1]).name.startswith(os.environ.get("FAKE_NGSPICE_DE
     sys.stdout.write(Path(canned).read_text())
     sys.exit(int(os.environ.get("FAKE_NGSPICE_EXIT", "0")))
 
+# KIT MODELS
+# With FAKE_NGSPICE_INIT set, ngspice must be pointed at that .spiceinit folder, as signoff's runs are.
+expected = os.environ.get("FAKE_NGSPICE_INIT")
+if expected and os.environ.get("SPICE_USERINIT_DIR") != expected:
+    print("Error on line 920 or its substitute:\n   unknown model type psp103va")
+    sys.exit(1)
+
 # DECK
 deck = Path(sys.argv[-1]).read_text()
 for needed in (os.environ.get("SIGNOFF_NETLIST", "cells.spice"), "benches/fixture.spice", "sg13g2_stdcell.spice"):
