@@ -1,9 +1,11 @@
-# Trim bench
+# Trim bench and production trim
 
 The trim bench is a command bench (benches/trim.py) that runs once for every corner, mismatch sample and
 common-mode point of the offset_trimmed rows. It finds the code that a tester would fuse at the trim condition, then
-holds that code and measures the residual offset at the run's own corner. It uses the Python standard library only.
-The production trim tool, which writes the code to fuse for each part, is not built yet.
+holds that code and measures the residual offset at the run's own corner. The production trim tool
+(tools/production_trim.py) runs the same search on each part and writes the codes to fuse. The search, the header
+rewrite and the reading of ngspice output are kept in one module, benches/trimsearch.py, which both import. Both
+use the Python standard library only.
 
 ## Search at the trim condition
 
@@ -49,6 +51,102 @@ requested one by more than 1 uV, and on an output that does not rise from 15 mV 
 
 Each run leaves its decks and logs in its own folder (search-3.sp, corner.sp and so on).
 
+## Production trim
+
+A part is one mismatch sample of the transistor netlist that the sign-off simulates, so part N carries exactly the
+draw of sample N of the offset_trimmed rows. For each part the tool searches the code at the trim condition (typical,
+25 C, 1.2 V, 1.1 V common mode, 5 mV across the shunt, OUT nearest 60 mV) as described above, on that part's own
+header and netlist and in a folder of its own. The tie rule and the failure checks are the bench's.
+
+### Headers and netlists of the parts
+
+The parts come from a run of the trim bench at tt:
+
+```
+signoff sim signoff/caelis.toml trim --corner tt --samples 20 --at vcm=1.1 -j 2 --out build/trim/signoff
+```
+
+We read from that run's folders how it numbers its runs and seeds:
+
+- every run has its own folder under build/trim/signoff/spec/trim, named tt_vcm_1.1_sample_N for N = 1 to 20,
+- the first line of the folder's header.spice is the title `* tt vcm=1.1 sample N`, and its `.option` line sets
+  `seed=N`,
+- cells.spice in the same folder is the netlist that the bench received as SIGNOFF_NETLIST (its search decks
+  include it). It holds bdpair, nload and trimdac as extracted by Magic and the schematics of the other cells.
+
+A run at slow_cold with `--samples 2` and the rows' own common-mode points (0.95 V, 1.1 V and vdd) also gave
+`seed=N` for sample N at every point, the same cells.spice byte for byte, and the same search logs as the tt run
+(code -1 gives OUT 64.072 mV for sample 2 in both). The sample number therefore names the same draw at both corners
+and at every common-mode point that we ran. fast_hot and a full `signoff run` were not run for this, and the next
+section shows that the kit draws the same mismatch at every process corner for a given seed.
+
+The tool takes part N from the run whose header title ends in `sample N`, never from the folder's name. Two runs of
+one sample are an error, because the part would be ambiguous, and a part without a run gets no code.
+
+Command benches run with SPICE_USERINIT_DIR set to the spice folder of the run (build/trim/signoff/spice), whose
+.spiceinit loads the kit's OSDI models. We saw this in the environment that a command bench receives, with a scratch
+configuration under build/ whose bench wrote `env` into its run folder. The tool sets the same variable for its own
+ngspice runs and stops if that .spiceinit is missing. Without it ngspice reads psp103va as an unknown model type and
+every search fails.
+
+### Fuse file
+
+`make trim` runs the signoff command above and then the tool:
+
+```
+python3 tools/production_trim.py --signoff build/trim/signoff --parts 20 --work build/trim/parts \
+    --output build/trim/fuses.csv -j 2
+```
+
+JOBS sets `-j` for both (`make trim JOBS=2`; the default is 8). Each part's decks and logs stay in
+build/trim/parts/part_N. The fuse file is a CSV with one header line and one row a part.
+
+| Column | Content |
+|---|---|
+| part | part number, which is the mismatch sample of the same number |
+| code | the code to fuse, -15 to +15 |
+| TRIM4 | sign pin, 1 for a negative code |
+| TRIM3 to TRIM0 | magnitude, TRIM3 the most significant bit (1 is high) |
+| out_mv | OUT at that code at the trim condition, in mV |
+
+The file is written only when every part has a code, so that a tester never reads a partial one. A part whose
+search fails is listed on stderr, no file is written (an old one is removed first), and the tool and `make trim`
+exit non-zero. `make trim` also fails when the signoff run fails, after the tool has run. A best code that leaves
+OUT more than 12 mV from 60 mV (a clipped output) is noted on stderr and still written.
+
+### Codes of the 20 samples
+
+These codes come from one `make trim JOBS=2` at commit 9ba1ad4, on the schematic of the logic and the analog cells
+with bdpair, nload and trimdac extracted (capacitance only), at the trim condition.
+
+| Part | Code | TRIM4 | TRIM3 | TRIM2 | TRIM1 | TRIM0 | OUT (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | 0 | 0 | 0 | 0 | 0 | 60.626 |
+| 2 | -1 | 1 | 0 | 0 | 0 | 1 | 64.072 |
+| 3 | +3 | 0 | 0 | 0 | 1 | 1 | 60.526 |
+| 4 | -1 | 1 | 0 | 0 | 0 | 1 | 58.160 |
+| 5 | -1 | 1 | 0 | 0 | 0 | 1 | 55.126 |
+| 6 | 0 | 0 | 0 | 0 | 0 | 0 | 55.403 |
+| 7 | 0 | 0 | 0 | 0 | 0 | 0 | 61.868 |
+| 8 | -2 | 1 | 0 | 0 | 1 | 0 | 64.467 |
+| 9 | 0 | 0 | 0 | 0 | 0 | 0 | 55.612 |
+| 10 | +4 | 0 | 0 | 1 | 0 | 0 | 62.985 |
+| 11 | 0 | 0 | 0 | 0 | 0 | 0 | 60.195 |
+| 12 | -2 | 1 | 0 | 0 | 1 | 0 | 61.224 |
+| 13 | +2 | 0 | 0 | 0 | 1 | 0 | 59.286 |
+| 14 | -2 | 1 | 0 | 0 | 1 | 0 | 55.104 |
+| 15 | -2 | 1 | 0 | 0 | 1 | 0 | 55.334 |
+| 16 | 0 | 0 | 0 | 0 | 0 | 0 | 60.785 |
+| 17 | +2 | 0 | 0 | 0 | 1 | 0 | 62.898 |
+| 18 | -1 | 1 | 0 | 0 | 0 | 1 | 62.250 |
+| 19 | +1 | 0 | 0 | 0 | 0 | 1 | 61.274 |
+| 20 | -1 | 1 | 0 | 0 | 0 | 1 | 63.124 |
+
+The codes run from -2 to +4, and OUT at the fused code lies between 55.104 mV and 64.467 mV, at most 4.90 mV
+from 60 mV. Every code and every OUT equals what the bench's own search found for the same sample in
+the same signoff run. The tool needed 5 or 6 ngspice runs a part, 110 in all, and no part was noted. The target took
+2 min 57 s on two cores, of which 69 s were the tool.
+
 ## Same draw at every corner
 
 The kit's lv MOS mismatch sections for every process corner include the same mismatch files, so a given seed should
@@ -74,11 +172,30 @@ trim sources.
 ## Tests
 
 tests/test_trim.py holds the known-answer tests of the search, the pin coding, the offset arithmetic, the header
-rewrite and the reading of ngspice output. The whole bench is also run as a subprocess against a stand-in for ngspice
-(tests/cases/fake_ngspice.py). That stand-in models a front end with +2.2 mV of raw offset and a 0.86 mV step
-proportional to absolute temperature. For it, the search must return code -3 and leave -0.38 mV at 25 C and
--1.072 mV at 105 C. The other cases replay garbled, truncated and failing ngspice logs, and the bench must exit
-non-zero on each of them.
+rewrite, the reading of ngspice output and the fuse rows. The search cases include ties, an output clipped at 0 V
+for every code (code +15 is kept), one at the 1.2 V rail for every code (-15 is kept), the ends of the range, and
+a sweep of raw offsets from -30 mV to +30 mV in which the search must land as near 60 mV as the best of all 31
+codes.
+
+The bench and the tool are also run as subprocesses against a stand-in for ngspice (tests/cases/fake_ngspice.py).
+That stand-in models a front end with +2.2 mV of raw offset and a 0.86 mV step proportional to absolute temperature,
+its output held between 0 V and 1.2 V. For it, the bench's search must return code -3 and leave -0.38 mV at 25 C
+and -1.072 mV at 105 C.
+
+The tool runs on a stand-in signoff run (tests/cases/trim_signoff) of four samples, to which FAKE_NGSPICE_OFFSETS
+gives other raw offsets by seed. The fuse file must read exactly as follows.
+
+| Part | Raw offset (mV) | Code | OUT (mV) |
+|---|---|---|---|
+| 1 | +2.2 | -3 | 55.440 |
+| 2 | +20 | -15 | 145.200 |
+| 3 | -30 | +15 | 0.000 |
+| 4 | +200 | -15 | 1200.000 |
+
+The other cases replay garbled, truncated and failing ngspice logs (no value, a non-number, nan, a truncated log,
+an ngspice error, a non-zero exit), a run folder without the .spiceinit, two runs of one sample, a header without a
+sample, a missing sample and an empty netlist. The bench and the tool must exit non-zero on each of them, and the
+tool must leave no fuse file.
 
 ```
 python3 -m pytest tests/test_trim.py
