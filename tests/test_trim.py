@@ -1,5 +1,5 @@
-import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,10 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "trim.py"
+TOOL = ROOT / "tools" / "production_trim.py"
 
-specification = importlib.util.spec_from_file_location("trim", SCRIPT)
-trim = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(trim)
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tools")]
+import production_trim  # noqa: E402
+import trim  # noqa: E402
+import trimsearch  # noqa: E402
 
 
 def response(offset, step=0.86e-3, vsense=0.005):
@@ -31,36 +33,66 @@ def response(offset, step=0.86e-3, vsense=0.005):
     (11.0e-3, -13),  # -13 gives 57.84 mV, -12 gives 68.16 mV
 ])
 def test_search_finds_known_code(offset, expected):
-    code, measured = trim.search_code(response(offset))
+    code, measured = trimsearch.search_code(response(offset))
     assert code == expected
     assert len(measured) <= 7
     assert set(measured) <= set(range(-15, 16))
 
 
 def test_search_stops_at_the_ends():
-    assert trim.search_code(response(20e-3))[0] == -15
-    assert trim.search_code(response(-30e-3))[0] == 15
+    assert trimsearch.search_code(response(20e-3))[0] == -15
+    assert trimsearch.search_code(response(-30e-3))[0] == 15
 
 
 def test_search_keeps_landing_code_on_a_clipped_output():
     # Every code leaves OUT at 0 V, so 14 and 15 tie and the search keeps 15.
-    code, measured = trim.search_code(lambda code: 0.0)
+    code, measured = trimsearch.search_code(lambda code: 0.0)
     assert code == 15
     assert measured[14] == measured[15] == 0.0
 
 
+def test_search_keeps_landing_code_at_the_top_rail():
+    # Every code leaves OUT at 1.2 V, so -15 and -14 tie and the search keeps -15.
+    code, measured = trimsearch.search_code(lambda code: 1.2)
+    assert code == -15
+    assert measured[-15] == measured[-14] == 1.2
+
+
+@pytest.mark.parametrize("offset", [tenths * 1e-4 for tenths in range(-300, 301, 7)])
+def test_search_is_as_near_as_every_code(offset):
+    code, _ = trimsearch.search_code(response(offset))
+    best = min(abs(response(offset)(other) - 0.060) for other in range(-15, 16))
+    assert abs(response(offset)(code) - 0.060) == best
+
+
+def test_search_tie_between_neighbours():
+    # Codes 0 and 1 sit 0.5 either side of the target. The search lands on 1, the first code at or above it.
+    code, measured = trimsearch.search_code(lambda code: code + 0.5, target=1.0)
+    assert code == 1
+    assert measured[0] == 0.5 and measured[1] == 1.5
+    # A flat step: 2 gives 0.5, and 3 and 4 give 1.5. The search lands on 3 and keeps it.
+    code, _ = trimsearch.search_code(lambda code: 1.5 if code >= 3 else 0.5, target=1.0)
+    assert code == 3
+
+
 def test_nearest_code_in_both_orders():
-    assert trim.nearest_code({2: 0.0590, 3: 0.0615}) == 2
-    assert trim.nearest_code({2: 0.0585, 3: 0.0610}) == 3
-    assert trim.nearest_code({-4: 0.0650, -5: 0.0580}) == -5
-    assert trim.nearest_code({-4: 0.0610, -5: 0.0580}) == -4
+    assert trimsearch.nearest_code({2: 0.0590, 3: 0.0615}) == 2
+    assert trimsearch.nearest_code({2: 0.0585, 3: 0.0610}) == 3
+    assert trimsearch.nearest_code({-4: 0.0650, -5: 0.0580}) == -5
+    assert trimsearch.nearest_code({-4: 0.0610, -5: 0.0580}) == -4
 
 
 def test_nearest_code_tie_goes_to_landing_code():
-    assert trim.nearest_code({4: 0.0, 5: 0.0}, landing=5) == 5
-    assert trim.nearest_code({4: 0.0, 5: 0.0}, landing=4) == 4
-    with pytest.raises(trim.TrimError):
-        trim.nearest_code({})
+    assert trimsearch.nearest_code({4: 0.0, 5: 0.0}, landing=5) == 5
+    assert trimsearch.nearest_code({4: 0.0, 5: 0.0}, landing=4) == 4
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.nearest_code({})
+
+
+def test_nearest_code_tie_without_landing_goes_to_smaller_magnitude():
+    assert trimsearch.nearest_code({1: 0.5, -2: 1.5}, target=1.0) == 1
+    assert trimsearch.nearest_code({-2: 0.5, 1: 1.5}, target=1.0) == 1
+    assert trimsearch.nearest_code({-2: 0.5, 1: 1.5}, target=1.0, landing=-2) == -2
 
 
 # PINS
@@ -75,13 +107,13 @@ def test_nearest_code_tie_goes_to_landing_code():
     (-15, [1, 1, 1, 1, 1]),
 ])
 def test_trim_pins(code, pins):
-    assert trim.trim_pins(code) == pins
+    assert trimsearch.trim_pins(code) == pins
 
 
 @pytest.mark.parametrize("code", [16, -16, 31])
 def test_trim_pins_out_of_range(code):
-    with pytest.raises(trim.TrimError):
-        trim.trim_pins(code)
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.trim_pins(code)
 
 
 # OFFSET ARITHMETIC
@@ -100,7 +132,7 @@ def test_input_offset_known_numbers():
 
 @pytest.mark.parametrize("low, high", [(0.438, 0.198), (0.2, 0.2), (0.0, 0.0)])
 def test_input_offset_needs_a_rising_output(low, high):
-    with pytest.raises(trim.TrimError, match="does not rise"):
+    with pytest.raises(trimsearch.TrimError, match="does not rise"):
         trim.input_offset(low, high)
 
 
@@ -114,40 +146,40 @@ def test_check_offset():
 
 def test_typical_header_keeps_mismatch_and_seed():
     given = (CASES / "header_slow_cold_seed7.spice").read_text()
-    assert trim.typical_header(given) == (CASES / "header_slow_cold_seed7_typical.spice").read_text()
+    assert trimsearch.typical_header(given) == (CASES / "header_slow_cold_seed7_typical.spice").read_text()
 
 
 def test_typical_header_without_mismatch():
-    text = trim.typical_header((CASES / "header_fast_hot.spice").read_text())
+    text = trimsearch.typical_header((CASES / "header_fast_hot.spice").read_text())
     assert "mos_tt\n" in text and "res_typ\n" in text and "cap_typ\n" in text and "dio_tt\n" in text
     assert "_ff" not in text and "_bcs" not in text and "mismatch" not in text
     assert ".temp 25\n" in text and ".param vdd=1.2\n" in text and ".option seed=1 " in text
-    assert trim.header_vdd(text) == 1.2
+    assert trimsearch.header_vdd(text) == 1.2
 
 
 @pytest.mark.parametrize("drop", [".temp", ".param vdd", "cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"])
 def test_typical_header_needs_every_line(drop):
     lines = (CASES / "header_slow_cold_seed7.spice").read_text().splitlines()
-    with pytest.raises(trim.TrimError, match="no line"):
-        trim.typical_header("\n".join(line for line in lines if drop not in line))
+    with pytest.raises(trimsearch.TrimError, match="no line"):
+        trimsearch.typical_header("\n".join(line for line in lines if drop not in line))
 
 
 def test_typical_header_needs_a_seed_for_mismatch():
     lines = (CASES / "header_slow_cold_seed7.spice").read_text().splitlines()
-    with pytest.raises(trim.TrimError, match="seed"):
-        trim.typical_header("\n".join(line for line in lines if not line.startswith(".option")))
+    with pytest.raises(trimsearch.TrimError, match="seed"):
+        trimsearch.typical_header("\n".join(line for line in lines if not line.startswith(".option")))
 
 
 def test_typical_header_refuses_a_wrong_section():
     text = (CASES / "header_fast_hot.spice").read_text().replace("cornerRES.lib res_bcs", "cornerRES.lib cap_bcs")
-    with pytest.raises(trim.TrimError, match="another kind"):
-        trim.typical_header(text)
+    with pytest.raises(trimsearch.TrimError, match="another kind"):
+        trimsearch.typical_header(text)
 
 
 def test_header_params_are_dropped():
-    text = trim.without_params(".param vdd=1.32\n.param vcm=vdd\n.param vdd=1.2 vcm=0.95 vsense=0.01 other=3\n", ("vcm", "vsense"))
+    text = trimsearch.without_params(".param vdd=1.32\n.param vcm=vdd\n.param vdd=1.2 vcm=0.95 vsense=0.01 other=3\n", ("vcm", "vsense"))
     assert text == ".param vdd=1.32\n.param vdd=1.2 other=3\n"
-    assert trim.header_vdd((CASES / "header_slow_cold_seed7.spice").read_text()) == 1.08
+    assert trimsearch.header_vdd((CASES / "header_slow_cold_seed7.spice").read_text()) == 1.08
 
 
 # NGSPICE OUTPUT
@@ -157,8 +189,8 @@ POINTS = [0.015, 0.035, 0.004]
 
 def test_outputs_read():
     text = (CASES / "ngspice_corner.log").read_text()
-    trim.check_log(text, 0, "log")
-    assert trim.outputs(text, POINTS) == [0.173978, 0.411978, 0.043078]
+    trimsearch.check_log(text, 0, "log")
+    assert trimsearch.outputs(text, POINTS) == [0.173978, 0.411978, 0.043078]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -168,26 +200,26 @@ def test_outputs_read():
     ("ngspice_stuck_source.log", "not 35 mV"),
 ])
 def test_outputs_refuse_bad_values(case, message):
-    with pytest.raises(trim.TrimError, match=message):
-        trim.outputs((CASES / case).read_text(), POINTS)
+    with pytest.raises(trimsearch.TrimError, match=message):
+        trimsearch.outputs((CASES / case).read_text(), POINTS)
 
 
 def test_outputs_refuse_a_repeated_value():
     text = (CASES / "ngspice_corner.log").read_text() + "vout_1 = 1.0e-01\n"
-    with pytest.raises(trim.TrimError, match="twice"):
-        trim.outputs(text, POINTS)
+    with pytest.raises(trimsearch.TrimError, match="twice"):
+        trimsearch.outputs(text, POINTS)
 
 
 def test_check_log_refuses_errors_and_exit_codes():
-    with pytest.raises(trim.TrimError, match="no such vector"):
-        trim.check_log((CASES / "ngspice_error.log").read_text(), 0, "log")
-    with pytest.raises(trim.TrimError, match="exited with code 1"):
-        trim.check_log((CASES / "ngspice_corner.log").read_text(), 1, "log")
-    trim.check_log("Warning: redefinition of .subckt sg13g2_inv_1, ignored\n", 0, "log")
+    with pytest.raises(trimsearch.TrimError, match="no such vector"):
+        trimsearch.check_log((CASES / "ngspice_error.log").read_text(), 0, "log")
+    with pytest.raises(trimsearch.TrimError, match="exited with code 1"):
+        trimsearch.check_log((CASES / "ngspice_corner.log").read_text(), 1, "log")
+    trimsearch.check_log("Warning: redefinition of .subckt sg13g2_inv_1, ignored\n", 0, "log")
 
 
 def test_deck_sets_pins_and_points():
-    text = trim.deck("title", (CASES / "header_fast_hot.spice").read_text(), CASES / "leaf_stub.spice", 1.32, POINTS, -6)
+    text = trimsearch.deck("title", (CASES / "header_fast_hot.spice").read_text(), CASES / "leaf_stub.spice", 1.32, POINTS, -6)
     assert ".param vcm=vdd" not in text
     assert ".param vcm=1.32 vsense=0.015\n" in text
     assert "vtrim4 trim4_in 0 {vdd}\nvtrim3 trim3_in 0 0\nvtrim2 trim2_in 0 {vdd}\nvtrim1 trim1_in 0 {vdd}\nvtrim0 trim0_in 0 0\n" in text
@@ -196,12 +228,17 @@ def test_deck_sets_pins_and_points():
 
 # WHOLE BENCH, WITH A STAND-IN FOR NGSPICE
 
-def run_bench(tmp_path, header, log=None, exit_code=0, deck="corner", **changes):
+def fake_ngspice(tmp_path):
     tools = tmp_path / "tools"
     tools.mkdir(exist_ok=True)
     fake = tools / "ngspice"
     fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
     fake.chmod(0o755)
+    return tools
+
+
+def run_bench(tmp_path, header, log=None, exit_code=0, deck="corner", **changes):
+    tools = fake_ngspice(tmp_path)
     run = tmp_path / "run"
     run.mkdir(exist_ok=True)
     environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))} | {
@@ -293,3 +330,200 @@ def test_bench_fails_when_the_search_point_is_wrong(tmp_path):
     assert done.returncode != 0
     assert "not 5 mV" in done.stderr
     assert done.stdout == ""
+
+
+# PRODUCTION TRIM TOOL
+
+SIGNOFF_OUT = CASES / "trim_signoff"
+RUNS = SIGNOFF_OUT / "spec" / "trim"
+# Raw offsets of the fake's seeds 2 to 4 (seed 1 keeps +2.2 mV): past both ends of the range, and at the top rail.
+OFFSETS = "2:20,3:-30,4:200"
+FUSES = """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv
+1,-3,1,0,0,1,1,55.440
+2,-15,1,1,1,1,1,145.200
+3,15,0,1,1,1,1,0.000
+4,-15,1,1,1,1,1,1200.000
+"""
+
+
+def run_tool(tmp_path, signoff=SIGNOFF_OUT, parts=4, log=None, exit_code=0, deck="search", extra=(), **changes):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE", "SPICE_USERINIT_DIR"))} | {
+        "PATH": f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path), "FAKE_NGSPICE_OFFSETS": OFFSETS,
+        "FAKE_NGSPICE_INIT": str((ROOT / signoff / "spice").resolve())}
+    if log:
+        environment |= {"FAKE_NGSPICE_LOG": str(CASES / log), "FAKE_NGSPICE_EXIT": str(exit_code), "FAKE_NGSPICE_DECK": deck}
+    environment |= changes
+    command = [sys.executable, str(TOOL), "--signoff", str(signoff), "--parts", str(parts), "--work", str(tmp_path / "parts"),
+               "--output", str(tmp_path / "fuses.csv"), "-j", "2", *extra]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def copy_runs(tmp_path, names):
+    """A copy of the case runs under other folder names, {new name: case folder}, and the copy's run folder."""
+    signoff = tmp_path / "signoff"
+    shutil.copytree(SIGNOFF_OUT / "spice", signoff / "spice")
+    for name, case in names.items():
+        shutil.copytree(RUNS / case, signoff / "spec" / "trim" / name)
+    return signoff, signoff / "spec" / "trim"
+
+
+@pytest.mark.parametrize("code, row", [
+    (-3, [7, -3, 1, 0, 0, 1, 1, "55.440"]),
+    (0, [7, 0, 0, 0, 0, 0, 0, "55.440"]),
+    (15, [7, 15, 0, 1, 1, 1, 1, "55.440"]),
+    (-15, [7, -15, 1, 1, 1, 1, 1, "55.440"]),
+    (6, [7, 6, 0, 0, 1, 1, 0, "55.440"]),
+])
+def test_fuse_row_carries_the_pins(code, row):
+    assert list(production_trim.fuse_rows([(7, code, 0.05544)])) == [row]
+
+
+def test_fuse_row_refuses_a_code_out_of_range():
+    with pytest.raises(trimsearch.TrimError):
+        list(production_trim.fuse_rows([(1, 16, 0.06)]))
+
+
+def test_tool_writes_known_codes(tmp_path):
+    done = run_tool(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == FUSES
+    assert "part 1: fuse code -3, OUT 55.440 mV" in done.stderr
+    assert "part 3: note, the best code +15 leaves OUT -60.0 mV from the target" in done.stderr
+    for part in range(1, 5):
+        searched = list((tmp_path / "parts" / f"part_{part}").glob("search*.sp"))
+        assert 1 <= len(searched) <= 7
+        assert all(".temp 25\n" in deck.read_text() and ".param vcm=1.1 vsense=0.005\n" in deck.read_text()
+                   for deck in searched)
+
+
+def test_tool_takes_a_relative_runs_folder(tmp_path):
+    # ngspice runs in each part's folder, so the netlist must be included by its absolute path.
+    done = run_tool(tmp_path, SIGNOFF_OUT.relative_to(ROOT))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == FUSES
+    assert f".include {RUNS}/tt_vcm_1.1_sample_2/cells.spice\n" in (tmp_path / "parts" / "part_2" / "search+0.sp").read_text()
+
+
+def test_tool_takes_the_part_from_the_title_line(tmp_path):
+    signoff, _ = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_4", "b": "tt_vcm_1.1_sample_3",
+                                      "c": "tt_vcm_1.1_sample_2", "d": "tt_vcm_1.1_sample_1"})
+    done = run_tool(tmp_path, signoff)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == FUSES
+
+
+def test_tool_searches_at_typical_whatever_the_run(tmp_path):
+    # At 105 C the fake's step is 1.0908 mV and a search there would pick -2. The typical search picks -3.
+    signoff, runs = copy_runs(tmp_path, {"fast_hot": "tt_vcm_1.1_sample_1"})
+    text = (CASES / "header_fast_hot.spice").read_text().replace("* fast_hot vcm=vdd\n", "* fast_hot vcm=vdd sample 1\n")
+    (runs / "fast_hot" / "header.spice").write_text(text)
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440"
+    assert ".temp 25\n" in (tmp_path / "parts" / "part_1" / "search-3.sp").read_text()
+
+
+def test_tool_notes_samples_beyond_the_parts(tmp_path):
+    done = run_tool(tmp_path, parts=2)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == "".join(FUSES.splitlines(keepends=True)[:3])
+    assert "samples 3 to 4 of the runs are not trimmed" in done.stderr
+
+
+@pytest.mark.parametrize("log, exit_code, message", [
+    ("ngspice_search_no_value.log", 0, "no value for vout_1"),
+    ("ngspice_search_garbled.log", 0, "vout_1 as '8.64000000-02', which is not a number"),
+    ("ngspice_search_nan.log", 0, "vout_1 as nan"),
+    ("ngspice_search_truncated.log", 0, "no value for vout_1, vsense_1"),
+    ("ngspice_search_error.log", 0, "Timestep too small"),
+    ("ngspice_search.log", 1, "exited with code 1"),
+])
+def test_tool_fails_on_bad_simulator_output(tmp_path, log, exit_code, message):
+    (tmp_path / "fuses.csv").write_text("stale\n")
+    done = run_tool(tmp_path, log=log, exit_code=exit_code)
+    assert done.returncode != 0
+    for part in range(1, 5):
+        assert f"part {part}: error:" in done.stderr
+    assert message in done.stderr
+    assert "no code for part 1, 2, 3, 4" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_reads_a_canned_search_point(tmp_path):
+    # Every point reads 86.4 mV, so the search walks down to -15 and keeps it.
+    done = run_tool(tmp_path, parts=1, log="ngspice_search.log")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-15,1,1,1,1,1,86.400"
+
+
+def test_tool_fails_when_one_part_fails(tmp_path):
+    # Only part 1 (+2.2 mV) passes code -3 on its way.
+    done = run_tool(tmp_path, log="ngspice_search_garbled.log", deck="search-3")
+    assert done.returncode != 0
+    assert "part 1: error:" in done.stderr and "search-3.log" in done.stderr
+    assert "part 2: fuse code -15" in done.stderr and "part 4: fuse code -15" in done.stderr
+    assert "no code for part 1;" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_fails_on_a_missing_part(tmp_path):
+    done = run_tool(tmp_path, parts=5)
+    assert done.returncode != 0
+    assert "part 5: error: the runs hold no sample 5" in done.stderr
+    assert "no code for part 5;" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_refuses_two_runs_of_one_sample(tmp_path):
+    signoff, _ = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1", "b": "tt_vcm_1.1_sample_1"})
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode != 0
+    assert "sample 1 has two runs" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_refuses_a_run_without_a_sample(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
+    (runs / "a" / "header.spice").write_text((CASES / "header_fast_hot.spice").read_text())
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode != 0
+    assert "names no mismatch sample" in done.stderr
+
+
+def test_tool_refuses_an_empty_netlist(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_1"})
+    (runs / "a" / "cells.spice").write_text("* nothing\n")
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode != 0
+    assert "holds no subcircuit" in done.stderr and "no code for part 1" in done.stderr
+
+
+@pytest.mark.parametrize("signoff, parts, message", [
+    (CASES / "nonexistent", 1, "holds no .spiceinit"),
+    (RUNS, 1, "holds no .spiceinit"),
+    (SIGNOFF_OUT, 0, "--parts must be 1 or more"),
+])
+def test_tool_refuses_bad_arguments(tmp_path, signoff, parts, message):
+    done = run_tool(tmp_path, signoff, parts)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+
+
+def test_tool_refuses_a_folder_without_trim_runs(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {})
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode != 0
+    assert "holds no run of the trim bench" in done.stderr
+    runs.mkdir(parents=True)
+    done = run_tool(tmp_path, signoff, parts=1)
+    assert done.returncode != 0
+    assert "holds no run folder with a header.spice" in done.stderr
+
+
+def test_tool_runs_ngspice_with_the_runs_own_init(tmp_path):
+    # The fake stands for ngspice without the kit's OSDI models when it is given another init folder.
+    done = run_tool(tmp_path, FAKE_NGSPICE_INIT=str(tmp_path))
+    assert done.returncode != 0
+    assert "Error on line 920" in done.stderr
