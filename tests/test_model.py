@@ -1,0 +1,269 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+
+import caelis  # noqa: E402
+import model as bench  # noqa: E402
+
+TAU = 1 / (2 * math.pi * 1e6)  # output pole of the hand case
+
+
+def hand_case(**changes):
+    values = json.loads((CASES / "model_parameters.json").read_text())
+    values.update(changes)
+    return caelis.check_parameters(values)
+
+
+# DC TRANSFER
+
+def test_ideal_loop_gives_the_resistor_ratio():
+    # A0 = 1e8 leaves 12 x 25 mV within 2 uV
+    p = hand_case(amp_gain=1e8, reference_current_a=0.0)
+    assert caelis.settled_out(p, 0.025) == pytest.approx(0.300, abs=2e-6)
+    assert caelis.closed_loop_gain(p) == pytest.approx(12.0, rel=1e-6)
+
+
+def test_finite_loop_gain():
+    # A0 = 1000, beta = 5k/15k = 1/3, T = 333.3: OUT = 0.3 x 1000/1003 = 299.1027 mV
+    p = hand_case(amp_gain=1000.0, reference_current_a=0.0)
+    assert caelis.loop_gain(p) == pytest.approx(1000 / 3)
+    assert caelis.settled_out(p, 0.025) == pytest.approx(0.29910269, abs=1e-8)
+    assert caelis.closed_loop_gain(p) == pytest.approx(12 * 1000 / 1003, rel=1e-9)
+
+
+def test_reference_point_is_exact_at_finite_gain():
+    # At vsense = R1 Iref + Vos the loop sits at its reference current whatever A0 is.
+    p = hand_case(amp_gain=50.0, offset_v=0.001, reference_current_a=4.8e-6)
+    assert caelis.settled_current(p, 0.025) == pytest.approx(4.8e-6, rel=1e-12)
+
+
+def test_source_resistance():
+    # 10 ohm on RSP: OUT = 12 x 5k x 25 mV / 5.01k = 299.4012 mV
+    p = hand_case(amp_gain=1e8, reference_current_a=0.0, source_ohm=10.0)
+    assert caelis.settled_out(p, 0.025) == pytest.approx(0.2994012, abs=2e-6)
+
+
+@pytest.mark.parametrize("code, out", [
+    (0, 0.288),     # 12 x (25 - 1) mV
+    (5, 0.336),     # offset 1 - 5 x 0.8 = -3 mV
+    (-5, 0.234),    # offset 1 + 5 x 0.9 = 5.5 mV
+    (15, 0.432),    # offset 1 - 12 = -11 mV
+    (-15, 0.126),   # offset 1 + 13.5 = 14.5 mV
+])
+def test_offset_with_trim(code, out):
+    p = hand_case(amp_gain=1e8, reference_current_a=0.0, offset_v=0.001)
+    assert caelis.settled_out(p, 0.025, code) == pytest.approx(out, abs=2e-6)
+
+
+@pytest.mark.parametrize("code", [16, -16, 31])
+def test_code_out_of_range(code):
+    with pytest.raises(caelis.ModelError, match="outside -15 to"):
+        caelis.settled_out(hand_case(), 0.025, code)
+
+
+def test_output_never_negative():
+    p = hand_case(amp_gain=1e8, reference_current_a=0.0, offset_v=0.004)
+    assert caelis.settled_out(p, 0.002) == 0.0
+
+
+# AMPLIFIER
+
+def test_amplifier_response_at_its_poles():
+    p = hand_case(amp_gain=1000.0, amp_pole1_hz=1e4, amp_pole2_hz=1e9, amp_zero_hz=1e11)
+    assert abs(caelis.amplifier_response(p, 1.0)) == pytest.approx(1000.0, rel=1e-6)
+    assert abs(caelis.amplifier_response(p, 1e4)) == pytest.approx(1000 / math.sqrt(2), rel=1e-3)
+    assert np.angle(caelis.amplifier_response(p, 1e4), deg=True) == pytest.approx(-45.0, abs=0.1)
+    assert abs(caelis.amplifier_response(p, 1e6)) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_amplifier_states_match_the_transfer():
+    p = hand_case(amp_gain=1007.0, amp_pole1_hz=6.9e3, amp_pole2_hz=5.6e6, amp_zero_hz=-22e6)
+    a, b, c = caelis.amplifier_states(p)
+    for frequency in (10.0, 1e5, 3e6):
+        s = 2j * math.pi * frequency
+        states = c @ np.linalg.solve(s * np.eye(2) - a, b)
+        assert states == pytest.approx(caelis.amplifier_response(p, frequency), rel=1e-9)
+
+
+def test_one_pole_step_response():
+    # One pole at 1 MHz: 63.2 % after one time constant, from the transition matrix
+    transition = caelis.matrix_exponential(np.array([[-1 / TAU]]) * TAU)
+    assert transition[0, 0] == pytest.approx(math.exp(-1), rel=1e-12)
+    assert caelis.first_order(0.0, 1.0, TAU, TAU) == pytest.approx(1 - math.exp(-1))
+
+
+def test_matrix_exponential_of_a_rotation():
+    angle = 2.5
+    result = caelis.matrix_exponential(np.array([[0.0, angle], [-angle, 0.0]]))
+    assert result == pytest.approx(np.array([[math.cos(angle), math.sin(angle)], [-math.sin(angle), math.cos(angle)]]))
+
+
+# WAKE-UP
+
+def test_wake_time_of_one_pole():
+    time = np.linspace(0, 10 * TAU, 20001)
+    out = 0.3 * (1 - np.exp(-time / TAU))
+    assert caelis.wake_time(time, out, 0.3) == pytest.approx(TAU * math.log(100), rel=1e-4)
+
+
+def test_wake_time_takes_the_last_exit():
+    # In the band at 1 us, 20 mV out at 2 us, back in at 2 us + (20 - 3)/20 us: the last exit counts
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    out = np.array([0.0, 0.3, 0.32, 0.3, 0.3])
+    assert caelis.wake_time(time, out, 0.3) == pytest.approx(2.85e-6)
+    assert caelis.wake_time(time, out, 0.3, start=1e-6) == pytest.approx(caelis.wake_time(time, out, 0.3) - 1e-6)
+
+
+def test_wake_time_refuses_an_unsettled_wave():
+    with pytest.raises(caelis.ModelError, match="still outside"):
+        caelis.wake_time([0.0, 1e-6], [0.0, 0.1], 0.3)
+
+
+def test_wake_of_a_known_sequence():
+    # Bias up at 0.1 us; the G preset gives 4.5 uA (270 mV) through the 1 MHz output pole until END at
+    # 0.4 us, where OUT is 270 (1 - exp(-0.3 us / tau)) = 229.0 mV. The loop settles in nanoseconds, so
+    # OUT then runs from 229.0 mV to 300 mV through the pole: 0.4 us + tau ln(71.0 / 3.0) = 0.9036 us.
+    p = hand_case()
+    time, out = caelis.wake(p, 0.025, stop=3e-6)
+    assert out[time < 0.1e-6].max() == 0.0
+    assert out[np.searchsorted(time, 0.4e-6) - 1] == pytest.approx(0.2290, abs=0.5e-3)
+    assert out[-1] == pytest.approx(0.300, abs=1e-6)
+    assert caelis.wake_time(time, out, caelis.settled_out(p, 0.025)) == pytest.approx(0.9036e-6, abs=10e-9)
+
+
+def test_wake_preset_level_moves_with_x():
+    # An X preset 7.5 mV above its settled level moves G down by as much at END,
+    # so the loop starts from 5 uA, not 4.5 uA, and has less to do.
+    slow = dict(amp_gain=1e3, amp_pole1_hz=1e3)
+    time, first = caelis.wake(hand_case(**slow), 0.025, stop=3e-6)
+    time, second = caelis.wake(hand_case(x_preset_v=0.4075, **slow), 0.025, stop=3e-6)
+    final = caelis.settled_out(hand_case(**slow), 0.025)
+    assert caelis.wake_time(time, second, final) < caelis.wake_time(time, first, final)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_reads():
+    p = caelis.load_parameters(CASES / "model_parameters.json")
+    assert p["gain_ratio"] == 12.0 and len(p) == len(caelis.RANGES)
+
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(caelis.ModelError, match="does not exist"):
+        caelis.load_parameters(tmp_path / "none.json")
+
+
+def test_garbled_parameter_file():
+    with pytest.raises(caelis.ModelError, match="not JSON"):
+        caelis.load_parameters(CASES / "model_parameters_truncated.json")
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("amp_gain", None, "lack amp_gain"),
+    ("gain_ratio", "12", "not a number"),
+    ("gain_ratio", True, "not a number"),
+    ("offset_v", float("nan"), "not a finite number"),
+    ("r1_ohm", float("inf"), "not a finite number"),
+    ("gain_ratio", 24.0, "outside"),
+    ("output_pole_hz", -1e6, "outside"),
+    ("amp_zero_hz", 10.0, "too near the origin"),
+    ("ms_transresistance_ohm", 4000.0, "not above r1_ohm"),
+])
+def test_bad_parameter_file(tmp_path, name, value, message):
+    values = json.loads((CASES / "model_parameters.json").read_text())
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(caelis.ModelError, match=message):
+        caelis.load_parameters(path)
+
+
+def test_parameters_must_be_a_table(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text("[1, 2, 3]")
+    with pytest.raises(caelis.ModelError, match="not a table"):
+        caelis.load_parameters(path)
+
+
+# BENCH ARITHMETIC
+
+@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("10", 10.0), ("1.5k", 1500.0), ("3meg", 3e6), ("20f", 2e-14)])
+def test_spice_number(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+def test_fixture_values():
+    text = (ROOT / "benches" / "sources.spice").read_text()
+    assert bench.fixture_value("cout", text) == pytest.approx(2e-12)
+    assert bench.fixture_value("rrsp", text) == pytest.approx(10.0)
+    with pytest.raises(bench.TrimError, match="0 lines"):
+        bench.fixture_value("rnone", text)
+
+
+def test_fit_recovers_a_known_amplifier():
+    p = hand_case(amp_gain=1007.0, amp_pole1_hz=6.9e3, amp_pole2_hz=5.6e6, amp_zero_hz=22e6)
+    frequency = np.logspace(0, 8, 161)
+    gain, pole1, pole2, zero = bench.fit_response(frequency, caelis.amplifier_response(p, frequency))
+    assert gain == pytest.approx(1007.0, rel=1e-6)
+    assert pole1 == pytest.approx(6.9e3, rel=1e-4)
+    assert pole2 == pytest.approx(5.6e6, rel=1e-3)
+    assert zero == pytest.approx(22e6, rel=1e-2)
+
+
+def test_fit_keeps_the_sign_of_a_right_half_plane_zero():
+    p = hand_case(amp_gain=500.0, amp_pole1_hz=1e4, amp_pole2_hz=3e6, amp_zero_hz=-20e6)
+    frequency = np.logspace(0, 8, 161)
+    assert bench.fit_response(frequency, caelis.amplifier_response(p, frequency))[3] == pytest.approx(-20e6, rel=1e-2)
+
+
+def test_fit_refuses_a_response_it_can_not_hold():
+    frequency = np.logspace(0, 8, 161)
+    s = 2j * np.pi * frequency
+    resonant = 1000 / (1 + s / 2e6 + (s / 2e5) ** 2)  # complex poles, Q = 10
+    with pytest.raises(bench.TrimError, match="not real"):
+        bench.fit_response(frequency, resonant)
+
+
+def test_swing_times():
+    # Rises from 0 to 1 with tau 100 ns from 1 us: within 5 % after 300 ns, last exit from 1 % at 460.5 ns
+    time = np.linspace(0, 3e-6, 30001)
+    values = np.where(time < 1e-6, 0.0, 1 - np.exp(-(time - 1e-6) / 100e-9))
+    first, last = bench.swing_times(time, values, 1e-6, 0.05)
+    assert first == pytest.approx(100e-9 * math.log(20), abs=0.2e-9)
+    assert bench.swing_times(time, values, 1e-6, 0.01)[1] == pytest.approx(100e-9 * math.log(100), abs=0.2e-9)
+    # the same, falling
+    first, last = bench.swing_times(time, 1.2 - values, 1e-6, 0.05)
+    assert first == pytest.approx(100e-9 * math.log(20), abs=0.2e-9)
+
+
+def test_swing_times_refuses_a_flat_or_unsettled_wave():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(bench.TrimError, match="does not move"):
+        bench.swing_times(time, np.ones(11), 0.0, 0.01)
+    with pytest.raises(bench.TrimError, match="not settled"):
+        bench.swing_times(time, np.array([0.0] * 10 + [1.0]), 0.0, 0.01)
+    with pytest.raises(bench.TrimError, match="not settled"):
+        bench.swing_times(time, np.array([0.0] * 5 + [1.0] * 4 + [0.5, 1.0]), 0.0, 0.01)
+
+
+def test_columns_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1e-9 nan 1e-9 2\n")
+    with pytest.raises(bench.TrimError, match="finite"):
+        bench.columns(path, 4)
+    path.write_text("0 1 0\n1e-9 x 1e-9\n")
+    with pytest.raises(bench.TrimError, match="can't be read"):
+        bench.columns(path, 3)
+    with pytest.raises(bench.TrimError, match="can't be read"):
+        bench.columns(tmp_path / "none.txt", 3)
