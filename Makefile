@@ -10,7 +10,7 @@ CONFIG = signoff/caelis.toml
 ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings
+.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings model-records
 
 LAYOUTS = bdpair nload trimdac
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -108,3 +108,13 @@ crossings: check-generated junctions
 	    --text "$(CROSSING_TEXT)" \
 	    --output doc/crossings.md || exit 1; \
 	exit $$status
+
+# the model bench once at tt and VCM 0.95 V for a parameter file, then the model alone: the transfer at every code
+# (build/model/transfer.csv), the wake-up against input (build/model/wakeup.csv) and their pictures in doc/
+MODEL_COMMAND = $(SIGNOFF) sim $(CONFIG) model --corner tt --at vcm=0.95 -j 2 --out build/model-records
+model-records: layout
+	@mkdir -p build/model
+	$(MODEL_COMMAND) > build/model-records.log 2>&1 || { tail -n 20 build/model-records.log; exit 1; }
+	tail -n 5 build/model-records.log
+	$(PYTHON) tools/model_records.py --parameters build/model-records/spec/model/tt_vcm_0.95/model_parameters.json \
+	    --run "the model bench at tt, VCM 0.95 V (make model-records)" --records build/model --pictures doc

@@ -114,17 +114,6 @@ def wake_deck(header, netlist, vcm, vdd):
         "print precharge"]))
 
 
-def preset_deck(header, netlist, vcm):
-    """stage2 and its bias during PRE, with MS as the load on G."""
-    lines = deck_head("CAELIS model: stage2 presets", header, netlist, vcm) + [
-        "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
-        "xstage2 vdda 0 rsn x g bp bn ena ena_n pre stage2",
-        "xsense rsp n1 g out 0 sense",
-        "vrsp rsp 0 {vcm}", "vrsn rsn 0 {vcm-vsense}", "ctail tail 0 1p",
-        *logic_sources(pre="dc {vdd}"), ""]
-    return "\n".join(lines + control(["op", "let g_preset = v(g)", "let x_preset = v(x)", "print g_preset x_preset"]))
-
-
 def amp_core(load, ena="dc {vdd}", ena_n="dc 0", pre="dc 0"):
     return [
         "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
@@ -150,6 +139,10 @@ def amp_deck(header, netlist, vcm, load, vdd):
         steps += ["op", f"let d_{index} = v(n1) - v(rsn)", f"let g_{index} = v(g_amp)", f"let x_{index} = v(xamp.dr)",
                   f"print d_{index} g_{index} x_{index}"]
     steps += [f"alter v{pin}{bit} dc = 0" for pin in ("tp", "tn") for bit in (3, 2, 1, 0)]
+
+    # PRE held high: G and X at their presets, with the first stage still pushing on X
+    steps += [f"alter vpre dc = {vdd:.6g}", "op", "let g_preset = v(g_amp)", "let x_preset = v(xamp.dr)",
+              "print g_preset x_preset", "alter vpre dc = 0"]
     steps += ["ac dec 20 1 100meg", "let response = -v(g_amp) / v(n1)", "wrdata amp_ac.txt response"]
     return "\n".join(lines + control(steps))
 
@@ -269,17 +262,13 @@ def parameters(folder, header, netlist, vcm, vdd):
     text, log = run(folder, "wake", wake_deck(header, netlist, vcm, vdd))
     values["precharge_s"] = trim.read_values(text, ["precharge"], log)["precharge"]
 
-    text, log = run(folder, "preset", preset_deck(header, netlist, vcm))
-    found = trim.read_values(text, ["g_preset", "x_preset"], log)
-    values |= {"g_preset_v": found["g_preset"], "x_preset_v": found["x_preset"]}
-
     text, log = run(folder, "amp", amp_deck(header, netlist, vcm, load, vdd))
     names = [f"{kind}_{index}" for index in range(1 + len(DAC_CODES)) for kind in ("d", "g", "x")]
-    found = trim.read_values(text, names, log)
+    found = trim.read_values(text, names + ["g_preset", "x_preset"], log)
     data = columns(folder / "amp_ac.txt", 3)
     gain, pole1, pole2, zero = fit_response(data[:, 0], data[:, 1] + 1j * data[:, 2])
     values |= {"amp_gain": gain, "amp_pole1_hz": pole1, "amp_pole2_hz": pole2, "amp_zero_hz": zero,
-               "offset_v": found["d_0"], "g_reference_v": found["g_0"], "x_reference_v": found["x_0"],
+               "g_preset_v": found["g_preset"], "x_preset_v": found["x_preset"], "offset_v": found["d_0"], "g_reference_v": found["g_0"], "x_reference_v": found["x_0"],
                "reference_current_a": (VSENSE - found["d_0"]) / values["r1_ohm"]}
     # Each code's point is moved along the amplifier's gain to the code 0 level of G.
     for index, code in enumerate(DAC_CODES, 1):
