@@ -290,6 +290,10 @@ def parameters(folder, header, netlist, vcm, vdd):
 def main():
     try:
         header = Path(trim.environment("SIGNOFF_HEADER")).read_text()
+        # Each deck draws mismatch in its own device order, so the block decks would see another sample than the
+        # whole circuit.
+        if "_mismatch" in header.lower():
+            raise TrimError("the header draws mismatch, and the block decks can't hold the whole circuit's sample")
         netlist = Path(trim.environment("SIGNOFF_NETLIST"))
         if not re.search(r"(?im)^\.subckt\s", netlist.read_text()):
             raise TrimError(f"{netlist} holds no subcircuit")

@@ -1,5 +1,7 @@
 import json
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -267,3 +269,68 @@ def test_columns_refuse_a_garbled_file(tmp_path):
         bench.columns(path, 3)
     with pytest.raises(bench.TrimError, match="can't be read"):
         bench.columns(tmp_path / "none.txt", 3)
+
+
+# WHOLE BENCH, WITH A STAND-IN FOR NGSPICE
+
+def run_bench(tmp_path, header="header_fast_hot.spice", **changes):
+    tools = tmp_path / "tools"
+    tools.mkdir(exist_ok=True)
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice_model.py'} \"$@\"\n")
+    fake.chmod(0o755)
+    run = tmp_path / "run"
+    run.mkdir(exist_ok=True)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))}
+    environment |= {"PATH": f"{tools}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path),
+                    "SIGNOFF_HEADER": str(CASES / header), "SIGNOFF_NETLIST": str(CASES / "leaf_stub.spice"),
+                    "SIGNOFF_DIR": str(run), "SIGNOFF_VCM": "vdd", "SIGNOFF_CORNER": "fast_hot"} | changes
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+
+
+def test_bench_with_a_known_circuit(tmp_path):
+    # I = (1007 x 25 mV + 15k x 5 uA) / (15k + 10 + 1007 x 5.01k) = 4.990040 uA, OUT = 299.4024 mV against 299.0 mV.
+    # Gain 12 x 5k x 1007 / 5060080 = 11.94052, -0.4956 %. The circuit's OUT leaves the 1 % band 0.2 us ln 100
+    # after 1 us, EN crosses half the supply at 0.5025 us: 1.4185 us. BP is within 5 % 80 ns ln 20 after ENA.
+    done = run_bench(tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["out_model_mv"] == pytest.approx(299.4024, abs=2e-3)
+    assert found["out_circuit_mv"] == pytest.approx(299.0, abs=1e-4)
+    assert found["dout_mv"] == pytest.approx(0.4024, abs=2e-3)
+    assert found["gain_error_pct"] == pytest.approx(-0.4956, abs=1e-3)
+    assert found["t_wake_circuit_us"] == pytest.approx(1.4185, abs=3e-3)
+    written = json.loads((tmp_path / "run" / "model_parameters.json").read_text())
+    assert written["run"] == "fast_hot vcm=vdd"
+    expected = {"gain_ratio": 12.0, "r1_ohm": 5000.0, "ms_transresistance_ohm": 15000.0, "source_ohm": 10.0,
+                "output_pole_hz": 1e6, "dac_step_pos_v": 0.8e-3, "dac_step_neg_v": 0.9e-3, "precharge_s": 0.4e-6,
+                "bias_start_s": 239.66e-9, "dac_start_s": 860.5e-9, "reference_current_a": 5e-6}
+    for name, value in expected.items():
+        assert written[name] == pytest.approx(value, rel=5e-3), name
+
+
+@pytest.mark.parametrize("deck", ["sense", "amp", "circuit"])
+def test_bench_fails_on_an_ngspice_error(tmp_path, deck):
+    done = run_bench(tmp_path, FAKE_NGSPICE_BROKEN=deck)
+    assert done.returncode != 0
+    assert "model: error:" in done.stderr and "no such vector" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_HEADER": str(CASES / "header_typical.spice")}, "draws mismatch"),
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "No such file"),
+    ({"SIGNOFF_NETLIST": str(CASES / "ngspice_corner.log")}, "holds no subcircuit"),
+    ({"SIGNOFF_VCM": "high"}, "neither a number nor vdd"),
+    ({"SIGNOFF_DIR": ""}, "SIGNOFF_DIR is not set"),
+])
+def test_bench_fails_on_bad_environment(tmp_path, changes, message):
+    done = run_bench(tmp_path, **changes)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert done.stdout == ""
