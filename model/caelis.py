@@ -196,8 +196,7 @@ def wake(p, vsense, code=0, stop=5e-6, step=1e-9):
     system[2, :2] = -scale * transfer * c / tau_out
     system[2, 2] = -1 / tau_out
     after = time >= release
-    count = int(after.sum())
-    if count:
+    if after.any():
         untrimmed = input_offset(p, 0)
         trimmed = input_offset(p, code)
         dac_on = max(p["dac_start_s"], release)
