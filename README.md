@@ -107,7 +107,7 @@ a figure of the model, one in the logic).
 ## Use
 
 The project needs, on PATH: `signoff` (the sign-off command, tested and installed on the machine), ngspice 45 with
-the kit's OSDI models, Magic (the layouts and their extraction), Python 3 with pytest and KLayout's Python module
+the kit's OSDI models, Magic (the layouts and their extraction), Python 3 with pytest, NumPy (the behavioural model) and KLayout's Python module
 (the rule script and the layout pictures), tclsh and make, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -117,8 +117,9 @@ everything that failed is on the pending list.
                  # circuit; SIGNOFF FAIL or ERROR fails
 
 `.ci/run` installs what these use and runs both. Longer sweeps, outside CI, write their records into doc/:
-`make crossings` (doc/crossings.md) and `make mc` (doc/monte-carlo.md). `make layout` draws the three blocks into
-build/layout/.
+`make crossings` (doc/crossings.md) and `make mc` (doc/monte-carlo.md). `make model-records` runs the model bench
+once at tt and then the behavioural model alone (doc/model.md), and needs matplotlib for its two pictures.
+`make layout` draws the three blocks into build/layout/.
 
 ## Layout of the project
 
@@ -129,7 +130,8 @@ build/layout/.
 | benches/ | ngspice decks, the common fixture, the trim bench (trim.py), the blocks' own decks and the crossing configurations |
 | signoff/ | the sign-off configurations (caelis and the three drawn blocks), the locked limits and the pending list |
 | tests/ | pytest cases of the trim bench, the rule script and the sweep report, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tools/ | the junction-probe generator, the rule script (LU.b and wide-metal spacing), the layout pictures and the sweep report |
+| model/ | the behavioural model (caelis.py, Python with NumPy) |
+| tools/ | the junction-probe generator, the rule script (LU.b and wide-metal spacing), the layout pictures, the sweep report and the model records |
 | doc/ | the design, the review, the block and layout notes, the sweep records and the failure notes |
 
 Generated files are committed with their generator: cells/trimdac.spice and cells/trimswitch.spice (cells/trimdac.tcl,
