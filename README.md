@@ -107,8 +107,9 @@ a figure of the model, one in the logic).
 ## Use
 
 The project needs, on PATH: `signoff` (the sign-off command, tested and installed on the machine), ngspice 45 with
-the kit's OSDI models, Magic (the layouts and their extraction), Python 3 with pytest, NumPy (the behavioural model) and KLayout's Python module
-(the rule script and the layout pictures), tclsh and make, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
+the kit's OSDI models, Magic (the layouts and their extraction), Python 3 with pytest, NumPy (the behavioural
+model) and KLayout's Python module (the rule script and the layout pictures), tclsh and make, and the IHP SG13G2 kit
+under PDK_ROOT (default /opt/pdk).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
