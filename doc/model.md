@@ -74,7 +74,7 @@ error that names it.
 | dac_step_pos_v, dac_step_neg_v | trim steps | amplifier deck, operating points at codes +15 and −15 |
 | g_reference_v, x_reference_v, reference_current_a | Gref, Xref, Iref | amplifier deck at code 0 |
 | g_preset_v, x_preset_v | Gpre, Xpre | amplifier deck, operating point with PRE held high |
-| precharge_s | tpre, EN to END | wake deck |
+| precharge_s | tpre, EN to END | timer deck |
 | bias_start_s | tbias | bias deck, both BN and BP within 5 % of their swing |
 | dac_start_s | tdac | bias deck, last exit of the DAC gate line from 1 % of its swing |
 
@@ -83,7 +83,7 @@ netlists there as in every other bench:
 
 - **sense deck**: the sense cell alone, RSP at VCM, G swept from 0.1 V to VDDA. One copy has N1 held at VCM − 25 mV
   and gives the G at which the source on N1 carries no current, one copy has N1 free.
-- **wake deck**: the wake cell alone with a 100 ps EN edge.
+- **timer deck**: the wake cell alone with a 100 ps EN edge.
 - **amplifier deck**: bias, amp and sense, with the logic's outputs (ENA, ENA_N, PRE, TP, TN) as ideal levels, IREF
   as an ideal PTAT current and RSP and RSN as ideal sources. The loop is closed at DC through MS and R1, so that the
   operating point is the amplifier's own at its real load, and opened for AC by a voltage source in series with G,
@@ -91,7 +91,7 @@ netlists there as in every other bench:
   of code 0 along A0 before the steps are taken. Above about 3 MHz that ratio reads the feedthrough of MS rather
   than the amplifier, so the fit stops there, and the bench stops with an error if the fit misses the response by
   more than 5 % below 3 MHz or gives complex or unstable poles.
-- **bias deck**: the amplifier deck's circuit in a transient from ENA low, with PRE high for the wake deck's tpre.
+- **bias deck**: the amplifier deck's circuit in a transient from ENA low, with PRE high for the timer deck's tpre.
 
 The bench never takes a parameter from a whole-circuit run.
 
@@ -100,7 +100,7 @@ The bench never takes a parameter from a whole-circuit run.
 The bench (`python3 benches/model.py`, bench `model` of the main configuration) runs the four block decks, writes
 model_parameters.json into its run folder, and loads it through the model. It then runs the whole circuit through
 the common fixture twice: an operating point at 25 mV and code 0 (the trim bench's deck), and a transient from EN
-low as in the wake deck, with EN rising at 0.5 µs and the final value the mean of OUT over the last 0.5 µs of 5 µs.
+low as in the wake bench, with EN rising at 0.5 µs and the final value the mean of OUT over the last 0.5 µs of 5 µs.
 It prints:
 
 | Figure | Meaning | Unit |
@@ -136,8 +136,8 @@ the model. All runs are at 25 mV and code 0.
 The model's settled output is within 0.3 mV of the circuit at every corner and common mode, against 3 mV. The
 largest difference is at fast_hot, where the model reads high. We did not trace it further.
 
-With the planted fault applied to a copy of the project (`patch -p1`, `make layout`), the same command at all three
-corners gave a model gain error of −8.74 % to −8.93 % at both ends of the common mode, so model_gain_error fails
+With the planted fault applied to a copy of the project (`patch -p1`, `make layout`), the same command with
+`--corner tt,slow_cold,fast_hot` gave a model gain error of −8.74 % to −8.93 % at both ends of the common mode, so model_gain_error fails
 at every corner where it runs. The model still follows the faulty circuit (dout_mv at most 0.27 mV, OUT 272 mV to
 276 mV). The whole sign-off with its fault check (`signoff run`) was not run.
 
@@ -153,12 +153,13 @@ parameter file's errors, the bench's fit and waveform arithmetic, and the whole 
 `make model-records` runs the model bench once at tt with VCM 0.95 V and then, from the model alone, writes the
 transfer from 0 mV to 50 mV in 1 mV steps at every code (build/model/transfer.csv) and the wake-up at code 0 from
 5 mV to 50 mV (build/model/wakeup.csv). tools/model_records.py draws doc/model-transfer.png and doc/model-wakeup.png
-from them. Both pictures come from the model with the parameters of that run.
+from them. Both pictures come from the model with the parameters of that run. In the run of this version the model
+put the wake-up between 0.51 µs (20 mV, nearest the current of the G preset) and 1.13 µs (5 mV).
 
 ## Limits of the model
 
 - The model's wake-up is shorter than the circuit's by 0.2 µs to 0.6 µs. We reran the bench's whole-circuit wake
-  deck and its bias deck by hand at tt and VCM 0.95 V with more nodes saved. Two things are missing from the model:
+  transient and its bias deck by hand at tt and VCM 0.95 V with more nodes saved. Two things are missing from the model:
   - X sits about 20 mV above its DC preset at END (0.446 V against 0.423 V), because G reaches its preset only as
     BP settles. G undershoots to 0.476 V after END, and OUT overshoots to 354 mV in the circuit.
   - The pair's gate bias VG and TAIL are still settling at END (VG near 0.28 V against 0.448 V settled, with a time
@@ -171,4 +172,5 @@ from them. Both pictures come from the model with the parameters of that run.
 - MS is linearised about the reference point, so the transfer away from 25 mV carries the curvature of MS only
   through the loop-gain term.
 - OUT is clipped at 0 V but not at the top. The circuit's own ceiling is not modelled.
-- The model holds no mismatch. Its offset is that of the run's own sample.
+- The bench refuses a header that draws mismatch, because every deck draws its values in its own device order and
+  the block decks would not see the whole circuit's sample. The model is compared at the corners alone.
