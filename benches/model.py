@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).absolute().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 import caelis  # noqa: E402
-import trim  # noqa: E402
-from trim import TrimError  # noqa: E402
+import trimsearch as trim  # noqa: E402
+from trimsearch import TrimError  # noqa: E402
 
 AMP = ROOT / "cells" / "amp.spice"
 SOURCES = ROOT / "benches" / "sources.spice"

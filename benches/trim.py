@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
-from trimsearch import OFF_TARGET, TARGET, TrimError, check_netlist, deck, find_code, header_vdd, simulate, typical_header
+from trimsearch import (OFF_TARGET, TARGET, TrimError, check_netlist, deck, environment, find_code, header_vdd, simulate,
+                        typical_header)
 
 # OFFSET READ
 LOW_VSENSE = 0.015
@@ -30,13 +30,6 @@ def check_offset(vout, vsense=CHECK_VSENSE, gain=GAIN):
 
 
 # BENCH
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"${name} is not set")
-    return value
 
 
 def main():

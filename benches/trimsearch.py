@@ -33,6 +33,13 @@ class TrimError(Exception):
 # HEADER
 
 
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"${name} is not set")
+    return value
+
+
 def typical_header(text):
     """The corner header with every model section, the temperature and the supply set to typical."""
     lines, found = [], set()
