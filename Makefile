@@ -10,7 +10,7 @@ CONFIG = signoff/caelis.toml
 ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings
+.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings logic flow flow-update
 
 LAYOUTS = bdpair nload trimdac
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -38,16 +38,35 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# generated netlists: the trim DAC's unit array and its switches
+# generated netlists: the trim DAC's unit array and its switches, and the control logic from the flow's routed
+# netlist with the wire estimates of the enable and precharge buses
+CTRL_PORTS = EN END TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENA ENA_N PRE TP3 TP2 TP1 TP0 TN3 TN2 TN1 TN0
+CTRL_SPICE = $(PYTHON) tools/verilog_to_spice.py flow/ctrl.routed.v --supplies "VDDA VSS" --ports "$(CTRL_PORTS)" \
+    --wire ENA=50f --wire ENA_N=50f --wire PRE=20f
+
 generated:
 	tclsh cells/trimdac.tcl
+	$(CTRL_SPICE) --output cells/ctrl.spice
 
 check-generated:
 	@mkdir -p build
 	tclsh cells/trimdac.tcl array build/trimdac.spice switch build/trimswitch.spice
-	for cell in trimdac trimswitch; do \
+	$(CTRL_SPICE) --output build/ctrl.spice
+	for cell in trimdac trimswitch ctrl; do \
 	    cmp build/$$cell.spice cells/$$cell.spice || { echo "cells/$$cell.spice is out of date: run make generated" >&2; exit 1; }; \
 	done
+
+# control logic: the Icarus benches, and the stock OpenROAD flow (flow-update rewrites the committed routed
+# netlist, after which make generated must follow)
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	flow/run.sh
+
+flow-update:
+	flow/run.sh --update
+	$(MAKE) generated
 
 # junction probes of the benches, over the drawn blocks' extracted netlists
 junctions: layout
