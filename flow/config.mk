@@ -22,3 +22,10 @@ export PLACE_DENSITY = 0.6
 # the kit's fill cells without its decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED = 7
+
+# LEAKAGE
+# Ports are left unbuffered: every cell leaks while EN is low, and the 18 port buffers raised the macro's off
+# current at fast_hot from 189 nA to 428 nA. Timing-driven placement is off because it removes the buffer that
+# synthesis puts between EN and ENA, which would leave ENA a bare wire to the EN pin.
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0

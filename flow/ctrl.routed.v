@@ -36,107 +36,56 @@ module ctrl (EN,
  input TRIM3;
  input TRIM4;
 
- wire net1;
- wire net8;
- wire net2;
- wire net9;
- wire net10;
- wire net11;
- wire net12;
- wire net13;
- wire net14;
- wire net15;
- wire net16;
- wire net17;
- wire net3;
- wire net4;
- wire net5;
- wire net6;
- wire net7;
  wire _00_;
  wire _01_;
  wire _02_;
  wire _03_;
 
- sg13g2_inv_8 _04_ (.Y(net8),
-    .A(net1));
- sg13g2_and3_1 _05_ (.X(net12),
-    .A(net1),
-    .B(net5),
-    .C(net7));
- sg13g2_and3_1 _06_ (.X(net11),
-    .A(net1),
-    .B(net4),
-    .C(net7));
- sg13g2_and3_1 _07_ (.X(net10),
-    .A(net1),
-    .B(net3),
-    .C(net7));
+ sg13g2_inv_8 _04_ (.Y(ENA_N),
+    .A(EN));
+ sg13g2_and3_1 _05_ (.X(TN2),
+    .A(EN),
+    .B(TRIM2),
+    .C(TRIM4));
+ sg13g2_and3_1 _06_ (.X(TN1),
+    .A(EN),
+    .B(TRIM1),
+    .C(TRIM4));
+ sg13g2_and3_1 _07_ (.X(TN0),
+    .A(EN),
+    .B(TRIM0),
+    .C(TRIM4));
  sg13g2_inv_1 _08_ (.Y(_00_),
-    .A(net5));
- sg13g2_nor3_2 _09_ (.A(net8),
+    .A(TRIM2));
+ sg13g2_nor3_2 _09_ (.A(ENA_N),
     .B(_00_),
-    .C(net7),
-    .Y(net16));
+    .C(TRIM4),
+    .Y(TP2));
  sg13g2_inv_1 _10_ (.Y(_01_),
-    .A(net4));
- sg13g2_nor3_2 _11_ (.A(net8),
+    .A(TRIM1));
+ sg13g2_nor3_2 _11_ (.A(ENA_N),
     .B(_01_),
-    .C(net7),
-    .Y(net15));
+    .C(TRIM4),
+    .Y(TP1));
  sg13g2_inv_1 _12_ (.Y(_02_),
-    .A(net3));
- sg13g2_nor3_2 _13_ (.A(net8),
+    .A(TRIM0));
+ sg13g2_nor3_2 _13_ (.A(ENA_N),
     .B(_02_),
-    .C(net7),
-    .Y(net14));
+    .C(TRIM4),
+    .Y(TP0));
  sg13g2_inv_1 _14_ (.Y(_03_),
-    .A(net6));
- sg13g2_nor3_2 _15_ (.A(net8),
-    .B(net7),
+    .A(TRIM3));
+ sg13g2_nor3_2 _15_ (.A(ENA_N),
+    .B(TRIM4),
     .C(_03_),
-    .Y(net17));
- sg13g2_and3_1 _16_ (.X(net13),
-    .A(net1),
-    .B(net7),
-    .C(net6));
- sg13g2_nor2_1 _17_ (.A(net8),
-    .B(net2),
-    .Y(net9));
- sg13g2_buf_1 input1 (.A(EN),
-    .X(net1));
- sg13g2_buf_1 input2 (.A(END),
-    .X(net2));
- sg13g2_buf_1 input3 (.A(TRIM0),
-    .X(net3));
- sg13g2_buf_1 input4 (.A(TRIM1),
-    .X(net4));
- sg13g2_buf_1 input5 (.A(TRIM2),
-    .X(net5));
- sg13g2_buf_1 input6 (.A(TRIM3),
-    .X(net6));
- sg13g2_buf_1 input7 (.A(TRIM4),
-    .X(net7));
- sg13g2_buf_1 output10 (.A(net9),
-    .X(PRE));
- sg13g2_buf_1 output11 (.A(net10),
-    .X(TN0));
- sg13g2_buf_1 output12 (.A(net11),
-    .X(TN1));
- sg13g2_buf_1 output13 (.A(net12),
-    .X(TN2));
- sg13g2_buf_1 output14 (.A(net13),
-    .X(TN3));
- sg13g2_buf_1 output15 (.A(net14),
-    .X(TP0));
- sg13g2_buf_1 output16 (.A(net15),
-    .X(TP1));
- sg13g2_buf_1 output17 (.A(net16),
-    .X(TP2));
- sg13g2_buf_1 output18 (.A(net17),
-    .X(TP3));
- sg13g2_buf_1 output8 (.A(net1),
+    .Y(TP3));
+ sg13g2_and3_1 _16_ (.X(TN3),
+    .A(EN),
+    .B(TRIM4),
+    .C(TRIM3));
+ sg13g2_nor2_1 _17_ (.A(ENA_N),
+    .B(END),
+    .Y(PRE));
+ sg13g2_buf_1 _18_ (.A(EN),
     .X(ENA));
- sg13g2_buf_1 output9 (.A(net8),
-    .X(ENA_N));
 endmodule
