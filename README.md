@@ -101,14 +101,15 @@ trim_range_neg at least 12.74 mV and the smallest step 0.771 mV over 199 samples
 one code (doc/failures/operating-point-from-scratch.md).
 
 Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints: the behavioural
-model, the control RTL and its flow, the production trim tool, the datasheet, and two planted faults (one that moves
-a figure of the model, one in the logic).
+model, the production trim tool, the datasheet, and the planted fault that moves a figure of the model.
 
 ## Use
 
 The project needs, on PATH: `signoff` (the sign-off command, tested and installed on the machine), ngspice 45 with
 the kit's OSDI models, Magic (the layouts and their extraction), Python 3 with pytest and KLayout's Python module
-(the rule script and the layout pictures), tclsh and make, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
+(the rule script and the layout pictures), tclsh and make, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang,
+OpenROAD and KLayout with the OpenROAD flow scripts under FLOW_HOME (the control logic), and the IHP SG13G2 kit under
+PDK_ROOT (default /opt/pdk).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -118,19 +119,23 @@ everything that failed is on the pending list.
 
 `.ci/run` installs what these use and runs both. Longer sweeps, outside CI, write their records into doc/:
 `make crossings` (doc/crossings.md) and `make mc` (doc/monte-carlo.md). `make layout` draws the three blocks into
-build/layout/.
+build/layout/. `make logic` runs the Icarus benches of the control logic and `make flow` its pass through the
+OpenROAD flow; `make flow-update` rewrites the routed netlist and the SPICE cell made from it.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file; trimdac.spice and trimswitch.spice are written by trimdac.tcl |
+| cells/ | one subcircuit a file; trimdac.spice and trimswitch.spice are written by trimdac.tcl, ctrl.spice by tools/verilog_to_spice.py |
+| rtl/ | the control logic in SystemVerilog |
+| flow/ | the OpenROAD flow script of the control logic, its configuration, constraints, timing script and the routed netlist |
 | layout/ | one Magic script a drawn block: bdpair.tcl, nload.tcl, trimdac.tcl |
-| benches/ | ngspice decks, the common fixture, the trim bench (trim.py), the blocks' own decks and the crossing configurations |
+| benches/ | ngspice decks, the common fixture, the trim bench (trim.py), the logic's Icarus benches (logic.py), the blocks' own decks and the crossing configurations |
 | signoff/ | the sign-off configurations (caelis and the three drawn blocks), the locked limits and the pending list |
-| tests/ | pytest cases of the trim bench, the rule script and the sweep report, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tools/ | the junction-probe generator, the rule script (LU.b and wide-metal spacing), the layout pictures and the sweep report |
+| tests/ | pytest cases of the trim bench, the rule script, the sweep report and the netlist converter, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| tools/ | the junction-probe generator, the rule script (LU.b and wide-metal spacing), the layout pictures, the sweep report and the Verilog-to-SPICE converter |
 | doc/ | the design, the review, the block and layout notes, the sweep records and the failure notes |
 
 Generated files are committed with their generator: cells/trimdac.spice and cells/trimswitch.spice (cells/trimdac.tcl,
-checked by `make test`) and the layout pictures doc/layout-*.png (tools/layout_png.py, run by `make pictures`).
+checked by `make test`), flow/ctrl.routed.v (flow/run.sh, checked by the flow bench), cells/ctrl.spice
+(tools/verilog_to_spice.py, checked by `make test`) and the layout pictures doc/layout-*.png (tools/layout_png.py, run by `make pictures`).

@@ -6,27 +6,9 @@ Both run from VDDA and are built from kit standard cells, with a few kit devices
 
 ## ctrl
 
-| Output | Function | Gate |
-|---|---|---|
-| ENA_N | not EN | sg13g2_inv_2 |
-| ENA | EN | sg13g2_inv_2 driven by ENA_N |
-| PRE | EN and not END | sg13g2_nor2_1 of END and ENA_N |
-| TP[k] | EN and not TRIM4 and TRIM[k] | sg13g2_nor2_1 of bit_n and pos_n |
-| TN[k] | EN and TRIM4 and TRIM[k] | sg13g2_nor2_1 of bit_n and neg_n |
-
-Here bit_n is NAND(TRIM[k], ENA), pos_n is NAND(not TRIM4, ENA) and neg_n is NAND(TRIM4, ENA). The cell has
-17 gates.
-
-- ENA and ENA_N drive switch gates all over the macro, a few hundred fF each, so they use drive-2 inverters and
-  carry a 50 fF wire estimate. ENA is taken from ENA_N, so it lags ENA_N by one gate delay.
-- The off current sets the structure. At fast_hot a short-channel PMOS leaks about 8 nA per µm and an NMOS about
-  4 nA per µm with VGS = 0, while two off devices in series leak far less. With EN low every NAND output is high,
-  so every NOR output is held low by two off PMOS in series whatever the trim code. An AND2 decode would leave one
-  off PMOS on each of the eight outputs, about 9 nA each.
-- The bit goes to the upper PMOS of each NOR and the sign to the lower one. The bit rises first when EN falls
-  (fanout 2 against 4), so the node between the two PMOS drains into the falling output. In the other order that
-  node rose 0.21 V above VDDA at slow_cold. What remains is the case where the upper PMOS turns off alone (a set
-  bit on the unused sign), given below.
+The cell is generated from its RTL through the OpenROAD flow. The control logic note describes its function, the
+flow's settings, its benches and its figures. The hand runs of ctrl below are of the earlier hand-placed cell of 17
+gates (NAND2 and NOR2, the bit on the upper PMOS of each NOR), not of the current one.
 
 ## wake
 
@@ -73,7 +55,7 @@ and include the driving buffer.
 At slow_cold a low pulse of 5 ns gave a t_pre of 0.532 µs, 10 ns gave 0.577 µs and 20 ns gave 0.581 µs; at
 fast_hot 20 ns gave 0.408 µs.
 
-The ctrl runs load ENA and ENA_N with 300 fF each and PRE with 100 fF. All 128 combinations of EN, END and the five
+The ctrl runs of the hand-placed cell loaded ENA and ENA_N with 300 fF each and PRE with 100 fF. All 128 combinations of EN, END and the five
 trim pins were stepped through every 20 ns, and the eleven outputs were checked against the table above at each
 corner with no mismatch. The leakage run holds EN low at fast_hot, drives the pins from kit buffers and averages
 the VDDA current of ctrl from 0.5 µs to 1 µs of a transient.
