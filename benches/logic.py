@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Icarus benches of the control logic: the self-checking testbench and the reset test, each on the RTL
-and on the routed netlist of the flow (with the kit's cell models). Prints failures and reset_unknowns,
-summed over both netlists."""
-
 import os
 import re
 import shutil

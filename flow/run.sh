@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Takes ctrl through the stock OpenROAD flow in build/flow, prints its slack and route figures, and
-# compares the routed netlist with flow/ctrl.routed.v. With --update it rewrites that file instead.
 set -euo pipefail
 root=$(pwd)
 work=$root/build/flow

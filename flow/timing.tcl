@@ -1,6 +1,3 @@
-# Worst slack of the routed ctrl at each Liberty corner, from the flow's RCX extraction, and a check
-# that every port is timed. Prints "name = value" lines for flow/run.sh.
-
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
