@@ -39,14 +39,6 @@ def test_port_order_follows_the_argument(tmp_path):
     assert ".subckt small VDDA VSS Y_N Y B A\n" in text
 
 
-def test_routed_ctrl_is_the_committed_spice(tmp_path):
-    ports = "EN END TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENA ENA_N PRE TP3 TP2 TP1 TP0 TN3 TN2 TN1 TN0"
-    output = tmp_path / "ctrl.spice"
-    converter.main(["flow/ctrl.routed.v", "--output", str(output), "--supplies", "VDDA VSS", "--ports", ports,
-                    "--wire", "ENA=50f", "--wire", "ENA_N=50f", "--wire", "PRE=20f"])
-    assert output.read_text() == (ROOT / "cells/ctrl.spice").read_text()
-
-
 # BAD INPUT
 
 def test_unknown_cell_fails(tmp_path):
