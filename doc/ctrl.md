@@ -106,11 +106,11 @@ of VCM = 0.95 V and VCM = VDDA. The earlier hand-placed cell gave a wake-up of 1
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| wakeup | 1.319 µs | 1.408 µs | | 2 µs |
-| wakeup_slow_hot (105 °C) | 1.302 µs | 1.606 µs | | 2 µs |
-| wakeup_low_input (10 mV, code 0) | 1.452 µs | 1.576 µs | | 2 µs |
-| junction_wake | 0.187 V | 0.197 V | | 0.3 V |
-| junction_step | 0.180 V | 0.196 V | | 0.3 V |
+| wakeup | 1.319 µs | 1.408 µs | 1.302 µs | 2 µs |
+| wakeup_slow_hot (105 °C, judged at slow_cold) | 1.302 µs | 1.606 µs | 1.302 µs | 2 µs |
+| wakeup_low_input (10 mV, code 0) | 1.452 µs | 1.576 µs | 1.334 µs | 2 µs |
+| junction_wake | 0.187 V | 0.197 V | 0.141 V | 0.3 V |
+| junction_step | 0.180 V | 0.196 V | 0.140 V | 0.3 V |
 | iq_off | | | 238.8 nA | 300 nA |
 
 The off current was also run with the hand-placed cell (189.4 nA) and with the default flow's port buffers
