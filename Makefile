@@ -18,13 +18,16 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 
 # every bench at the typical corner, at each row's conditions and at two mismatch samples (--samples 2, the
 # fewest that signoff takes: rows that draw samples take two, and each bench also runs two samples of its own),
-# and a table of the figures
+# and a table of the figures; then the benches without a mismatch sample: the model (its block decks can't hold
+# the whole circuit's sample, so it refuses one), the logic and the flow (no corner), and the events deck
+ONCE_BENCHES = model logic flow events
 sim: check-generated junctions
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 2 -j $(JOBS) --out build/sim
-	@cat build/sim/spec/table.md
+	$(SIGNOFF) sim $(CONFIG) $(ONCE_BENCHES) --corner tt -j $(JOBS) --out build/sim-once
+	@cat build/sim/spec/table.md build/sim-once/spec/table.md
 
-# the test suite and the whole sign-off; SIGNOFF FAIL or ERROR fails
-test: check-generated junctions pytest pending signoff
+# the test suite, the whole sign-off (SIGNOFF FAIL or ERROR fails) and the production trim of the 20 parts
+test: check-generated junctions pytest pending signoff trim
 
 pytest:
 	$(PYTHON) -m pytest -q tests
