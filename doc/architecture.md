@@ -56,7 +56,7 @@ simulates their extraction.
 | sense | RSP N1 G OUT VSS | MS is 20u/1u (W/L 20, moderate inversion, VSG 0.25 V at 2 µA in fast_hot), well on its source. R1 is one unit and R2 twelve units of a 1u × 19.2u rppd (5.0 kΩ), with end dummies. |
 | bias | VDDA VSS IREF TAIL BP BN BD ENA ENA_N | IREF flows through a switch into an NMOS diode (BN, 1 µA). Mirrors from identical units feed a PMOS diode (BP, 2 µA nominal, 2.36 µA at tt because the sink sees more VDS than the diode), the 10 µA tail (8 µA for the pair, 2 µA for vgen's replica), and a four-device PMOS stack that feeds about 0.29 µA into BD. While off, BN and BD are held at VSS and BP is pulled to VDDA by a weak device. |
 | wake | VDDA VSS EN END | One-shot delay. A cap_cmim (1.6 pF) is held at VDDA while EN is low and runs down through 306 kΩ of rppd once EN rises; END is the NOR of EN inverted and the ramp. t_pre is 0.31 µs to 0.45 µs over the corners and crossings. END falls at once with EN, and a low pulse of 10 ns or more refills the capacitor, so PRE fires again in full; a shorter pulse gives a shorter precharge, while the bias has had no time to fall either. No static current in either state. |
-| ctrl | VDDA VSS EN END TRIM4..TRIM0 ENA ENA_N PRE TP3..TP0 TN3..TN0 | ENA = EN, ENA_N = not EN, PRE = EN and not END, TP[k] = EN and not TRIM4 and TRIM[k], TN[k] = EN and TRIM4 and TRIM[k], from 17 kit standard cells. |
+| ctrl | VDDA VSS EN END TRIM4..TRIM0 ENA ENA_N PRE TP3..TP0 TN3..TN0 | ENA = EN, ENA_N = not EN, PRE = EN and not END, TP[k] = EN and not TRIM4 and TRIM[k], TN[k] = EN and TRIM4 and TRIM[k]. Written in SystemVerilog (rtl/ctrl.sv) and taken through the PDK's stock OpenROAD flow; the SPICE cell is generated from the routed netlist (16 kit cells, doc/ctrl.md). |
 
 ## Budgets
 
@@ -150,6 +150,10 @@ carries only the macro's current. The decks read `{vcm}` and `{vsense}`.
 | stab | AC loop gain with G opened by a voltage injection | pm_deg, ugf_mhz, gm_db |
 | dacstab | AC loop gain of the DAC's reference loop, opened at dacdrive's input | pm_deg, ugf_mhz |
 | supply | transient, EN low and then high | iq_off_na, iq_on_ua |
+| model | block decks that set the behavioural model's parameters, then the model against the whole circuit at 25 mV | dout_mv, gain_error_pct, both wake-up times |
+| logic | Icarus testbench against a reference model, and the reset test, on the RTL and the routed netlist (no corner) | failures, reset_unknowns |
+| flow | the control logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners (no corner) | setup and hold slack at each corner, route_violations |
+| events | a live trim step and a 5 ns low glitch on EN, for the datasheet (no row) | overshoot, settling and recovery times |
 
 A bench must not pass because the circuit is dead, stuck or clipped. The wake deck holds code 0 to 12 × 25 mV
 within 5 %, and codes ±15 to their own settled operating point, which must lie within 0.05 V to 0.58 V and at least
@@ -162,3 +166,14 @@ The supply bench counts the enabled current only when OUT reads 12 times the shu
 Every deck with EN high includes benches/enabled.spice, which starts the operating point near the enabled state
 (logic levels, the DAC's reference loop, the output chain) and sets `.option noopiter`; the result is the
 circuit's own (doc/failures/operating-point-from-scratch.md).
+
+## Model, logic and production trim
+
+The behavioural model (model/caelis.py, doc/model.md) is the settled sense loop with its finite loop gain, the
+offset and the trim code, a two-pole amplifier with a zero and the output pole, and the wake-up sequence of bias
+start, PRE with its presets, END and the DAC's start. The model bench sets every parameter from block decks at the
+run's own corner, then compares the model's settled output with the whole circuit at 25 mV (row model_agreement).
+The control logic is the RTL of doc/ctrl.md, checked in Icarus and routed by the stock flow with a virtual clock of
+10 ns. The production trim (tools/production_trim.py, doc/trim_bench.md) shares the trim bench's search and writes
+the code to fuse for each part.
+
