@@ -11,7 +11,7 @@ ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
 .PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings datasheet trim \
-    model-records logic flow flow-update
+    model-records logic flow flow-update stale-fuses
 
 LAYOUTS = bdpair nload trimdac
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -99,16 +99,23 @@ datasheet: check-generated junctions
 	    --source "schematic, drawn core extracted" --output doc
 
 # production trim: part N is mismatch sample N of the trim bench's runs at tt, whose header and netlist the tool
-# searches again at the trim condition; the fuse file is written only when every part has a code
+# searches again at the trim condition; the fuse file is written only when every part has a code, and then holds
+# every part's row, rejected ones too (the tool exits non-zero on a reject)
 TRIM_PARTS = 20
 TRIM_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_PARTS) --at vcm=1.1 -j $(JOBS) --out build/trim/signoff
-trim: check-generated junctions
+trim: stale-fuses check-generated junctions
 	@mkdir -p build/trim
-	status=0; $(TRIM_COMMAND) > build/trim/signoff.log 2>&1 || status=$$?; tail -n 5 build/trim/signoff.log; \
-	$(PYTHON) tools/production_trim.py --signoff build/trim/signoff --parts $(TRIM_PARTS) --work build/trim/parts \
-	    --output build/trim/fuses.csv -j $(JOBS) || exit 1; \
-	cat build/trim/fuses.csv; \
+	$(TRIM_COMMAND) > build/trim/signoff.log 2>&1 || { tail -n 20 build/trim/signoff.log; \
+	    echo "trim: the signoff run failed (build/trim/signoff.log), so no part is trimmed" >&2; exit 1; }
+	tail -n 5 build/trim/signoff.log
+	status=0; $(PYTHON) tools/production_trim.py --signoff build/trim/signoff --parts $(TRIM_PARTS) --work build/trim/parts \
+	    --output build/trim/fuses.csv -j $(JOBS) || status=$$?; \
+	if [ -f build/trim/fuses.csv ]; then cat build/trim/fuses.csv; fi; \
 	exit $$status
+
+# first of trim's prerequisites, so that a failed one leaves no old fuse file behind
+stale-fuses:
+	rm -f build/trim/fuses.csv
 
 # LONG SWEEPS, outside CI; each writes its record into doc/, failures too, and then fails if a row missed or a
 # run gave no value

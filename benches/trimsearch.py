@@ -211,12 +211,16 @@ def search_code(measure, target=TARGET, codes=CODES):
     return nearest_code({code: measured[code] for code in (low - 1, low, low + 1) if code in measured}, target, low), measured
 
 
-def find_code(header, netlist, folder):
-    """Search at the trim condition on the sample that the header draws, with its model sections set to typical."""
+def trim_condition(header, netlist, folder):
+    """OUT at a code at the trim condition, on the sample that the header draws, with its model sections set to typical."""
     typical = typical_header(header)
 
     def measure(code):
         text = deck(f"CAELIS trim search, code {code:+d}", typical, netlist, SEARCH_VCM, [SEARCH_VSENSE], code)
         return simulate(folder, f"search{code:+d}", text, [SEARCH_VSENSE])[0]
 
-    return search_code(measure)
+    return measure
+
+
+def find_code(header, netlist, folder):
+    return search_code(trim_condition(header, netlist, folder))

@@ -338,12 +338,21 @@ SIGNOFF_OUT = CASES / "trim_signoff"
 RUNS = SIGNOFF_OUT / "spec" / "trim"
 # Raw offsets of the fake's seeds 2 to 4 (seed 1 keeps +2.2 mV): past both ends of the range, and at the top rail.
 OFFSETS = "2:20,3:-30,4:200"
-FUSES = """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv
-1,-3,1,0,0,1,1,55.440
-2,-15,1,1,1,1,1,145.200
-3,15,0,1,1,1,1,0.000
-4,-15,1,1,1,1,1,1200.000
+FUSES = """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv,residual_mv,result,reason
+1,-3,1,0,0,1,1,55.440,-0.380,fuse,
+2,-15,1,1,1,1,1,145.200,7.100,reject,residual too large
+3,15,0,1,1,1,1,0.000,-5.000,reject,residual too large; output clipped; output flat
+4,-15,1,1,1,1,1,1200.000,95.000,reject,residual too large; output clipped; output flat
 """
+# Offsets inside the range, every part to fuse.
+CLEAN_OFFSETS = "2:5,3:-7,4:0.4"
+CLEAN_FUSES = """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv,residual_mv,result,reason
+1,-3,1,0,0,1,1,55.440,-0.380,fuse,
+2,-6,1,0,1,1,0,58.080,-0.160,fuse,
+3,8,0,1,0,0,0,58.560,-0.120,fuse,
+4,0,0,0,0,0,0,64.800,0.400,fuse,
+"""
+LIMIT = 0.5e-3
 
 
 def run_tool(tmp_path, signoff=SIGNOFF_OUT, parts=4, log=None, exit_code=0, deck="search", extra=(), **changes):
@@ -369,38 +378,148 @@ def copy_runs(tmp_path, names):
 
 
 @pytest.mark.parametrize("code, row", [
-    (-3, [7, -3, 1, 0, 0, 1, 1, "55.440"]),
-    (0, [7, 0, 0, 0, 0, 0, 0, "55.440"]),
-    (15, [7, 15, 0, 1, 1, 1, 1, "55.440"]),
-    (-15, [7, -15, 1, 1, 1, 1, 1, "55.440"]),
-    (6, [7, 6, 0, 0, 1, 1, 0, "55.440"]),
+    (-3, [7, -3, 1, 0, 0, 1, 1, "55.440", "-0.380", "fuse", ""]),
+    (0, [7, 0, 0, 0, 0, 0, 0, "55.440", "-0.380", "fuse", ""]),
+    (15, [7, 15, 0, 1, 1, 1, 1, "55.440", "-0.380", "fuse", ""]),
+    (-15, [7, -15, 1, 1, 1, 1, 1, "55.440", "-0.380", "fuse", ""]),
+    (6, [7, 6, 0, 0, 1, 1, 0, "55.440", "-0.380", "fuse", ""]),
 ])
 def test_fuse_row_carries_the_pins(code, row):
-    assert list(production_trim.fuse_rows([(7, code, 0.05544)])) == [row]
+    assert list(production_trim.fuse_rows([(7, code, 0.05544, [])])) == [row]
+
+
+def test_fuse_row_of_a_rejected_part():
+    reasons = [("residual too large", "detail"), ("output flat", "detail")]
+    assert list(production_trim.fuse_rows([(2, -15, 0.1452, reasons)])) == [
+        [2, -15, 1, 1, 1, 1, 1, "145.200", "7.100", "reject", "residual too large; output flat"]]
 
 
 def test_fuse_row_refuses_a_code_out_of_range():
     with pytest.raises(trimsearch.TrimError):
-        list(production_trim.fuse_rows([(1, 16, 0.06)]))
+        list(production_trim.fuse_rows([(1, 16, 0.06, [])]))
 
 
-def test_tool_writes_known_codes(tmp_path):
+# REJECT RULE
+
+def reasons(code, measured, limit=LIMIT):
+    return [reason for reason, _ in production_trim.reject_reasons(code, measured, limit)]
+
+
+def test_residual_limit_is_half_the_locked_step():
+    assert production_trim.residual_limit(production_trim.LIMITS) == pytest.approx(LIMIT, abs=1e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nname = \"trim_range_pos\"\nmin = 12.0\nunit = \"mV\"\n", "0 trim_step rows"),
+    ("[[spec]]\nname = \"trim_step\"\nmax = 1.0\nunit = \"mV\"\n" * 2, "2 trim_step rows"),
+    ("[[spec]]\nname = \"trim_step\"\nmin = 1.0\nunit = \"mV\"\n", "no positive max in mV"),
+    ("[[spec]]\nname = \"trim_step\"\nmax = 1.0\nunit = \"uV\"\n", "no positive max in mV"),
+    ("[[spec]]\nname = \"trim_step\"\nmax = true\nunit = \"mV\"\n", "no positive max in mV"),
+    ("[[spec]\nname = 1\n", "can't be read"),
+])
+def test_residual_limit_refuses_a_bad_limits_file(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(trimsearch.TrimError, match=message):
+        production_trim.residual_limit(path)
+    with pytest.raises(trimsearch.TrimError, match="can't be read"):
+        production_trim.residual_limit(tmp_path / "absent.toml")
+
+
+def test_part_exactly_at_the_limit_is_fused():
+    # Steps of exactly the 1.0 mV limit and a raw offset half way between codes: 6 mV at OUT either way.
+    assert reasons(0, {-1: 0.054, 0: 0.066, 1: 0.078}) == []
+    assert reasons(-1, {-2: 0.042, -1: 0.054, 0: 0.066}) == []
+
+
+def test_part_just_past_the_limit_is_rejected():
+    assert reasons(0, {-1: 0.054012, 0: 0.066012, 1: 0.078012}) == ["residual too large"]
+    assert reasons(0, {-1: 0.041988, 0: 0.053988, 1: 0.065988}) == ["residual too large"]
+
+
+def test_clipped_outputs():
+    # A part whose code still leaves OUT near 60 mV is judged on the clip alone when its step moves.
+    assert reasons(0, {-1: 0.0, 0: 0.006, 1: 0.018}, limit=1.0) == ["output clipped"]
+    assert reasons(0, {-1: 0.0, 0: 0.0061, 1: 0.018}, limit=1.0) == []
+    assert reasons(0, {-1: 0.58, 0: 0.594, 1: 0.6}, limit=1.0) == ["output clipped"]
+    assert reasons(0, {-1: 0.58, 0: 0.5939, 1: 0.6}, limit=1.0) == []
+    assert reasons(15, {14: 0.0, 15: 0.0}) == ["residual too large", "output clipped", "output flat"]
+    assert reasons(-15, {-15: 1.2, -14: 1.2}) == ["residual too large", "output clipped", "output flat"]
+
+
+def test_flat_outputs():
+    # OUT at 60 mV, but it must rise 1.2 mV or more from the code below to the code above.
+    assert reasons(3, {2: 0.0594, 3: 0.060, 4: 0.0606}) == ["output flat"]
+    assert reasons(3, {2: 0.0594, 3: 0.060, 4: 0.0607}) == []
+    assert reasons(3, {2: 0.070, 3: 0.060, 4: 0.050}) == ["output flat"]
+    # At the ends of the range only one neighbour exists.
+    assert reasons(15, {14: 0.0595, 15: 0.060}) == ["output flat"]
+    assert reasons(-15, {-15: 0.060, -14: 0.070}) == []
+
+
+def test_reject_needs_both_neighbours():
+    with pytest.raises(trimsearch.TrimError, match="codes -1 and \\+1"):
+        production_trim.reject_reasons(0, {0: 0.060, 1: 0.070}, LIMIT)
+
+
+def test_tool_writes_known_codes_and_rejects(tmp_path):
     done = run_tool(tmp_path)
-    assert done.returncode == 0, done.stderr
+    assert done.returncode == 1, done.stderr
     assert (tmp_path / "fuses.csv").read_text() == FUSES
-    assert "part 1: fuse code -3, OUT 55.440 mV" in done.stderr
-    assert "part 3: note, the best code +15 leaves OUT -60.0 mV from the target" in done.stderr
+    assert "part 1: fuse code -3, OUT 55.440 mV, residual -0.380 mV" in done.stderr
+    assert "part 2: reject at code -15: residual +7.100 mV is more than 0.5 mV\n" in done.stderr
+    assert ("part 3: reject at code +15: residual -5.000 mV is more than 0.5 mV; OUT 0.000 mV is at 0 V (6 mV or less); "
+            "OUT rises 0.000 mV from code +14 to +15, less than 1.2 mV") in done.stderr
+    assert "part 4: reject at code -15: residual +95.000 mV is more than 0.5 mV; OUT 1200.000 mV is at the top" in done.stderr
+    assert "production_trim: part 2 rejected: residual too large\n" in done.stderr
+    assert "production_trim: part 3 rejected: residual too large; output clipped; output flat\n" in done.stderr
+    assert "production_trim: part 4 rejected: residual too large; output clipped; output flat\n" in done.stderr
+    assert "production_trim: error: 3 of 4 parts rejected" in done.stderr
+    assert "production_trim: part 1 rejected" not in done.stderr
     for part in range(1, 5):
         searched = list((tmp_path / "parts" / f"part_{part}").glob("search*.sp"))
-        assert 1 <= len(searched) <= 7
+        assert 1 <= len(searched) <= 8
         assert all(".temp 25\n" in deck.read_text() and ".param vcm=1.1 vsense=0.005\n" in deck.read_text()
                    for deck in searched)
+
+
+def test_clean_run_exits_zero(tmp_path):
+    done = run_tool(tmp_path, FAKE_NGSPICE_OFFSETS=CLEAN_OFFSETS)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == CLEAN_FUSES
+    assert "rejected" not in done.stderr and "error" not in done.stderr
+    assert "production_trim: 4 parts to fuse in" in done.stderr
+
+
+def test_tool_at_the_limit(tmp_path):
+    # Steps of exactly the 1.0 mV limit. Part 1 sits half way between codes, parts 2 and 4 half a step past the ends
+    # of the range, and part 3 10 uV further.
+    done = run_tool(tmp_path, FAKE_NGSPICE_STEP="1.0", FAKE_NGSPICE_OFFSETS="1:0.5,2:15.5,3:15.51,4:-15.5")
+    assert done.returncode == 1, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == """part,code,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0,out_mv,residual_mv,result,reason
+1,-1,1,0,0,0,1,54.000,-0.500,fuse,
+2,-15,1,1,1,1,1,66.000,0.500,fuse,
+3,-15,1,1,1,1,1,66.120,0.510,reject,residual too large
+4,15,0,1,1,1,1,54.000,-0.500,fuse,
+"""
+    assert "production_trim: error: 1 of 4 parts rejected" in done.stderr
+
+
+def test_tool_measures_both_neighbours(tmp_path):
+    # Offset -7 mV: the search runs 0, 8, 12, 10 and 9, lands on 9 (68.88 mV) and keeps 8 (58.56 mV), so the tool
+    # runs code 7 as well.
+    done = run_tool(tmp_path, parts=1, FAKE_NGSPICE_OFFSETS="1:-7")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,8,0,1,0,0,0,58.560,-0.120,fuse,"
+    assert "part 1: code +7 gives OUT 48.240 mV" in done.stderr
+    searched = sorted(deck.name for deck in (tmp_path / "parts" / "part_1").glob("search*.sp"))
+    assert searched == ["search+0.sp", "search+10.sp", "search+12.sp", "search+7.sp", "search+8.sp", "search+9.sp"]
 
 
 def test_tool_takes_a_relative_runs_folder(tmp_path):
     # ngspice runs in each part's folder, so the netlist must be included by its absolute path.
     done = run_tool(tmp_path, SIGNOFF_OUT.relative_to(ROOT))
-    assert done.returncode == 0, done.stderr
+    assert done.returncode == 1, done.stderr
     assert (tmp_path / "fuses.csv").read_text() == FUSES
     assert f".include {RUNS}/tt_vcm_1.1_sample_2/cells.spice\n" in (tmp_path / "parts" / "part_2" / "search+0.sp").read_text()
 
@@ -409,7 +528,7 @@ def test_tool_takes_the_part_from_the_title_line(tmp_path):
     signoff, _ = copy_runs(tmp_path, {"a": "tt_vcm_1.1_sample_4", "b": "tt_vcm_1.1_sample_3",
                                       "c": "tt_vcm_1.1_sample_2", "d": "tt_vcm_1.1_sample_1"})
     done = run_tool(tmp_path, signoff)
-    assert done.returncode == 0, done.stderr
+    assert done.returncode == 1, done.stderr
     assert (tmp_path / "fuses.csv").read_text() == FUSES
 
 
@@ -420,15 +539,19 @@ def test_tool_searches_at_typical_whatever_the_run(tmp_path):
     (runs / "fast_hot" / "header.spice").write_text(text)
     done = run_tool(tmp_path, signoff, parts=1)
     assert done.returncode == 0, done.stderr
-    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440"
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440,-0.380,fuse,"
     assert ".temp 25\n" in (tmp_path / "parts" / "part_1" / "search-3.sp").read_text()
 
 
 def test_tool_notes_samples_beyond_the_parts(tmp_path):
     done = run_tool(tmp_path, parts=2)
-    assert done.returncode == 0, done.stderr
+    assert done.returncode == 1, done.stderr
     assert (tmp_path / "fuses.csv").read_text() == "".join(FUSES.splitlines(keepends=True)[:3])
     assert "samples 3 to 4 of the runs are not trimmed" in done.stderr
+    done = run_tool(tmp_path, parts=1)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == "".join(FUSES.splitlines(keepends=True)[:2])
+    assert "samples 2 to 4 of the runs are not trimmed" in done.stderr
 
 
 @pytest.mark.parametrize("log, exit_code, message", [
@@ -451,10 +574,11 @@ def test_tool_fails_on_bad_simulator_output(tmp_path, log, exit_code, message):
 
 
 def test_tool_reads_a_canned_search_point(tmp_path):
-    # Every point reads 86.4 mV, so the search walks down to -15 and keeps it.
+    # Every point reads 86.4 mV, so the search walks down to -15 and keeps it, and the part is rejected.
     done = run_tool(tmp_path, parts=1, log="ngspice_search.log")
-    assert done.returncode == 0, done.stderr
-    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-15,1,1,1,1,1,86.400"
+    assert done.returncode == 1, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == \
+        "1,-15,1,1,1,1,1,86.400,2.200,reject,residual too large; output flat"
 
 
 def test_tool_fails_when_one_part_fails(tmp_path):
@@ -462,7 +586,7 @@ def test_tool_fails_when_one_part_fails(tmp_path):
     done = run_tool(tmp_path, log="ngspice_search_garbled.log", deck="search-3")
     assert done.returncode != 0
     assert "part 1: error:" in done.stderr and "search-3.log" in done.stderr
-    assert "part 2: fuse code -15" in done.stderr and "part 4: fuse code -15" in done.stderr
+    assert "part 2: reject at code -15" in done.stderr and "part 4: reject at code -15" in done.stderr
     assert "no code for part 1;" in done.stderr
     assert not (tmp_path / "fuses.csv").exists()
 
@@ -520,6 +644,17 @@ def test_tool_refuses_a_folder_without_trim_runs(tmp_path):
     done = run_tool(tmp_path, signoff, parts=1)
     assert done.returncode != 0
     assert "holds no run folder with a header.spice" in done.stderr
+
+
+def test_tool_refuses_a_bad_limits_file(tmp_path):
+    (tmp_path / "fuses.csv").write_text("stale\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]]\nname = \"trim_range_pos\"\nmin = 12.0\nunit = \"mV\"\n")
+    done = run_tool(tmp_path, extra=("--limits", str(limits)))
+    assert done.returncode == 1
+    assert "holds 0 trim_step rows" in done.stderr
+    assert not (tmp_path / "fuses.csv").exists()
+    assert not (tmp_path / "parts").exists()
 
 
 def test_tool_runs_ngspice_with_the_runs_own_init(tmp_path):

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,10 +13,22 @@ ROOT = Path(__file__).absolute().parents[1]
 
 # The search is the trim bench's own, kept next to it in benches/ where signoff runs the bench.
 sys.path.insert(0, str(ROOT / "benches"))
-from trimsearch import OFF_TARGET, TARGET, TrimError, check_netlist, find_code, trim_pins  # noqa: E402
+from trimsearch import CODES, TARGET, TrimError, check_netlist, search_code, trim_condition, trim_pins  # noqa: E402
 
-COLUMNS = ["part", "code", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "out_mv"]
+COLUMNS = ["part", "code", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "out_mv", "residual_mv", "result", "reason"]
 TITLE = re.compile(r"^\*.*\bsample (\d+)\s*$")
+LIMITS = ROOT / "signoff" / "caelis.limits.toml"
+
+# REJECT RULE
+GAIN = 12.0
+RANGE_TOP = 0.6    # top of the specification's output range
+CLIP_BAND = 0.006  # 1 % of that range, at either end
+FLAT_RISE = 0.1e-3  # input-referred, from the code below to the code above
+
+# A working DAC moves OUT by about 20 mV over the two steps round the code, and a clipped output by microvolts, so
+# FLAT_RISE only has to sit well between them. SLACK keeps a part whose residual is exactly at the limit, which the
+# floating-point difference can push a few femtovolts past it.
+SLACK = 1e-9
 
 
 # PARTS
@@ -49,8 +62,24 @@ def sample_folders(signoff):
     return folders
 
 
+def residual_limit(path):
+    """Half the largest step that the trim_step row allows, in volts."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TrimError(f"the limits file {path} can't be read: {error}") from None
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == "trim_step"]
+    if len(found) != 1:
+        raise TrimError(f"the limits file {path} holds {len(found)} trim_step rows, not one")
+    row = found[0]
+    limit = row.get("max")
+    if row.get("unit") != "mV" or isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0:
+        raise TrimError(f"the trim_step row of {path} gives no positive max in mV")
+    return limit * 1e-3 / 2
+
+
 def trim_part(part, folder, work):
-    """(code, OUT at the code, every code measured) of one part, searched in its own folder under work."""
+    """(code, every code measured) of one part, searched in its own folder under work, with both neighbours of the code."""
     if folder is None:
         raise TrimError(f"the runs hold no sample {part}")
     header = (folder / "header.spice").read_text()
@@ -59,30 +88,69 @@ def trim_part(part, folder, work):
     place = work / f"part_{part}"
     shutil.rmtree(place, ignore_errors=True)
     place.mkdir(parents=True)
-    code, measured = find_code(header, netlist, place)
-    return code, measured[code], measured
+    measure = trim_condition(header, netlist, place)
+    code, measured = search_code(measure)
+    for neighbour in (code - 1, code + 1):
+        if neighbour in CODES and neighbour not in measured:
+            measured[neighbour] = measure(neighbour)
+    return code, measured
 
 
-def run_part(part, folder, work):
+def residual(output):
+    return (output - TARGET) / GAIN
+
+
+def reject_reasons(code, measured, limit):
+    """[(reason, detail)] against fusing the code, empty for a part to fuse."""
+    output = measured[code]
+    reasons = []
+
+    if abs(residual(output)) > limit + SLACK:
+        reasons.append(("residual too large",
+                        f"residual {residual(output) * 1e3:+.3f} mV is more than {limit * 1e3:g} mV"))
+
+    if output <= CLIP_BAND:
+        reasons.append(("output clipped", f"OUT {output * 1e3:.3f} mV is at 0 V ({CLIP_BAND * 1e3:g} mV or less)"))
+    elif output >= RANGE_TOP - CLIP_BAND:
+        reasons.append(("output clipped", f"OUT {output * 1e3:.3f} mV is at the top of the output range "
+                                          f"({(RANGE_TOP - CLIP_BAND) * 1e3:g} mV or more)"))
+
+    below = code - 1 if code - 1 in CODES else code
+    above = code + 1 if code + 1 in CODES else code
+    if below not in measured or above not in measured:
+        raise TrimError(f"OUT was not measured at codes {below:+d} and {above:+d}, so the step round code {code:+d} is unknown")
+    rise = measured[above] - measured[below]
+    if rise / GAIN < FLAT_RISE:
+        reasons.append(("output flat", f"OUT rises {rise * 1e3:.3f} mV from code {below:+d} to {above:+d}, "
+                                       f"less than {FLAT_RISE * GAIN * 1e3:g} mV"))
+    return reasons
+
+
+def run_part(part, folder, work, limit):
+    """(part, code, OUT at the code, reasons to reject), with no code for a part that failed."""
     try:
-        code, output, measured = trim_part(part, folder, work)
+        code, measured = trim_part(part, folder, work)
+        reasons = reject_reasons(code, measured, limit)
     except (TrimError, OSError) as error:
         print(f"part {part}: error: {error}", file=sys.stderr)
-        return part, None, None
+        return part, None, None, None
+    output = measured[code]
     lines = [f"part {part}: code {tried:+d} gives OUT {measured[tried] * 1e3:.3f} mV" for tried in sorted(measured)]
-    lines.append(f"part {part}: fuse code {code:+d}, OUT {output * 1e3:.3f} mV")
-    if abs(output - TARGET) > OFF_TARGET:
-        lines.append(f"part {part}: note, the best code {code:+d} leaves OUT {(output - TARGET) * 1e3:+.1f} mV from the target")
+    if reasons:
+        lines.append(f"part {part}: reject at code {code:+d}: " + "; ".join(detail for _, detail in reasons))
+    else:
+        lines.append(f"part {part}: fuse code {code:+d}, OUT {output * 1e3:.3f} mV, residual {residual(output) * 1e3:+.3f} mV")
     print("\n".join(lines), file=sys.stderr)
-    return part, code, output
+    return part, code, output, reasons
 
 
 # FUSE FILE
 
 
 def fuse_rows(results):
-    for part, code, output in results:
-        yield [part, code, *trim_pins(code), f"{output * 1e3:.3f}"]
+    for part, code, output, reasons in results:
+        yield [part, code, *trim_pins(code), f"{output * 1e3:.3f}", f"{residual(output) * 1e3:.3f}",
+               "reject" if reasons else "fuse", "; ".join(reason for reason, _ in reasons)]
 
 
 def write_fuses(path, results):
@@ -103,6 +171,7 @@ def main(argv=None):
     parser.add_argument("--work", required=True, help="folder for each part's decks and logs")
     parser.add_argument("--output", required=True, help="fuse file (CSV) to write")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="parts searched at once")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file whose trim_step row sets the residual limit")
     args = parser.parse_args(argv)
     if args.parts < 1:
         parser.error("--parts must be 1 or more")
@@ -112,6 +181,7 @@ def main(argv=None):
     output = Path(args.output)
     output.unlink(missing_ok=True)
     try:
+        limit = residual_limit(args.limits)
         os.environ["SPICE_USERINIT_DIR"] = str(simulator_init(args.signoff))
         folders = sample_folders(args.signoff)
     except (TrimError, OSError) as error:
@@ -123,15 +193,23 @@ def main(argv=None):
     work = Path(args.work)
     parts = range(1, args.parts + 1)
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda part: run_part(part, folders.get(part), work), parts))
+        results = list(pool.map(lambda part: run_part(part, folders.get(part), work, limit), parts))
 
     # A fuse file is written only when every part has its code, so that a tester never reads a partial one.
-    if missing := [part for part, code, _ in results if code is None]:
+    if missing := [part for part, code, _, _ in results if code is None]:
         print(f"production_trim: error: no code for part {', '.join(map(str, missing))}; {output} is not written",
               file=sys.stderr)
         return 1
     write_fuses(output, results)
-    print(f"production_trim: {len(results)} codes in {output}", file=sys.stderr)
+
+    # Rejected parts keep their rows, so that the test floor sees them, and still fail the run.
+    if rejected := [(part, reasons) for part, _, _, reasons in results if reasons]:
+        for part, reasons in rejected:
+            print(f"production_trim: part {part} rejected: {'; '.join(reason for reason, _ in reasons)}", file=sys.stderr)
+        print(f"production_trim: error: {len(rejected)} of {len(results)} parts rejected; every row is in {output}",
+              file=sys.stderr)
+        return 1
+    print(f"production_trim: {len(results)} parts to fuse in {output}", file=sys.stderr)
     return 0
 
 

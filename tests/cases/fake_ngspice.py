@@ -30,12 +30,13 @@ code = (-1 if pins[4] else 1) * sum(1 << bit for bit in range(4) if pins[bit])
 
 # RESPONSE
 # A raw offset of +2.2 mV and a PTAT step of 0.86 mV at 25 C, gain 12, output held between 0 V and 1.2 V.
-# FAKE_NGSPICE_OFFSETS ("seed:mV,...") gives the raw offset of other seeds.
+# FAKE_NGSPICE_OFFSETS ("seed:mV,...") gives the raw offset of other seeds, and FAKE_NGSPICE_STEP (mV) another step
+# at 25 C.
 offsets = {int(seed): float(value) * 1e-3 for seed, value in
            (item.split(":") for item in os.environ.get("FAKE_NGSPICE_OFFSETS", "").split(",") if item)}
 seed = int(re.search(r"(?m)^\.option .*\bseed=(\d+)", deck)[1])
 offset = offsets.get(seed, 2.2e-3)
-step = 0.86e-3 * (temperature + 273.15) / 298.15
+step = float(os.environ.get("FAKE_NGSPICE_STEP", "0.86")) * 1e-3 * (temperature + 273.15) / 298.15
 control = deck.split(".control", 1)[1]
 for line in control.splitlines():
     if match := re.match(r"alter vrsn dc = (\S+)$", line):
