@@ -169,11 +169,14 @@ def simulate(folder, name, text, points):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
+    # The values are read from stdout alone. ngspice writes its gmin-stepping notes to stderr unbuffered, and in one
+    # pipe they landed inside a printed line ("vNote: Starting dynamic gmin stepping ... sense_2 = ...").
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    log.write_text(done.stdout)
-    check_log(done.stdout, done.returncode, log)
-    if "Transient op finished" in done.stdout:
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
+    text = done.stdout + (f"\n* ngspice stderr\n{done.stderr}" if done.stderr else "")
+    log.write_text(text)
+    check_log(text, done.returncode, log)
+    if "Transient op finished" in text:
         print(f"trim: note, the operating point of {name} converged only through a transient (see {log})", file=sys.stderr)
     return outputs(done.stdout, points, log)
 

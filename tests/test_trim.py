@@ -324,6 +324,15 @@ def test_bench_notes_a_transient_operating_point(tmp_path):
     assert figures(done.stdout)["offset_trimmed_mv"] == -0.38
 
 
+def test_bench_reads_values_apart_from_stderr_notes(tmp_path):
+    # Every print of the fake is split by two notes on stderr, as ngspice's gmin notes were once.
+    done = run_bench(tmp_path, "header_typical.spice", SIGNOFF_VCM="1.1", FAKE_NGSPICE_NOTES="1")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["offset_trimmed_mv"] == pytest.approx(-0.38, abs=1e-3)
+    log = (tmp_path / "run" / "corner.log").read_text()
+    assert "vsense_2 = 3.5" in log and "* ngspice stderr\nNote: Starting dynamic gmin stepping\n" in log
+
+
 def test_bench_fails_when_the_search_point_is_wrong(tmp_path):
     # A run at 15 mV where the search asked for 5 mV.
     done = run_bench(tmp_path, "header_typical.spice", "ngspice_corner.log", deck="search")
@@ -514,6 +523,12 @@ def test_tool_measures_both_neighbours(tmp_path):
     assert "part 1: code +7 gives OUT 48.240 mV" in done.stderr
     searched = sorted(deck.name for deck in (tmp_path / "parts" / "part_1").glob("search*.sp"))
     assert searched == ["search+0.sp", "search+10.sp", "search+12.sp", "search+7.sp", "search+8.sp", "search+9.sp"]
+
+
+def test_tool_reads_values_apart_from_stderr_notes(tmp_path):
+    done = run_tool(tmp_path, FAKE_NGSPICE_NOTES="1")
+    assert done.returncode == 1, done.stderr
+    assert (tmp_path / "fuses.csv").read_text() == FUSES
 
 
 def test_tool_takes_a_relative_runs_folder(tmp_path):

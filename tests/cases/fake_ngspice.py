@@ -43,4 +43,12 @@ for line in control.splitlines():
         vsense = vcm - float(match[1])
     elif match := re.match(r"print (vout_\d+) (vsense_\d+)$", line):
         print(f"{match[1]} = {min(1.2, max(0.0, 12 * (vsense + offset + step * code))):.10e}")
-        print(f"{match[2]} = {vsense:.10e}")
+        # With FAKE_NGSPICE_NOTES set, a note on stderr lands inside the line, as ngspice's gmin notes can.
+        if os.environ.get("FAKE_NGSPICE_NOTES"):
+            sys.stdout.write("v")
+            sys.stdout.flush()
+            sys.stderr.write("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+            sys.stderr.flush()
+            print(f"{match[2][1:]} = {vsense:.10e}", flush=True)
+        else:
+            print(f"{match[2]} = {vsense:.10e}")
