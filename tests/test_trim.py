@@ -644,6 +644,7 @@ def test_tool_refuses_an_empty_netlist(tmp_path):
     (SIGNOFF_OUT, 0, "--parts must be 1 or more"),
 ])
 def test_tool_refuses_bad_arguments(tmp_path, signoff, parts, message):
+    (tmp_path / "fuses.csv").write_text("stale\n")
     done = run_tool(tmp_path, signoff, parts)
     assert done.returncode != 0
     assert message in done.stderr

@@ -27,7 +27,7 @@ FLAT_RISE = 0.1e-3  # input-referred, from the code below to the code above
 
 # A working DAC moves OUT by about 20 mV over the two steps round the code, and a clipped output by microvolts, so
 # FLAT_RISE only has to sit well between them. SLACK keeps a part whose residual is exactly at the limit, which the
-# floating-point difference can push a few femtovolts past it.
+# floating-point difference can push a few femtovolts past it, and stays far below the microvolt that the file shows.
 SLACK = 1e-9
 
 
@@ -173,13 +173,13 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=1, help="parts searched at once")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file whose trim_step row sets the residual limit")
     args = parser.parse_args(argv)
+    output = Path(args.output)
+    output.unlink(missing_ok=True)
     if args.parts < 1:
         parser.error("--parts must be 1 or more")
     if args.jobs < 1:
         parser.error("-j must be 1 or more")
 
-    output = Path(args.output)
-    output.unlink(missing_ok=True)
     try:
         limit = residual_limit(args.limits)
         os.environ["SPICE_USERINIT_DIR"] = str(simulator_init(args.signoff))

@@ -49,7 +49,10 @@ the bench's log. The bench fails (non-zero exit, a message on stderr and no figu
 non-zero exit, on a value that is missing, repeated or not a finite number, on a shunt voltage that differs from the
 requested one by more than 1 uV, and on an output that does not rise from 15 mV to 35 mV.
 
-Each run leaves its decks and logs in its own folder (search-3.sp, corner.sp and so on).
+Values are read from ngspice's stdout alone. Its gmin-stepping notes go to stderr, and with both streams in one pipe
+a note once landed inside a printed line (`vNote: Starting dynamic gmin stepping`, then `sense_2 = ...`), so that
+the run gave no value. Each run leaves its decks and logs in its own folder (search-3.sp, corner.sp and so on), and
+a log holds stdout followed by stderr under a line `* ngspice stderr`.
 
 ## Production trim
 
@@ -91,61 +94,89 @@ every search fails.
 
 ### Fuse file
 
-`make trim` runs the signoff command above and then the tool:
+`make trim` removes build/trim/fuses.csv, runs the signoff command above and then the tool:
 
 ```
 python3 tools/production_trim.py --signoff build/trim/signoff --parts 20 --work build/trim/parts \
     --output build/trim/fuses.csv -j 2
 ```
 
-JOBS sets `-j` for both (`make trim JOBS=2`; the default is 8). Each part's decks and logs stay in
-build/trim/parts/part_N. The fuse file is a CSV with one header line and one row a part.
+JOBS sets `-j` for both (`make trim JOBS=2`; the default is 8). When the signoff run fails, `make trim` stops there
+with the tail of build/trim/signoff.log, and the tool is not run. Each part's decks and logs stay in
+build/trim/parts/part_N. The fuse file is a CSV with one header line and one row a part, rejected parts included, so
+that the test floor sees every part.
 
 | Column | Content |
 |---|---|
 | part | part number, which is the mismatch sample of the same number |
-| code | the code to fuse, -15 to +15 |
+| code | the code found, -15 to +15 |
 | TRIM4 | sign pin, 1 for a negative code |
 | TRIM3 to TRIM0 | magnitude, TRIM3 the most significant bit (1 is high) |
 | out_mv | OUT at that code at the trim condition, in mV |
+| residual_mv | input-referred residual (OUT - 60 mV)/12, in mV |
+| result | `fuse`, or `reject` for a part that must be binned |
+| reason | empty for `fuse`, otherwise one or more of the reasons below, separated by `; ` |
 
-The file is written only when every part has a code, so that a tester never reads a partial one. A part whose
-search fails is listed on stderr, no file is written (an old one is removed first), and the tool and `make trim`
-exit non-zero. `make trim` also fails when the signoff run fails, after the tool has run. A best code that leaves
-OUT more than 12 mV from 60 mV (a clipped output) is noted on stderr and still written.
+A part is rejected for each of these reasons that holds at its code:
+
+| Reason | Condition |
+|---|---|
+| residual too large | the residual is more than half the largest step that the trim_step row allows (0.5 mV for its 1.0 mV) |
+| output clipped | OUT is 6 mV or less, or 594 mV or more (within 1 % of either end of the specification's 0 to 0.6 V output range) |
+| output flat | OUT rises by less than 1.2 mV (0.1 mV input-referred) from the code below to the code above |
+
+The nearest code leaves at most half a step of residual when the DAC is monotonic. A larger residual therefore means
+a broken DAC or an offset beyond the trim range, and a part exactly at 0.5 mV is still fused. The limit is read
+from the trim_step row of the locked limits, and the tool stops before any run if that row has no maximum in mV.
+The residual also carries the gain error at 5 mV (0.075 mV at the 1.5 % of the gain_error row), so a part whose
+step and gain are both at their limits can be rejected although each row is met.
+
+The flat test needs OUT at both neighbours of the code (one at -15 and +15). The search has measured them unless it
+kept a code beside the one it landed on, and the tool then runs the missing neighbour, which is an eighth run at
+most. A working DAC moves OUT by about 20 mV over those two steps and a clipped output by microvolts, so the
+1.2 mV threshold sits well between them.
+
+The tool exits non-zero when any part is rejected, after writing the file with every row, and names each rejected
+part with its reasons on stderr (`production_trim: part 2 rejected: residual too large`). A part
+whose search fails (no code, an ngspice error, a missing run) is listed on stderr, and no file is written at all.
+The old file has already been removed, so a tester never reads a partial or stale one. `make trim` prints the file
+whenever there is one and fails whenever the tool does.
 
 ### Codes of the 20 samples
 
-These codes come from one `make trim JOBS=2` at commit 9ba1ad4, on the schematic of the logic and the analog cells
+These rows come from one `make trim JOBS=2` at commit d021840, on the schematic of the logic and the analog cells
 with bdpair, nload and trimdac extracted (capacitance only), at the trim condition.
 
-| Part | Code | TRIM4 | TRIM3 | TRIM2 | TRIM1 | TRIM0 | OUT (mV) |
-|---|---|---|---|---|---|---|---|
-| 1 | 0 | 0 | 0 | 0 | 0 | 0 | 60.626 |
-| 2 | -1 | 1 | 0 | 0 | 0 | 1 | 64.072 |
-| 3 | +3 | 0 | 0 | 0 | 1 | 1 | 60.526 |
-| 4 | -1 | 1 | 0 | 0 | 0 | 1 | 58.160 |
-| 5 | -1 | 1 | 0 | 0 | 0 | 1 | 55.126 |
-| 6 | 0 | 0 | 0 | 0 | 0 | 0 | 55.403 |
-| 7 | 0 | 0 | 0 | 0 | 0 | 0 | 61.868 |
-| 8 | -2 | 1 | 0 | 0 | 1 | 0 | 64.467 |
-| 9 | 0 | 0 | 0 | 0 | 0 | 0 | 55.612 |
-| 10 | +4 | 0 | 0 | 1 | 0 | 0 | 62.985 |
-| 11 | 0 | 0 | 0 | 0 | 0 | 0 | 60.195 |
-| 12 | -2 | 1 | 0 | 0 | 1 | 0 | 61.224 |
-| 13 | +2 | 0 | 0 | 0 | 1 | 0 | 59.286 |
-| 14 | -2 | 1 | 0 | 0 | 1 | 0 | 55.104 |
-| 15 | -2 | 1 | 0 | 0 | 1 | 0 | 55.334 |
-| 16 | 0 | 0 | 0 | 0 | 0 | 0 | 60.785 |
-| 17 | +2 | 0 | 0 | 0 | 1 | 0 | 62.898 |
-| 18 | -1 | 1 | 0 | 0 | 0 | 1 | 62.250 |
-| 19 | +1 | 0 | 0 | 0 | 0 | 1 | 61.274 |
-| 20 | -1 | 1 | 0 | 0 | 0 | 1 | 63.124 |
+| Part | Code | TRIM4 | TRIM3 | TRIM2 | TRIM1 | TRIM0 | OUT (mV) | Residual (mV) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | -1 | 1 | 0 | 0 | 0 | 1 | 62.254 | 0.188 | fuse |
+| 2 | -2 | 1 | 0 | 0 | 1 | 0 | 57.986 | -0.168 | fuse |
+| 3 | +2 | 0 | 0 | 0 | 1 | 0 | 65.126 | 0.427 | fuse |
+| 4 | +1 | 0 | 0 | 0 | 0 | 1 | 61.186 | 0.099 | fuse |
+| 5 | +1 | 0 | 0 | 0 | 0 | 1 | 62.032 | 0.169 | fuse |
+| 6 | -1 | 1 | 0 | 0 | 0 | 1 | 55.442 | -0.380 | fuse |
+| 7 | +3 | 0 | 0 | 0 | 1 | 1 | 59.962 | -0.003 | fuse |
+| 8 | -1 | 1 | 0 | 0 | 0 | 1 | 57.577 | -0.202 | fuse |
+| 9 | +1 | 0 | 0 | 0 | 0 | 1 | 60.343 | 0.029 | fuse |
+| 10 | -1 | 1 | 0 | 0 | 0 | 1 | 59.383 | -0.051 | fuse |
+| 11 | +3 | 0 | 0 | 0 | 1 | 1 | 64.798 | 0.400 | fuse |
+| 12 | -4 | 1 | 0 | 1 | 0 | 0 | 60.276 | 0.023 | fuse |
+| 13 | -1 | 1 | 0 | 0 | 0 | 1 | 58.216 | -0.149 | fuse |
+| 14 | -3 | 1 | 0 | 0 | 1 | 1 | 58.682 | -0.110 | fuse |
+| 15 | -1 | 1 | 0 | 0 | 0 | 1 | 59.252 | -0.062 | fuse |
+| 16 | -2 | 1 | 0 | 0 | 1 | 0 | 62.160 | 0.180 | fuse |
+| 17 | -3 | 1 | 0 | 0 | 1 | 1 | 62.359 | 0.197 | fuse |
+| 18 | +2 | 0 | 0 | 0 | 1 | 0 | 63.571 | 0.298 | fuse |
+| 19 | +1 | 0 | 0 | 0 | 0 | 1 | 55.866 | -0.345 | fuse |
+| 20 | 0 | 0 | 0 | 0 | 0 | 0 | 58.077 | -0.160 | fuse |
 
-The codes run from -2 to +4, and OUT at the fused code lies between 55.104 mV and 64.467 mV, at most 4.90 mV
-from 60 mV. Every code and every OUT equals what the bench's own search found for the same sample in
-the same signoff run. The tool needed 5 or 6 ngspice runs a part, 110 in all, and no part was noted. The target took
-2 min 57 s on two cores, of which 69 s were the tool.
+Every part reads `fuse` and the tool exited 0. The codes run from -4 to +3, and the largest residual is 0.427 mV
+(part 3, 0.073 mV inside the limit). OUT rises by 20.3 mV to 21.7 mV over the two steps round each code, so no part
+comes near the flat threshold, and no OUT comes near either clip band. Every code and every OUT equals what the
+bench's own search found for the same sample in the same signoff run, and that run met offset_trimmed,
+offset_trimmed_stretch and offset_4mv at every sample. The tool needed 5 or 6 ngspice runs a part, 114 in all, of
+which two were a neighbour that the search had not run (parts 2 and 20). The target took 2 min 59 s on two cores,
+of which 78 s were the tool.
 
 ## Same draw at every corner
 
@@ -183,19 +214,35 @@ its output held between 0 V and 1.2 V. For it, the bench's search must return co
 and -1.072 mV at 105 C.
 
 The tool runs on a stand-in signoff run (tests/cases/trim_signoff) of four samples, to which FAKE_NGSPICE_OFFSETS
-gives other raw offsets by seed. The fuse file must read exactly as follows.
+gives other raw offsets by seed. The fuse file must read exactly as follows, and the tool must exit non-zero and
+name parts 2 to 4 on stderr.
 
-| Part | Raw offset (mV) | Code | OUT (mV) |
-|---|---|---|---|
-| 1 | +2.2 | -3 | 55.440 |
-| 2 | +20 | -15 | 145.200 |
-| 3 | -30 | +15 | 0.000 |
-| 4 | +200 | -15 | 1200.000 |
+| Part | Raw offset (mV) | Code | OUT (mV) | Residual (mV) | Result | Reason |
+|---|---|---|---|---|---|---|
+| 1 | +2.2 | -3 | 55.440 | -0.380 | fuse | |
+| 2 | +20 | -15 | 145.200 | 7.100 | reject | residual too large |
+| 3 | -30 | +15 | 0.000 | -5.000 | reject | residual too large; output clipped; output flat |
+| 4 | +200 | -15 | 1200.000 | 95.000 | reject | residual too large; output clipped; output flat |
+
+With raw offsets of +5, -7 and +0.4 mV for parts 2 to 4 every part reads `fuse` and the tool exits 0. At -7 mV
+the search keeps code +8 below its landing code +9, and the tool must then run code +7 as well. FAKE_NGSPICE_STEP
+sets the stand-in's step to exactly the 1.0 mV limit for the case at the limit:
+
+| Part | Raw offset (mV) | Code | Residual (mV) | Result |
+|---|---|---|---|---|
+| 1 | +0.5 | -1 | -0.500 | fuse |
+| 2 | +15.5 | -15 | 0.500 | fuse |
+| 3 | +15.51 | -15 | 0.510 | reject |
+| 4 | -15.5 | +15 | -0.500 | fuse |
+
+The reject rule is also checked on its own, at and just past each threshold, and the limit must come from exactly
+one trim_step row with a positive maximum in mV. With FAKE_NGSPICE_NOTES set, the stand-in splits every printed vsense
+line with two notes on stderr, and the bench and the tool must still read every value.
 
 The other cases replay garbled, truncated and failing ngspice logs (no value, a non-number, nan, a truncated log,
 an ngspice error, a non-zero exit), a run folder without the .spiceinit, two runs of one sample, a header without a
-sample, a missing sample and an empty netlist. The bench and the tool must exit non-zero on each of them, and the
-tool must leave no fuse file.
+sample, a missing sample, an empty netlist and a limits file without a trim_step row. The bench and the tool must
+exit non-zero on each of them, and the tool must leave no fuse file, not even an old one.
 
 ```
 python3 -m pytest tests/test_trim.py
