@@ -10,7 +10,6 @@ CAELIS trim DAC reference loop gain, loop opened at the gate-line driver
 .param vdd=1.2 vcm=1.1 vsense=0.025
 
 xwake vdda 0 en end wake
-xctrl vdda 0 en end trim4 trim3 trim2 trim1 trim0 ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 ctrl
 xbias vdda 0 iref tail bp bn bd ena ena_n bias
 
 * AMP, DRIVER OPENED
@@ -29,6 +28,7 @@ xcw3 dr 0 cparasitic c=15f
 xcw4 gate 0 cparasitic c=30f
 xcw5 ref 0 cparasitic c=5f
 xsense rsp n1 g out 0 sense
+xctrl vdda 0 en end trim4 trim3 trim2 trim1 trim0 ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 ctrl
 
 * Code +15, so that every output unit hangs on the gate line through a closed switch
 ven en_in 0 {vdd}

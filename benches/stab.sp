@@ -12,11 +12,11 @@ CAELIS sense-loop gain, loop opened at G
 .param vdd=1.2 vcm=1.1 vsense=0.025
 
 xwake vdda 0 en end wake
-xctrl vdda 0 en end trim4 trim3 trim2 trim1 trim0 ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 ctrl
 xbias vdda 0 iref tail bp bn bd ena ena_n bias
 xamp vdda 0 tail n1 rsn g_amp bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp
 vinj g_ms g_amp dc 0 ac 1
 xsense rsp n1 g_ms out 0 sense
+xctrl vdda 0 en end trim4 trim3 trim2 trim1 trim0 ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 ctrl
 
 ven en_in 0 {vdd}
 vt4 trim4_in 0 0

@@ -27,7 +27,7 @@ combinational and has no state.
   of the schematic (50 fF on ENA and ENA_N, 20 fF on PRE) are added. `make check-generated` fails when
   cells/ctrl.spice is not a fresh conversion of the committed netlist.
 
-The current netlist has 16 cells: an inverter (sg13g2_inv_8) for ENA_N, a buffer (sg13g2_buf_1) for ENA, a two-input
+The current netlist has 15 cells: an inverter (sg13g2_inv_8) for ENA_N, a buffer (sg13g2_buf_1) for ENA, a two-input
 NOR for PRE, four three-input NORs for TP, four three-input ANDs for TN and four inverters for the trim bits.
 
 Two settings of the flow come from the transistor runs rather than from timing:
