@@ -28,4 +28,8 @@ export OR_SEED = 7
 # current at fast_hot from 189 nA to 428 nA. Timing-driven placement is off because it removes the buffer that
 # synthesis puts between EN and ENA, which would leave ENA a bare wire to the EN pin.
 export DONT_BUFFER_PORTS = 1
+# Only the smallest drive of each cell: timing has slack to spare, while with EN low the off current at fast_hot
+# is mostly leakage, and a larger drive leaks in proportion (302 nA with the inv_8 and nor3_2 cells that the flow
+# picked at code +15, against a limit of 300 nA).
+export DONT_USE_CELLS = sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16
 export GPL_TIMING_DRIVEN = 0

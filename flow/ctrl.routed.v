@@ -41,7 +41,7 @@ module ctrl (EN,
  wire _02_;
  wire _03_;
 
- sg13g2_inv_8 _04_ (.Y(ENA_N),
+ sg13g2_inv_1 _04_ (.Y(ENA_N),
     .A(EN));
  sg13g2_and3_1 _05_ (.X(TN2),
     .A(EN),
@@ -57,25 +57,25 @@ module ctrl (EN,
     .C(TRIM4));
  sg13g2_inv_1 _08_ (.Y(_00_),
     .A(TRIM2));
- sg13g2_nor3_2 _09_ (.A(ENA_N),
+ sg13g2_nor3_1 _09_ (.A(ENA_N),
     .B(_00_),
     .C(TRIM4),
     .Y(TP2));
  sg13g2_inv_1 _10_ (.Y(_01_),
     .A(TRIM1));
- sg13g2_nor3_2 _11_ (.A(ENA_N),
+ sg13g2_nor3_1 _11_ (.A(ENA_N),
     .B(_01_),
     .C(TRIM4),
     .Y(TP1));
  sg13g2_inv_1 _12_ (.Y(_02_),
     .A(TRIM0));
- sg13g2_nor3_2 _13_ (.A(ENA_N),
+ sg13g2_nor3_1 _13_ (.A(ENA_N),
     .B(_02_),
     .C(TRIM4),
     .Y(TP0));
  sg13g2_inv_1 _14_ (.Y(_03_),
     .A(TRIM3));
- sg13g2_nor3_2 _15_ (.A(ENA_N),
+ sg13g2_nor3_1 _15_ (.A(ENA_N),
     .B(TRIM4),
     .C(_03_),
     .Y(TP3));
