@@ -26,6 +26,20 @@ DAC_CODES = (15, -15)
 FIT_TOP_HZ = 3e6            # above this the injection reads feedthrough, not the amplifier
 SETTLE_BAND = caelis.SETTLE_BAND
 
+# CURVES
+SENSE_STEP = 2e-3
+SERVO_SPAN = 0.05           # the servo's largest input difference
+SERVO_LINEAR = 0.04         # points beyond this are the amplifier at a rail
+SERVO_EDGE = 0.05           # Gt sweep starts and ends this far inside the supply
+AMP_STEP = 10e-3
+AMP_LEVELS = (0.0, 0.025, 0.05)    # RSN below VCM of the amplifier's curves
+PRESET_STEP = 0.01          # G spacing of the sense curve inside the preset deck
+
+# RANGE CHECK
+RANGE_POINTS = (0.025, 0.01, 0.05)
+RANGE_CODES = (0, 15, -15)
+CLIP_MARGIN = 0.02          # the circuit's G this near an end of the amplifier's range counts as clipped
+
 # WHOLE-CIRCUIT WAKE RUN
 EN_RISE = 0.5e-6
 WAKE_STOP = 5.0e-6
@@ -58,10 +72,21 @@ def fixture_value(name, text):
 
 # DECKS
 
+def reference_lines(text):
+    """The fixture's PTAT reference and its kit mirror, ending on IREF."""
+    block = re.search(r"(?ms)^\* PTAT REFERENCE.*?\n(.*?)\n\s*\n", text)
+    if not block:
+        raise TrimError("the fixture's sources have no PTAT REFERENCE section")
+    lines = [line for line in block[1].splitlines() if line.strip() and not line.startswith("*")]
+    if not any(re.match(r"(?i)^viref\s+\S+\s+iref\s", line) for line in lines):
+        raise TrimError("the fixture's PTAT REFERENCE section does not end on iref through viref")
+    return lines
+
+
 def deck_head(title, header, netlist, vcm):
     return [f"* {title}", trim.without_params(header, ("vcm", "vsense")).rstrip("\n"), f".include {netlist}",
             f".include {AMP}", "", f".param vcm={vcm:.9g} vsense={VSENSE:.9g}",
-            "vdda vdda 0 {vdd}", "biref vdda iref i=1u*(temper+273.15)/298.15", ""]
+            "vdda vdda 0 {vdd}", *reference_lines(SOURCES.read_text()), ""]
 
 
 def control(lines):
@@ -74,26 +99,19 @@ def logic_sources(ena="dc {vdd}", ena_n="dc 0", pre="dc 0"):
 
 
 def sense_deck(header, netlist, vcm, load, vdd):
-    """The sense cell twice: N1 held at RSN for the ratio, N1 free for the transresistance and the output pole."""
+    """The sense cell twice: N1 held at RSN for the G of the reference point, N1 free for the curves and the
+    output pole."""
     lines = deck_head("CAELIS model: sense cell", header, netlist, vcm) + [
         "vrsp rsp 0 {vcm}", "vn1 n1 0 {vcm-vsense}", "vg g 0 0.6 ac 1",
         "xheld rsp n1 g out 0 sense", f"cheld out 0 {load:.6g}",
         "vrspf rspf 0 {vcm}", "xfree rspf n1f g outf 0 sense", f"cfree outf 0 {load:.6g}", ""]
     return "\n".join(lines + control([
-        f"dc vg 0.1 {vdd:.6g} 1m",
+        f"dc vg 0.1 {vdd:.6g} {SENSE_STEP:.6g}",
+        "let current = -i(vrspf)",
+        "wrdata sense_dc.txt current v(n1f) v(outf)",
         "meas dc at_zero when i(vn1)=0",
-        "meas dc out_at_zero find v(out) when i(vn1)=0",
-        "meas dc i_at_zero find i(vrsp) when i(vn1)=0",
-        "let g_low = at_zero - 5m",
-        "let g_high = at_zero + 5m",
-        "meas dc i_below find i(vrspf) at=g_low",
-        "meas dc i_above find i(vrspf) at=g_high",
         "let g_zero = at_zero",
-        "let out_zero = out_at_zero",
-        "let i_zero = i_at_zero",
-        "let i_low = i_below",
-        "let i_high = i_above",
-        "print g_zero out_zero i_zero i_low i_high",
+        "print g_zero",
         "alter vg dc = at_zero",
         "ac dec 20 1k 1g",
         "meas ac h_low find vm(outf) at=1k",
@@ -114,37 +132,54 @@ def wake_deck(header, netlist, vcm, vdd):
         "print precharge"]))
 
 
+def code_steps(code, vdd):
+    pins = caelis.trim_pins(code)
+    kind = "tn" if pins[0] else "tp"
+    return [f"alter v{pin}{bit} dc = {vdd * level if pin == kind else 0:.6g}"
+            for pin in ("tp", "tn") for bit, level in zip((3, 2, 1, 0), pins[1:])]
+
+
+def amp_deck(header, netlist, vcm, load, vdd, g_zero, preset_curve):
+    """Bias and amplifier with MS on G, its source held at RSN as the loop holds it. A servo sets IN_S - IN_R to
+    hold G near Gt, and the deck sweeps Gt. With PRE high the input follows the sense cell's N1 at the preset G
+    instead, as it does in the circuit while the loop is open."""
+    table = ", ".join(f"{g:.6g}, {d:.6g}" for g, d in preset_curve)
+    lines = deck_head("CAELIS model: amplifier", header, netlist, vcm) + [
+        "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
+        "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
+        "xsense rsp n1h g out 0 sense", f"cout out 0 {load:.6g}",
+        "vrsp rsp 0 {vcm}", "vn1h n1h 0 {vcm-vsense}", "vrsn rsn 0 {vcm-vsense}",
+        f"vgt gt 0 {g_zero:.9g}", "vsel sel 0 1",
+        f"bpreset dpre 0 v = pwl(v(g), {table})",
+        f"bservo ns rsn v = v(sel) * {SERVO_SPAN:g} * tanh((v(g) - v(gt)) / {SERVO_SPAN:g}) + (1 - v(sel)) * v(dpre)",
+        "vinj n1 ns dc 0 ac 1",
+        *logic_sources(), "",
+        ".nodeset v(bd)=0.65 v(xamp.gate)=0.27 v(xamp.ref)=0.28 v(xamp.xdref.hold)=0.28",
+        f".nodeset v(g)={g_zero:.6g}", ".option noopiter", ""]
+    steps = []
+    for level, below in enumerate(AMP_LEVELS):
+        steps += [f"alter vrsn dc = {vcm - below:.9g}", f"alter vn1h dc = {vcm - below:.9g}"]
+        for index, code in enumerate((0, *DAC_CODES)):
+            steps += code_steps(code, vdd)
+            steps += [f"dc vgt {SERVO_EDGE:.6g} {vdd - SERVO_EDGE:.6g} {AMP_STEP:.6g}", "let d = v(n1) - v(rsn)",
+                      f"wrdata amp_dc_{level}_{index}.txt v(g) d i(vinj)"]
+    steps += code_steps(0, vdd) + [f"alter vrsn dc = {vcm - VSENSE:.9g}", f"alter vn1h dc = {vcm - VSENSE:.9g}"]
+    steps += ["op", "let g_reference = v(g)", "let x_reference = v(xamp.dr)", "print g_reference x_reference"]
+
+    # PRE held high: G and X at their presets, with the first stage still pushing on X
+    steps += ["alter vsel dc = 0", f"alter vpre dc = {vdd:.6g}", "op", "let g_preset = v(g)",
+              "let x_preset = v(xamp.dr)", "print g_preset x_preset", "alter vpre dc = 0", "alter vsel dc = 1"]
+    steps += ["op", "ac dec 20 1 100meg", "let response = -v(g) / v(n1)", "wrdata amp_ac.txt response"]
+    return "\n".join(lines + control(steps))
+
+
 def amp_core(load, ena="dc {vdd}", ena_n="dc 0", pre="dc 0"):
     return [
         "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
         "xamp vdda 0 tail n1 rsn g_amp bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
-        "vinj g_ms g_amp dc 0 ac 1",
-        "xsense rsp n1 g_ms out 0 sense", f"cout out 0 {load:.6g}",
+        "xsense rsp n1 g_amp out 0 sense", f"cout out 0 {load:.6g}",
         "vrsp rsp 0 {vcm}", "vrsn rsn 0 {vcm-vsense}",
         *logic_sources(ena, ena_n, pre), ""]
-
-
-def amp_deck(header, netlist, vcm, load, vdd):
-    """The amplifier with MS and R1 as its load, opened at G for AC by a voltage injection.
-    The loop stays closed at DC, so that the operating point is the amplifier's own."""
-    lines = deck_head("CAELIS model: amplifier", header, netlist, vcm) + amp_core(load) + [
-        ".nodeset v(bd)=0.65 v(xamp.gate)=0.27 v(xamp.ref)=0.28 v(xamp.xdref.hold)=0.28",
-        ".nodeset v(out)={12*vsense} v(n1)={vcm-vsense} v(g_amp)={vcm-0.4}", ".option noopiter", ""]
-    steps = []
-    for index, code in enumerate((0, *DAC_CODES)):
-        pins = caelis.trim_pins(code)
-        kind = "tn" if pins[0] else "tp"
-        steps += [f"alter v{pin}{bit} dc = {vdd * level if pin == kind else 0:.6g}"
-                  for pin in ("tp", "tn") for bit, level in zip((3, 2, 1, 0), pins[1:])]
-        steps += ["op", f"let d_{index} = v(n1) - v(rsn)", f"let g_{index} = v(g_amp)", f"let x_{index} = v(xamp.dr)",
-                  f"print d_{index} g_{index} x_{index}"]
-    steps += [f"alter v{pin}{bit} dc = 0" for pin in ("tp", "tn") for bit in (3, 2, 1, 0)]
-
-    # PRE held high: G and X at their presets, with the first stage still pushing on X
-    steps += [f"alter vpre dc = {vdd:.6g}", "op", "let g_preset = v(g_amp)", "let x_preset = v(xamp.dr)",
-              "print g_preset x_preset", "alter vpre dc = 0"]
-    steps += ["ac dec 20 1 100meg", "let response = -v(g_amp) / v(n1)", "wrdata amp_ac.txt response"]
-    return "\n".join(lines + control(steps))
 
 
 def bias_deck(header, netlist, vcm, load, precharge):
@@ -172,6 +207,17 @@ def circuit_wake_deck(header, netlist, vcm):
               for bit, level in zip((4, 3, 2, 1, 0), caelis.trim_pins(CODE))]
     return "\n".join(lines + [""] + control([
         "save v(out) v(en)", f"tran 2n {WAKE_STOP:.6g} 0 5n", "wrdata circuit_wake.txt v(out) v(en)"]))
+
+
+def circuit_deck(header, netlist, vcm, code):
+    """The trim bench's deck at each shunt voltage of the range check, with G printed as well."""
+    text = trim.deck(f"CAELIS model bench: whole circuit, code {code:+d}", header, netlist, vcm, RANGE_POINTS, code)
+    for index in range(1, len(RANGE_POINTS) + 1):
+        line = f"print vout_{index} vsense_{index}"
+        if text.count(line) != 1:
+            raise TrimError(f"the trim bench's deck has no single line '{line}'")
+        text = text.replace(line, f"let g_{index} = v(xdut.g)\n{line} g_{index}")
+    return text
 
 
 # RUNS
@@ -245,36 +291,55 @@ def swing_times(time, values, start, band):
     return time[entries[0]] - start, last - start
 
 
+def servo_curve(data):
+    """(G, d, current drawn by IN_S) of one Gt sweep: the points where the amplifier still moves G, G rising."""
+    g, d, current = data[:, 1], data[:, 3], -data[:, 5]
+    keep = np.abs(d) < SERVO_LINEAR
+    g, d, current = g[keep], d[keep], current[keep]
+    order = np.argsort(g)
+    g, d, current = g[order], d[order], current[order]
+    rising = np.concatenate([[True], np.diff(g) > 1e-6])
+    if rising.sum() < caelis.LEAST_POINTS:
+        raise TrimError("the amplifier's sweep holds too few points where it moves G")
+    return g[rising], d[rising], current[rising]
+
+
 def parameters(folder, header, netlist, vcm, vdd):
     sources = SOURCES.read_text()
     load = fixture_value("cout", sources)
-    values = {"source_ohm": fixture_value("rrsp", sources), "reference_vsense_v": VSENSE}
+    values = {"source_ohm": fixture_value("rrsp", sources), "reference_vsense_v": VSENSE, "rsp_v": vcm}
 
     text, log = run(folder, "sense", sense_deck(header, netlist, vcm, load, vdd))
-    found = trim.read_values(text, ["g_zero", "out_zero", "i_zero", "i_low", "i_high", "f_out"], log)
-    current = -found["i_zero"]
-    slope = (found["i_high"] - found["i_low"]) / 0.01
-    if not current > 0 or not slope > 0:
-        raise TrimError(f"MS does not carry the R1 current near G = {found['g_zero']:.4f} V (see {log})")
-    values |= {"gain_ratio": found["out_zero"] / VSENSE, "r1_ohm": VSENSE / current,
-               "ms_transresistance_ohm": 1 / slope, "output_pole_hz": found["f_out"]}
+    found = trim.read_values(text, ["g_zero", "f_out"], log)
+    data = columns(folder / "sense_dc.txt", 6)
+    values |= {"output_pole_hz": found["f_out"], "sense_g_v": data[:, 0].tolist(),
+               "sense_current_a": data[:, 1].tolist(), "sense_n1_v": data[:, 3].tolist(),
+               "sense_out_v": data[:, 5].tolist()}
+    g_zero = found["g_zero"]
+    preset_grid = np.arange(data[0, 0], data[-1, 0], PRESET_STEP)
+    preset_curve = zip(preset_grid, np.interp(preset_grid, data[:, 0], data[:, 3]) - (vcm - VSENSE))
 
     text, log = run(folder, "wake", wake_deck(header, netlist, vcm, vdd))
     values["precharge_s"] = trim.read_values(text, ["precharge"], log)["precharge"]
 
-    text, log = run(folder, "amp", amp_deck(header, netlist, vcm, load, vdd))
-    names = [f"{kind}_{index}" for index in range(1 + len(DAC_CODES)) for kind in ("d", "g", "x")]
-    found = trim.read_values(text, names + ["g_preset", "x_preset"], log)
+    text, log = run(folder, "amp", amp_deck(header, netlist, vcm, load, vdd, g_zero, preset_curve))
+    found = trim.read_values(text, ["g_reference", "x_reference", "g_preset", "x_preset"], log)
+    curves = [[servo_curve(columns(folder / f"amp_dc_{level}_{index}.txt", 6)) for level in range(len(AMP_LEVELS))]
+              for index in range(1 + len(DAC_CODES))]
+    low = max(curve[0][0] for code in curves for curve in code)
+    high = min(curve[0][-1] for code in curves for curve in code)
+    grid = np.arange(low, high, AMP_STEP)
+    if len(grid) < caelis.LEAST_POINTS:
+        raise TrimError(f"the amplifier's sweeps share only {low:.3f} V to {high:.3f} V of G")
+    values["amp_g_v"] = grid.tolist()
+    values["amp_rsn_v"] = [vcm - below for below in reversed(AMP_LEVELS)]
+    for index, code in enumerate(curves):
+        values[caelis.AMP_LEVELS[index]] = [np.interp(grid, g, d).tolist() for g, d, _ in reversed(code)]
+        values[caelis.AMP_LEVELS[3 + index]] = [np.interp(grid, g, current).tolist() for g, _, current in reversed(code)]
     data = columns(folder / "amp_ac.txt", 3)
     gain, pole1, pole2, zero = fit_response(data[:, 0], data[:, 1] + 1j * data[:, 2])
     values |= {"amp_gain": gain, "amp_pole1_hz": pole1, "amp_pole2_hz": pole2, "amp_zero_hz": zero,
-               "g_preset_v": found["g_preset"], "x_preset_v": found["x_preset"], "offset_v": found["d_0"], "g_reference_v": found["g_0"], "x_reference_v": found["x_0"],
-               "reference_current_a": (VSENSE - found["d_0"]) / values["r1_ohm"]}
-    # Each code's point is moved along the amplifier's gain to the code 0 level of G.
-    for index, code in enumerate(DAC_CODES, 1):
-        offset = found[f"d_{index}"] + (found[f"g_{index}"] - found["g_0"]) / gain
-        step = (found["d_0"] - offset) / code
-        values["dac_step_pos_v" if code > 0 else "dac_step_neg_v"] = step
+               "g_preset_v": found["g_preset"], "x_preset_v": found["x_preset"], "x_reference_v": found["x_reference"]}
 
     run(folder, "bias", bias_deck(header, netlist, vcm, load, values["precharge_s"]))
     data = columns(folder / "bias_tran.txt", 6)
@@ -283,6 +348,35 @@ def parameters(folder, header, netlist, vcm, vdd):
     release = ENA_RISE + values["precharge_s"]
     values["dac_start_s"] = swing_times(time, data[:, 5], release, SETTLE_BAND)[1] + values["precharge_s"]
     return values
+
+
+def range_check(folder, header, netlist, vcm, model):
+    """(worst |model - circuit|, OUT of the circuit at 25 mV and code 0) over the points where neither clips."""
+    low, high = model["amp_g_v"][0], model["amp_g_v"][-1]
+    worst, reference = None, None
+    for code in RANGE_CODES:
+        text, log = run(folder, f"circuit{code:+d}", circuit_deck(header, netlist, vcm, code))
+        outs = trim.outputs(text, RANGE_POINTS, log)
+        gates = trim.read_values(text, [f"g_{index}" for index in range(1, len(RANGE_POINTS) + 1)], log)
+        for index, (vsense, circuit) in enumerate(zip(RANGE_POINTS, outs), 1):
+            g = gates[f"g_{index}"]
+            _, _, model_out, model_clip = caelis.operating_point(model, vsense, code)
+            circuit_clip = "top" if g < low + CLIP_MARGIN else "bottom" if g > high - CLIP_MARGIN else None
+            point = f"{vsense * 1e3:g} mV, code {code:+d}"
+            if model_clip or circuit_clip:
+                print(f"model: note, {point} is left out of the range check: the model's loop is "
+                      f"{model_clip or 'not'} clipped, the circuit's G is {g:.4f} V against the amplifier's "
+                      f"{low:.4f} V to {high:.4f} V ({circuit_clip or 'not'} clipped), OUT {model_out * 1e3:.2f} mV "
+                      f"against {circuit * 1e3:.2f} mV", file=sys.stderr)
+                continue
+            difference = abs(model_out - circuit)
+            print(f"model: {point}: model {model_out * 1e3:.3f} mV, circuit {circuit * 1e3:.3f} mV", file=sys.stderr)
+            worst = difference if worst is None else max(worst, difference)
+            if code == CODE and vsense == VSENSE:
+                reference = circuit
+    if reference is None:
+        raise TrimError(f"the reference point ({VSENSE * 1e3:g} mV, code {CODE}) is clipped, so dout_mv has no value")
+    return worst, reference
 
 
 # BENCH
@@ -310,8 +404,7 @@ def main():
         (folder / PARAMETER_FILE).write_text(json.dumps(values, indent=1) + "\n")
         model = caelis.load_parameters(folder / PARAMETER_FILE)
 
-        text = trim.deck("CAELIS model bench: whole circuit at 25 mV", header, netlist, vcm, [VSENSE], CODE)
-        circuit_out = trim.simulate(folder, "circuit", text, [VSENSE])[0]
+        worst, circuit_out = range_check(folder, header, netlist, vcm, model)
 
         run(folder, "circuit_wake", circuit_wake_deck(header, netlist, vcm))
         data = columns(folder / "circuit_wake.txt", 4)
@@ -328,11 +421,14 @@ def main():
         model_time, model_wave = caelis.wake(model, VSENSE, CODE, stop=WAKE_STOP - EN_RISE)
         model_wake = caelis.wake_time(model_time, model_wave, model_out)
         gain_error = (caelis.closed_loop_gain(model) / NOMINAL_GAIN - 1) * 100
+        top = caelis.ceiling(model)
     except (TrimError, caelis.ModelError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
     print(f"dout_mv = {abs(model_out - circuit_out) * 1e3:.4f}")
+    print(f"dout_max_mv = {worst * 1e3:.4f}")
+    print(f"out_ceiling_model_mv = {top * 1e3:.4f}")
     print(f"out_model_mv = {model_out * 1e3:.4f}")
     print(f"out_circuit_mv = {circuit_out * 1e3:.4f}")
     print(f"t_wake_model_us = {model_wake * 1e6:.4f}")

@@ -10,47 +10,61 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(CASES)]
 
 import caelis  # noqa: E402
 import model as bench  # noqa: E402
+
+import model_hand  # noqa: E402
 
 TAU = 1 / (2 * math.pi * 1e6)  # output pole of the hand case
 
 
 def hand_case(**changes):
-    values = json.loads((CASES / "model_parameters.json").read_text())
-    values.update(changes)
-    return caelis.check_parameters(values)
+    return caelis.check_parameters(model_hand.values(**changes))
 
 
 # DC TRANSFER
 
 def test_ideal_loop_gives_the_resistor_ratio():
-    # A0 = 1e8 leaves 12 x 25 mV within 2 uV
-    p = hand_case(amp_gain=1e8, reference_current_a=0.0)
+    # A = 1e8 leaves 12 x 25 mV within 2 uV
+    p = hand_case(curve_gain=1e8, iref=0.0)
     assert caelis.settled_out(p, 0.025) == pytest.approx(0.300, abs=2e-6)
     assert caelis.closed_loop_gain(p) == pytest.approx(12.0, rel=1e-6)
 
 
 def test_finite_loop_gain():
-    # A0 = 1000, beta = 5k/15k = 1/3, T = 333.3: OUT = 0.3 x 1000/1003 = 299.1027 mV
-    p = hand_case(amp_gain=1000.0, reference_current_a=0.0)
-    assert caelis.loop_gain(p) == pytest.approx(1000 / 3)
+    # A = 1000, beta = 5k/15k = 1/3, T = 333.3: OUT = 0.3 x 1000/1003 = 299.1027 mV
+    p = hand_case(curve_gain=1000.0, iref=0.0)
     assert caelis.settled_out(p, 0.025) == pytest.approx(0.29910269, abs=1e-8)
     assert caelis.closed_loop_gain(p) == pytest.approx(12 * 1000 / 1003, rel=1e-9)
 
 
 def test_reference_point_is_exact_at_finite_gain():
-    # At vsense = R1 Iref + Vos the loop sits at its reference current whatever A0 is.
-    p = hand_case(amp_gain=50.0, offset_v=0.001, reference_current_a=4.8e-6)
-    assert caelis.settled_current(p, 0.025) == pytest.approx(4.8e-6, rel=1e-12)
+    # At vsense = R1 Iref + Vos the loop sits at its reference current whatever A is.
+    p = hand_case(curve_gain=50.0, offset=0.001, iref=4.8e-6)
+    g, current, out, clip = caelis.operating_point(p, 0.025)
+    assert current == pytest.approx(4.8e-6, rel=1e-9)
+    assert g == pytest.approx(0.5, abs=1e-9)
+    assert clip is None
 
 
 def test_source_resistance():
     # 10 ohm on RSP: OUT = 12 x 5k x 25 mV / 5.01k = 299.4012 mV
-    p = hand_case(amp_gain=1e8, reference_current_a=0.0, source_ohm=10.0)
+    p = hand_case(curve_gain=1e8, iref=0.0, source_ohm=10.0)
     assert caelis.settled_out(p, 0.025) == pytest.approx(0.2994012, abs=2e-6)
+
+
+def test_loop_solved_from_the_curves():
+    # A = 1000, Rs = 10, Iref = 5 uA, Vos = 0.3 mV, 40 mV:
+    # I = (1000 x 39.7 mV + 15k x 5 uA) / (15k + 10 + 1000 x 5.01k) = 39.775 / 5025010 = 7.915407 uA,
+    # OUT = 60k x I = 474.9244 mV, G = 0.5 - 15k x 2.915407 uA - 10 x 7.915407 uA = 0.4561897 V
+    p = hand_case(curve_gain=1000.0, offset=0.0003, source_ohm=10.0)
+    g, current, out, clip = caelis.operating_point(p, 0.040)
+    assert current == pytest.approx(7.915407e-6, rel=1e-6)
+    assert out == pytest.approx(0.4749244, abs=1e-7)
+    assert g == pytest.approx(0.4561897, abs=1e-7)
+    assert clip is None
 
 
 @pytest.mark.parametrize("code, out", [
@@ -61,8 +75,19 @@ def test_source_resistance():
     (-15, 0.126),   # offset 1 + 13.5 = 14.5 mV
 ])
 def test_offset_with_trim(code, out):
-    p = hand_case(amp_gain=1e8, reference_current_a=0.0, offset_v=0.001)
+    p = hand_case(curve_gain=1e8, iref=0.0, offset=0.001)
     assert caelis.settled_out(p, 0.025, code) == pytest.approx(out, abs=2e-6)
+
+
+@pytest.mark.parametrize("vsense, out", [
+    (0.025, 0.300),        # at the 25 mV level
+    (0.010, 0.11964),      # 2 mV/V x 15 mV = 30 uV less: 12 x 9.97 mV
+    (0.040, 0.48036),      # between the 25 mV and 50 mV levels: 30 uV more
+    (0.055, 0.6606),       # beyond the 50 mV level, held there: 50 uV more
+])
+def test_common_mode_of_the_amplifier(vsense, out):
+    p = hand_case(curve_gain=1e8, iref=0.0, cm_slope=0.002)
+    assert caelis.settled_out(p, vsense) == pytest.approx(out, abs=2e-6)
 
 
 @pytest.mark.parametrize("code", [16, -16, 31])
@@ -72,8 +97,35 @@ def test_code_out_of_range(code):
 
 
 def test_output_never_negative():
-    p = hand_case(amp_gain=1e8, reference_current_a=0.0, offset_v=0.004)
-    assert caelis.settled_out(p, 0.002) == 0.0
+    p = hand_case(curve_gain=1e8, iref=0.0, offset=0.004)
+    assert caelis.operating_point(p, 0.002)[2:] == (0.0, "bottom")
+
+
+def test_output_clips_at_the_ceiling():
+    # MS gives at most 12 uA, so OUT stops at 12 x 5k x 12 uA = 720 mV: 50 mV at code +15 asks for 744 mV.
+    # At 45 mV the loop still holds: 12 x 57 mV = 684 mV.
+    p = hand_case(curve_gain=1e8, iref=0.0)
+    assert caelis.ceiling(p) == pytest.approx(0.720, abs=1e-9)
+    assert caelis.operating_point(p, 0.050, 15)[2:] == (pytest.approx(0.720, abs=1e-9), "top")
+    assert caelis.operating_point(p, 0.045, 15)[2:] == (pytest.approx(0.684, abs=2e-6), None)
+
+
+def test_current_drawn_by_the_amplifier():
+    # N1 held at RSN: R1 carries 25 mV / 5k = 5 uA, of which IN_S takes 10 nA, so MS carries 4.99 uA and
+    # OUT = 60k x 4.99 uA = 299.4 mV.
+    p = hand_case(curve_gain=1e8, iref=0.0, load=10e-9)
+    assert caelis.settled_out(p, 0.025) == pytest.approx(0.2994, abs=2e-6)
+
+
+def test_linear_loop_settles_at_the_curves_point():
+    p = hand_case(curve_gain=2000.0, offset=0.0005, source_ohm=10.0, amp_gain=1500.0)
+    line = p | caelis.linearised(p, 0.030)
+    g, current, out, clip = caelis.operating_point(p, 0.030)
+    a, r1, rs, rt = line["amp_gain"], line["r1_ohm"], line["source_ohm"], line["ms_transresistance_ohm"]
+    linear = (a * (0.030 - caelis.linear_offset(line, 0)) + rt * line["reference_current_a"]) / (rt + rs + a * (r1 + rs))
+    assert linear == pytest.approx(current, rel=1e-9)
+    assert rt == pytest.approx(15000.0, rel=1e-6)
+    assert line["dac_step_pos_v"] == pytest.approx(0.8e-3, rel=1e-6)
 
 
 # AMPLIFIER
@@ -153,9 +205,15 @@ def test_wake_preset_level_moves_with_x():
 
 # PARAMETER FILE
 
-def test_parameter_file_reads():
-    p = caelis.load_parameters(CASES / "model_parameters.json")
-    assert p["gain_ratio"] == 12.0 and len(p) == len(caelis.RANGES)
+def write_case(tmp_path, values):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    return path
+
+
+def test_parameter_file_reads(tmp_path):
+    p = caelis.load_parameters(write_case(tmp_path, model_hand.values()))
+    assert p["amp_gain"] == 1e5 and p["amp_d_v"].shape == (3, 91) and p["amp_in_a"].shape == (3, 91)
 
 
 def test_missing_parameter_file(tmp_path):
@@ -168,27 +226,37 @@ def test_garbled_parameter_file():
         caelis.load_parameters(CASES / "model_parameters_truncated.json")
 
 
+def rising(values):
+    values["sense_current_a"][5] = 1e-3
+
+
 @pytest.mark.parametrize("name, value, message", [
     ("amp_gain", None, "lack amp_gain"),
-    ("gain_ratio", "12", "not a number"),
-    ("gain_ratio", True, "not a number"),
-    ("offset_v", float("nan"), "not a finite number"),
-    ("r1_ohm", float("inf"), "not a finite number"),
-    ("gain_ratio", 24.0, "outside"),
+    ("amp_gain", "12", "not a number"),
+    ("amp_gain", True, "not a number"),
+    ("x_reference_v", float("nan"), "not a finite number"),
+    ("rsp_v", float("inf"), "not a finite number"),
+    ("rsp_v", 24.0, "outside"),
     ("output_pole_hz", -1e6, "outside"),
     ("amp_zero_hz", 10.0, "too near the origin"),
-    ("ms_transresistance_ohm", 4000.0, "not above r1_ohm"),
+    ("sense_g_v", [0.5] * 20, "does not rise"),
+    ("sense_g_v", [0.1, 0.2], "at least 8 points"),
+    ("sense_out_v", [0.1] * 20, "points, not"),
+    ("amp_d_v", [[0.0] * 91], "one curve for each"),
+    ("amp_rsn_v", "1.15", "not a list"),
+    ("amp_d_pos_v", 0.0, "one curve for each"),
+    ("sense_current_a", rising, "rises with G"),
 ])
 def test_bad_parameter_file(tmp_path, name, value, message):
-    values = json.loads((CASES / "model_parameters.json").read_text())
+    values = model_hand.values()
     if value is None:
         del values[name]
+    elif callable(value):
+        value(values)
     else:
         values[name] = value
-    path = tmp_path / "parameters.json"
-    path.write_text(json.dumps(values))
     with pytest.raises(caelis.ModelError, match=message):
-        caelis.load_parameters(path)
+        caelis.load_parameters(write_case(tmp_path, values))
 
 
 def test_parameters_must_be_a_table(tmp_path):
@@ -293,6 +361,13 @@ def figures(stdout):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
 
 
+def hand_out(vsense, code):
+    """OUT of the fake ngspice's straight lines: A = 1007, Rs = 10, Iref = 5 uA, steps 0.8 mV and 0.9 mV."""
+    offset = -code * (0.8e-3 if code > 0 else 0.9e-3)
+    current = (1007 * (vsense - offset) + 15000 * 5e-6) / (15000 + 10 + 1007 * 5010)
+    return max(0.0, 60000 * current)
+
+
 def test_bench_with_a_known_circuit(tmp_path):
     # I = (1007 x 25 mV + 15k x 5 uA) / (15k + 10 + 1007 x 5.01k) = 4.990040 uA, OUT = 299.4024 mV against 299.0 mV.
     # Gain 12 x 5k x 1007 / 5060080 = 11.94052, -0.4956 %. The circuit's OUT leaves the 1 % band 0.2 us ln 100
@@ -305,16 +380,24 @@ def test_bench_with_a_known_circuit(tmp_path):
     assert found["dout_mv"] == pytest.approx(0.4024, abs=2e-3)
     assert found["gain_error_pct"] == pytest.approx(-0.4956, abs=1e-3)
     assert found["t_wake_circuit_us"] == pytest.approx(1.4185, abs=3e-3)
+
+    # Both clip at 10 mV and code -15 (the loop asks for less than no current), and that point is left out.
+    worst = max(abs(hand_out(vsense, code) - 11.96 * (vsense + code * (0.8e-3 if code > 0 else 0.9e-3)))
+                for vsense in (0.01, 0.025, 0.05) for code in (0, 15, -15) if (vsense, code) != (0.01, -15))
+    assert found["dout_max_mv"] == pytest.approx(worst * 1e3, abs=2e-3)
+    assert "10 mV, code -15 is left out" in done.stderr
+    assert found["out_ceiling_model_mv"] == pytest.approx(720.0, abs=1e-3)
+
     written = json.loads((tmp_path / "run" / "model_parameters.json").read_text())
     assert written["run"] == "fast_hot vcm=vdd"
-    expected = {"gain_ratio": 12.0, "r1_ohm": 5000.0, "ms_transresistance_ohm": 15000.0, "source_ohm": 10.0,
-                "output_pole_hz": 1e6, "dac_step_pos_v": 0.8e-3, "dac_step_neg_v": 0.9e-3, "precharge_s": 0.4e-6,
-                "bias_start_s": 239.66e-9, "dac_start_s": 860.5e-9, "reference_current_a": 5e-6}
+    expected = {"source_ohm": 10.0, "output_pole_hz": 1e6, "precharge_s": 0.4e-6, "amp_gain": 1007.0,
+                "bias_start_s": 239.66e-9, "dac_start_s": 860.5e-9, "rsp_v": 1.32}
     for name, value in expected.items():
         assert written[name] == pytest.approx(value, rel=5e-3), name
+    assert written["amp_rsn_v"] == pytest.approx([1.27, 1.295, 1.32])
 
 
-@pytest.mark.parametrize("deck", ["sense", "amp", "circuit"])
+@pytest.mark.parametrize("deck", ["sense", "amp", "circuit+0", "circuit-15"])
 def test_bench_fails_on_an_ngspice_error(tmp_path, deck):
     done = run_bench(tmp_path, FAKE_NGSPICE_BROKEN=deck)
     assert done.returncode != 0

@@ -55,6 +55,7 @@ def main():
         p = caelis.load_parameters(arguments.parameters)
         transfer_rows = transfer(p)
         wake_rows = wakeup(p)
+        top = caelis.ceiling(p)
     except caelis.ModelError as error:
         print(f"model_records: error: {error}", file=sys.stderr)
         return 1
@@ -71,6 +72,9 @@ def main():
     for colour, code in zip(colours, caelis.CODES):
         out = [row[2] for row in transfer_rows if row[1] == code]
         axes.plot(TRANSFER_MV, out, color=colour, linewidth=1.6 if code == 0 else 0.6)
+    axes.axhline(top * 1e3, color="grey", linestyle="--", linewidth=0.8)
+    axes.annotate("ceiling", (TRANSFER_MV[0], top * 1e3), textcoords="offset points", xytext=(2, 3), fontsize=8,
+                  color="grey")
     axes.set_xlabel("shunt voltage (mV)")
     axes.set_ylabel("OUT (mV)")
     axes.set_title(f"Behavioural model: transfer at codes -15 (blue) to +15 (red)\nparameters from {arguments.run}",
@@ -86,7 +90,8 @@ def main():
     axes.set_xlabel("shunt voltage (mV), code 0")
     axes.set_ylabel("wake-up to 1 % (us)")
     axes.set_ylim(bottom=0)
-    axes.set_title(f"Behavioural model: wake-up from EN against input\nparameters from {arguments.run}", fontsize=9)
+    axes.set_title(f"Behavioural model: wake-up from EN against input, a lower bound of the circuit's\n"
+                   f"parameters from {arguments.run}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(pictures / "model-wakeup.png", dpi=100, metadata={"Description": NOTE})
