@@ -226,10 +226,12 @@ def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
+    # Values are read from stdout alone, since ngspice's stderr notes can land inside a printed line.
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    log.write_text(done.stdout)
-    trim.check_log(done.stdout, done.returncode, log)
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
+    whole = done.stdout + (f"\n* ngspice stderr\n{done.stderr}" if done.stderr else "")
+    log.write_text(whole)
+    trim.check_log(whole, done.returncode, log)
     return done.stdout, log
 
 
