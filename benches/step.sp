@@ -26,7 +26,7 @@ let v25 = vc - 0.025
 let v45 = vc - 0.045
 let v05 = vc - 0.005
 alter @vrsn[pwl] = [ 0 $&vc 3u $&vc 3.1u $&v25 8u $&v25 8.1u $&v45 13u $&v45 13.1u $&v05 18u $&v05 18.1u $&v25 ]
-save v(out) v(vbs_fwd) v(vbs_fwd_nmos)
+save v(out) v(vbs_fwd) v(vbs_fwd_nmos) v(xdut.pre)
 tran 2n 31u
 
 meas tran vbs_fwd_pmos_v max v(vbs_fwd)
@@ -56,5 +56,11 @@ let ts = (ts gt t4) * ts + (t4 ge ts) * t4
 let t_settle_us = 1e6 * ts
 echo "vout_settled_mv = $&vout_settled_mv"
 echo "t_settle_us = $&t_settle_us"
+
+* PRE AT TURN-OFF
+* END falls with EN through the timer's two gates, and PRE is the NOR of END and ENA_N, so
+* PRE pulses high if END falls before ENA_N rises. Printed for the record; no row reads it.
+meas tran pre_at_off max v(xdut.pre) from=29u to=31u
+echo "pre_at_off_v = $&pre_at_off"
 .endc
 .end

@@ -27,14 +27,18 @@ combinational and has no state.
   of the schematic (50 fF on ENA and ENA_N, 20 fF on PRE) are added. `make check-generated` fails when
   cells/ctrl.spice is not a fresh conversion of the committed netlist.
 
-The current netlist has 15 cells: an inverter (sg13g2_inv_8) for ENA_N, a buffer (sg13g2_buf_1) for ENA, a two-input
-NOR for PRE, four three-input NORs for TP, four three-input ANDs for TN and four inverters for the trim bits.
+The current netlist has 15 cells, each of the smallest drive: an inverter (sg13g2_inv_1) for ENA_N, a buffer
+(sg13g2_buf_1) for ENA, a two-input NOR for PRE, four three-input NORs for TP, four three-input ANDs for TN and four
+inverters for the trim bits.
 
-Two settings of the flow come from the transistor runs rather than from timing:
+Three settings of the flow come from the transistor runs rather than from timing:
 
 - Ports are not buffered (DONT_BUFFER_PORTS = 1). With EN low every cell leaks, and with the 18 port buffers of the
   default flow the off current at fast_hot rose from 189 nA to 428 nA against a limit of 300 nA. Without them it is
   239 nA.
+- Only the smallest drive of each cell may be used (DONT_USE_CELLS). The flow had picked an sg13g2_inv_8 for ENA_N and
+  sg13g2_nor3_2 cells for TP, and with code +15 on the trim pins the off current at fast_hot was 302 nA
+  (doc/failures/off-current-trim-state.md).
 - Timing-driven global placement is off (GPL_TIMING_DRIVEN = 0). It removes the buffer that synthesis puts between
   EN and ENA, and ENA then becomes a bare wire to the EN pin.
 
