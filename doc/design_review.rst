@@ -349,3 +349,90 @@ changed plan (doc/architecture.md) and simulated parts of it with the kit's mode
      - minor
      - The plan now says what is checked.
      - offset_4mv, wakeup_low_input
+
+Review of the changed plan (third): model, logic and production trim
+--------------------------------------------------------------------
+
+The control logic moved from hand-placed cells to RTL through the stock OpenROAD flow, and the behavioural model
+and the production trim were added. One fresh reviewer read only the specification, the plan and the three notes
+that it points to for these parts (the control logic, the model, the production trim). The reviewer ran nothing.
+Its findings, and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 33 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The model read its reference point (G, current, offset) from the amplifier and sense cell closed in a loop at
+       25 mV and code 0, and model_agreement compared it at that same point, so the row compared the circuit with
+       itself and could not fail.
+     - serious
+     - The model now solves its loop from the amplifier's own curves (the input difference that holds each G, at
+       codes 0, +15 and -15 and three RSN levels, with a servo in the amplifier deck) and the sense cell's own
+       curves, never from the two closed together. A row of our own compares model and circuit at 10, 25 and
+       50 mV and codes 0, +15 and -15. Tracing the gaps found two real omissions of the model (the trim step's
+       dependence on the input level, and the leakage drawn by the input well at fast_hot), both now modelled.
+     - model_agreement, model_agreement_range
+   * - 2
+     - The model was linear with no output ceiling, so a transfer record from it could show no curvature or
+       clipping.
+     - moderate
+     - The curves are used as tables, and the output clips at the sense cell's own ceiling.
+     - model_agreement_range; the transfer record in doc/model.md
+   * - 3
+     - The model's wake-up is 0.2 us to 0.6 us shorter than the circuit's, and nothing gates it.
+     - moderate
+     - Not fixed. Taking the bias start from VG or TAIL settling was tried and did not describe the circuit
+       (doc/model.md). The model's wake-up is printed next to the circuit's in every model run and labelled a
+       lower bound in the note, the picture and the datasheet.
+     - none; the wakeup rows judge the circuit
+   * - 4
+     - The production trim wrote a fuse row for every part, also for parts whose output is clipped or whose
+       residual after trim is larger than a working DAC can leave.
+     - moderate
+     - The fuse file has result and reason columns. A part is rejected when its input-referred residual exceeds
+       half the trim_step limit, or its output is clipped or flat, and the tool then exits non-zero. make trim
+       deletes an old fuse file first.
+     - tests/test_trim.py, make trim (in make test)
+   * - 5
+     - The off current was measured with code 0 on the trim pins only, although the logic's leakage depends on
+       them, and the routed logic had taken an sg13g2_inv_8 and drive-2 NORs.
+     - moderate
+     - The supply deck runs the off window at codes +15, -15 and -0 as well, and prints the worst. Code +15 gave
+       302 nA against 300 nA, a real miss. The flow now keeps to the smallest drive of each cell, and the worst
+       code gives 251.5 nA (doc/failures/off-current-trim-state.md).
+     - iq_off
+   * - 6
+     - The flow's timing cannot go negative in practice (5 ns of setup slack, hold equal to the path delay), and
+       the hazards that matter are untimed: PRE can pulse high at turn-off if END falls before ENA_N rises, and
+       ENA and ENA_N drive complementary switches with unequal delays.
+     - minor
+     - The step deck now prints PRE's peak after EN falls (pre_at_off_v), with no row. No skew limit or data
+       check was added to the flow. The junction rows cover the turn-off.
+     - junction_step; pre_at_off_v printed
+   * - 7
+     - The new logic was run on the wake, step and supply benches only, and the logic was instanced second in the
+       top cell, so any new route redrew every analog device's mismatch.
+     - minor
+     - The whole sign-off was run on the new logic. The logic is now instanced last in the top cell and in the
+       loop decks; adding a cell to it left the offset of samples 1 and 2 unchanged to 1 nV.
+     - every row
+   * - 8
+     - Nothing confirms the binary search against a sweep of every code on transistor parts.
+     - minor
+     - Not done. The dac bench sweeps every code at 25 mV on the same 20 samples and trim_monotonic holds there;
+       the search itself runs at 5 mV.
+     - trim_monotonic
+   * - 9
+     - The held correction grows by about 27 % at 105 C, so a part that needs most of the +-12 mV range would
+       keep more than 3 mV after trim when hot. The offset_trimmed row passes because the 20 samples need codes
+       -5 to +3.
+     - minor
+     - Not changed. The datasheet states it. Over 200 samples the untrimmed offset stayed within -6.1 mV to
+       4.1 mV (doc/monte-carlo.md, with the earlier logic).
+     - offset_trimmed (20 samples)

@@ -206,7 +206,7 @@ def dac(run, source, output):
 
 def offset(run, source, output):
     rows = read_values(run)
-    fig, axis = figure("Input offset before and after trim, every sample and corner", source)
+    fig, axis = figure("Input offset before trim (tt) and after trim (every corner), each sample", source)
     groups = [("offset_untrimmed", "before trim, code 0"), ("offset_trimmed", "after trim, code held")]
     for position, (name, text) in enumerate(groups):
         values = row_values(rows, name)

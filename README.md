@@ -40,68 +40,74 @@ are in doc/design_review.rst, and each design failure met on the way has a note 
 The whole circuit is simulated from its schematic with the three drawn blocks (the input pair bdpair, the mirror load
 nload and the DAC's unit array trimdac) replaced by their extracted netlists (Magic, capacitance to substrate and
 between nets); the other cells (logic, bias, wake, sense, stage2, the DAC's reference and switches) are schematic,
-with wire estimates. `signoff` reports such rows as "met on the schematic", because not every cell is drawn; the
-column "Netlist" below says which. Every figure comes from the sign-off run `make signoff` (`signoff run` on
-signoff/bdpair.toml, nload.toml, trimdac.toml and caelis.toml, -j 6) of this version, which ended in SIGNOFF PASS
-for the three blocks and SIGNOFF OPEN for caelis. Corners are tt (1.2 V, 25 °C), slow_cold (ss, 1.08 V, 0 °C,
+with wire estimates, and the logic is the netlist that the OpenROAD flow routed. `signoff` reports such rows as "met
+on the schematic", because not every cell is drawn; the column "Netlist" below says which. Every figure comes from
+one `make test` at commit 61a3bad (`signoff run` on signoff/bdpair.toml, nload.toml, trimdac.toml and caelis.toml,
+-j 8), which ended in SIGNOFF PASS for all four. Corners are tt (1.2 V, 25 °C), slow_cold (ss, 1.08 V, 0 °C,
 passives wcs) and fast_hot (ff, 1.32 V, 105 °C, passives bcs), each at VCM = 0.95 V and VCM = VDDA; mismatch rows
-draw 20 or 30 fixed-seed samples. "Worst" is the figure nearest its limit and where it occurred.
+draw 20 or 30 fixed-seed samples. "Worst" is the figure nearest its limit and where it occurred. The datasheet
+(doc/datasheet.md) gives the same figures with their conditions and the typical curves.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | gain_error | ±1.5 % | −0.56 % | fast_hot, VCM 0.95 V | drawn core extracted | met |
 | function_typ (25 mV) | 285 mV to 315 mV | 299.06 mV | tt, VCM 0.95 V | drawn core extracted | met |
 | function_corners (50 mV) | 570 mV to 630 mV | 595.68 mV | slow_cold, VCM 0.95 V | drawn core extracted | met |
-| offset_untrimmed (30 samples) | ±12 mV | −3.14 mV | tt, VCM = VDDA, sample 10 | drawn core extracted | met |
-| offset_trimmed (20 samples, every corner) | ±3 mV | 1.38 mV | fast_hot, VCM = VDDA, sample 10 | drawn core extracted | met |
+| offset_untrimmed (30 samples) | ±12 mV | 6.79 mV | tt, VCM = VDDA, sample 29 | drawn core extracted | met |
+| offset_trimmed (20 samples, every corner) | ±3 mV | −1.81 mV | fast_hot, VCM = VDDA, sample 20 | drawn core extracted | met |
 | wakeup (codes 0, ±15) | 2 µs, with the extracted core | 1.41 µs | slow_cold, VCM 0.95 V | drawn core extracted | met |
 | phase_margin (10 mV and 50 mV) | 55° or more | 63.9° | fast_hot, VCM = VDDA, 50 mV | drawn core extracted | met |
 | iq_on | 60 µA at tt | 37.9 µA | tt, VCM 0.95 V | drawn core extracted | met |
-| iq_off | 300 nA at fast_hot | 189 nA | fast_hot, VCM = VDDA | drawn core extracted | met |
-| junction_wake (every MOS junction) | 0.3 V | 0.198 V | slow_cold, VCM 0.95 V | drawn core extracted | met |
-| junction_step (every MOS junction) | 0.3 V | 0.214 V | slow_cold, VCM = VDDA | drawn core extracted | met |
-| trim_monotonic (20 samples, every corner) | 0 mV or more | 0.694 mV | slow_cold, VCM 0.95 V, sample 5 | drawn core extracted | met |
-| trim_range_pos (20 samples) | 12 mV or more | 12.53 mV | trim condition, sample 13 | drawn core extracted | met |
-| trim_range_neg (20 samples) | 12 mV or more | 12.82 mV | trim condition, sample 13 | drawn core extracted | met |
-| trim_step (20 samples) | 1.0 mV or less | 0.953 mV | trim condition, sample 7 | drawn core extracted | met |
-| model_agreement | 3 mV | none | | | open: the model is not built |
-| logic and flow rows | | none | | | open: the control RTL and its flow are not built |
+| iq_off (codes 0, +15, −15, −0) | 300 nA at fast_hot | 251.5 nA | fast_hot, VCM = VDDA, code +15 | drawn core extracted | met |
+| model_agreement (25 mV) | 3 mV | 0.0009 mV | fast_hot, VCM = VDDA | model against drawn core extracted | met |
+| junction_wake (every MOS junction) | 0.3 V | 0.208 V | slow_cold, VCM 0.95 V | drawn core extracted | met |
+| junction_step (every MOS junction) | 0.3 V | 0.208 V | slow_cold, VCM = VDDA | drawn core extracted | met |
+| trim_monotonic (20 samples, every corner) | 0 mV or more | 0.716 mV | slow_cold, VCM 0.95 V, sample 17 | drawn core extracted | met |
+| trim_range_pos (20 samples) | 12 mV or more | 12.71 mV | trim condition, sample 20 | drawn core extracted | met |
+| trim_range_neg (20 samples) | 12 mV or more | 13.05 mV | trim condition, sample 8 | drawn core extracted | met |
+| trim_step (20 samples) | 1.0 mV or less | 0.941 mV | trim condition, sample 11 | drawn core extracted | met |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL and routed netlist in Icarus | logic | met |
+| flow setup slack, slow and fast | 0 ns or more | 4.79 ns, 5.53 ns | 5 % derate | routed logic | met |
+| flow hold slack, slow and fast | 0 ns or more | 0.161 ns, 0.064 ns | 5 % derate | routed logic | met |
+| flow_violations | 0 | 0 | after detailed routing | routed logic | met |
 | wakeup_stretch | 1 µs | 1.41 µs | slow_cold, VCM 0.95 V | drawn core extracted | missed (stretch, gates nothing) |
-| offset_trimmed_stretch | ±0.5 mV | −0.44 mV | trim condition, sample 5 | drawn core extracted | met (stretch) |
+| offset_trimmed_stretch | ±0.5 mV | 0.437 mV | trim condition, sample 7 | drawn core extracted | met (stretch) |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | offset_systematic (no mismatch) | ±0.5 mV | −0.19 mV | slow_cold, VCM = VDDA | drawn core extracted | met |
-| offset_4mv (trimmed DC check at 4 mV) | ±3 mV | 1.36 mV | fast_hot, VCM = VDDA, sample 10 | drawn core extracted | met |
+| offset_4mv (trimmed DC check at 4 mV) | ±3 mV | −1.72 mV | fast_hot, VCM = VDDA, sample 20 | drawn core extracted | met |
 | dac_phase_margin (the DAC's reference loop) | 55° or more | 60.1° | fast_hot, VCM 0.95 V | drawn core extracted | met |
 | wakeup_slow_hot (slow_cold at 105 °C) | 2 µs | 1.61 µs | VCM 0.95 V | drawn core extracted | met |
 | wakeup_low_input (10 mV, code 0) | 2 µs | 1.58 µs | slow_cold, VCM = VDDA | drawn core extracted | met |
+| model_agreement_range (10 to 50 mV, codes 0, ±15) | 3 mV | 0.018 mV | tt, VCM = VDDA | model against drawn core extracted | met |
+| model_gain_error (the model's own gain) | ±1.5 % | −0.56 % | fast_hot, VCM 0.95 V | model | met |
 | bdpair: cin_s (capacitance at IN_S, 3 MHz) | 425 fF | 366 fF | fast_hot, VCM 0.95 V | bdpair extracted | met |
 | nload: mirror_pole | 5 MHz or more | 5.73 MHz | fast_hot | nload extracted | met |
 | trimdac: gate_cap (GATE at code +15) | 3.7 pF | 3.39 pF | fast_hot | trimdac extracted | met |
 | layout_rules (LU.b and wide-metal spacing, each block) | 0 | 0 | bdpair, nload, trimdac | drawn GDS | met |
 
 The trim condition is the typical corner, VCM 1.1 V, VDDA 1.2 V and 25 °C. DRC (the kit's KLayout deck) and LVS
-(netgen) pass for all three blocks. The same run caught the planted circuit fault
-(tests/faults/iref_switch_wrong_enable.patch, the bias never starting) on the wakeup row, and the planted layout
-fault (tests/faults/trimdac_ring_without_tap.patch, the DAC array's substrate ring drawn without its tap) on the
-layout_rules row. The caelis run took 28 minutes of spec and 1 minute of faults on 8 cores, shared with a crossing
-sweep.
+(netgen) pass for all three blocks. The same run caught all four planted faults: two in circuits
+(tests/faults/iref_switch_wrong_enable.patch, the bias never starting, on the wakeup row; and
+tests/faults/sense_r2_unit_missing.patch, R2 one unit short, on the model's gain row model_gain_error at −8.6 % to
+−8.8 %), one in the layout (tests/faults/trimdac_ring_without_tap.patch, on trimdac's layout_rules row) and one in
+the logic (tests/faults/ctrl_decode_crossed.patch, TP1 and TP0 crossed in the RTL, 41 failures on logic_bench). The
+same `make test` then fused all 20 parts with the production trim (codes −5 to +3, doc/trim_bench.md). It took
+26 minutes on 8 cores.
 
-The crossings of the specification's ranges beyond the three corners are in doc/crossings.md and 200 fixed-seed
-samples of the trim DAC and the offset in doc/monte-carlo.md, each with the command that made it. At the 13
-crossings (drawn core extracted) every row that the specification judges at every corner holds: wake-up at most 1.61 µs (ss, 1.08 V, 105 °C, wcs), phase margin
-at least 65.2°, the DAC loop's at least 61.9°, junctions at most 0.214 V, gain error within −0.65 %; one dac run
-(sf, 0 °C, wcs, sample 2) gives no value, for the reason below. In the
-200-sample run (tt, trim condition, drawn core extracted) trim_step is at most 0.972 mV, trim_range_pos at least 12.53 mV,
-trim_range_neg at least 12.74 mV and the smallest step 0.771 mV over 199 samples, and offset_untrimmed lies within
-−6.10 mV to 4.07 mV over 200; the dac bench gives no value for sample 83, where ngspice finds no operating point at
-one code (doc/failures/operating-point-from-scratch.md).
+The crossings of the specification's ranges beyond the three corners (doc/crossings.md) and 200 fixed-seed samples
+of the trim DAC and the offset (doc/monte-carlo.md) were run with the earlier hand-placed logic, which was then
+instanced second in the top cell, so their samples are other draws than those above. At the 13 crossings every row
+that the specification judges at every corner held (wake-up at most 1.61 µs, phase margin at least 65.2°, the DAC
+loop's at least 61.9°, junctions at most 0.214 V); over the 200 samples trim_step was at most 0.972 mV and
+trim_range_pos at least 12.53 mV. About one dac run in 200 finds no operating point at one code
+(doc/failures/operating-point-from-scratch.md). Neither sweep has been rerun with the routed logic.
 
-Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints: the behavioural
-model, the production trim tool, the datasheet, and the planted fault that moves a figure of the model.
+signoff/pending, which `make test` prints, is empty: every row of the specification is built and met, apart from
+the stretch row wakeup_stretch, which gates nothing.
 
 ## Use
 
@@ -114,13 +120,15 @@ control logic), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
 everything that failed is on the pending list.
 
     make sim     # every bench at tt (and at two mismatch samples), and a table of figures
-    make test    # the layouts, pytest, the pending list and the sign-off of the three drawn blocks and the whole
-                 # circuit; SIGNOFF FAIL or ERROR fails
+    make test    # the layouts, pytest, the pending list, the sign-off of the three drawn blocks and the whole
+                 # circuit (SIGNOFF FAIL or ERROR fails), and the production trim of the 20 parts
 
 `.ci/run` installs what these use and runs both. Longer sweeps, outside CI, write their records into doc/:
 `make crossings` (doc/crossings.md) and `make mc` (doc/monte-carlo.md). `make model-records` runs the model bench
 once at tt and then the behavioural model alone (doc/model.md), and needs matplotlib for its two pictures.
-`make layout` draws the three blocks into build/layout/. `make logic` runs the Icarus benches of the control logic
+`make layout` draws the three blocks into build/layout/. `make trim` writes build/trim/fuses.csv, the code to fuse
+for each of the 20 mismatch samples or the reason to reject the part (doc/trim_bench.md). `make datasheet` draws the
+datasheet's curves (doc/datasheet.md) from the sign-off run that `make test` leaves, and needs matplotlib. `make logic` runs the Icarus benches of the control logic
 and `make flow` its pass through the OpenROAD flow; `make flow-update` rewrites the routed netlist and the SPICE cell
 made from it.
 
@@ -136,9 +144,11 @@ made from it.
 | signoff/ | the sign-off configurations (caelis and the three drawn blocks), the locked limits and the pending list |
 | tests/ | pytest cases of the trim bench, the rule script, the sweep report, the model and the netlist converter, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | model/ | the behavioural model (caelis.py, Python with NumPy) |
-| tools/ | the junction-probe generator, the rule script (LU.b and wide-metal spacing), the layout pictures, the sweep report, the model records and the Verilog-to-SPICE converter |
-| doc/ | the design, the review, the block and layout notes, the sweep records and the failure notes |
+| tools/ | the junction-probe generator, the rule script (LU.b and wide-metal spacing), the layout pictures, the sweep report, the model records, the Verilog-to-SPICE converter, the production trim and the datasheet's curves |
+| doc/ | the datasheet, the design, the review, the block, logic, model and layout notes, the sweep records and the failure notes |
 
 Generated files are committed with their generator: cells/trimdac.spice and cells/trimswitch.spice (cells/trimdac.tcl,
 checked by `make test`), flow/ctrl.routed.v (flow/run.sh, checked by the flow bench), cells/ctrl.spice
-(tools/verilog_to_spice.py, checked by `make test`) and the layout pictures doc/layout-*.png (tools/layout_png.py, run by `make pictures`).
+(tools/verilog_to_spice.py, checked by `make test`) the layout pictures doc/layout-*.png (tools/layout_png.py, run by `make pictures`), the model's pictures
+doc/model-*.png (tools/model_records.py, `make model-records`) and the datasheet's curves doc/datasheet-*.png
+(tools/datasheet_plots.py, `make datasheet`).

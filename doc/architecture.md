@@ -78,10 +78,13 @@ drain never rises above its well. BP is pulled up slowly at turn-off, because a 
 gates into the nodes behind the enable switches. The nets inside the DAC's stacked select switches carry wire
 estimates, because a falling select gate otherwise pulls them below VSS.
 
-The enabled supply current (VDDA and IREF pins) is about 35 µA at tt against 60 µA. The off current (VDDA, IREF,
-RSP and RSN together) is held to 300 nA at fast_hot. Every path from VDDA to VSS is cut by a short-channel switch at
-VGS = 0 or by a stack, because the long lv NMOS leaks 20 nA/µm to 70 nA/µm at VGS = 0 there. The logic takes about
-70 nA, and MS (VSG equal to the shunt voltage while off) up to 20 nA at 50 mV. The X clamp's drain is cut by a
+The enabled supply current (VDDA and IREF pins) is 37.9 µA at tt against 60 µA. The off current (VDDA, IREF,
+RSP and RSN together) is held to 300 nA at fast_hot, at every kind of fused code, because the logic's leakage
+depends on the trim pins: 207 nA at code 0 and 251.5 nA at code +15 with VCM = VDDA (both from `make test` at
+commit 61a3bad, schematic with the drawn core extracted). Every path from VDDA to VSS is cut by a short-channel
+switch at VGS = 0 or by a stack, because the long lv NMOS leaks 20 nA/µm to 70 nA/µm at VGS = 0 there. The logic
+uses the smallest drive of each kit cell for the same reason (doc/failures/off-current-trim-state.md), and MS (VSG
+equal to the shunt voltage while off) takes up to 20 nA at 50 mV. The X clamp's drain is cut by a
 short-channel switch on ENA, since the clamp alone would leak about 25 nA.
 
 The gain error is about −0.4 % at tt: −0.2 % from the 10 Ω bench source on RSP, the rest from finite loop gain
@@ -150,7 +153,7 @@ carries only the macro's current. The decks read `{vcm}` and `{vsense}`.
 | stab | AC loop gain with G opened by a voltage injection | pm_deg, ugf_mhz, gm_db |
 | dacstab | AC loop gain of the DAC's reference loop, opened at dacdrive's input | pm_deg, ugf_mhz |
 | supply | transient, EN low and then high | iq_off_na, iq_on_ua |
-| model | block decks that set the behavioural model's parameters, then the model against the whole circuit at 25 mV | dout_mv, gain_error_pct, both wake-up times |
+| model | block decks that set the behavioural model's curves and parameters, then the model against the whole circuit at 25 mV, and at 10, 25 and 50 mV with codes 0 and ±15 | dout_mv, dout_max_mv, gain_error_pct, both wake-up times |
 | logic | Icarus testbench against a reference model, and the reset test, on the RTL and the routed netlist (no corner) | failures, reset_unknowns |
 | flow | the control logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners (no corner) | setup and hold slack at each corner, route_violations |
 | events | a live trim step and a 5 ns low glitch on EN, for the datasheet (no row) | overshoot, settling and recovery times |
@@ -169,11 +172,16 @@ circuit's own (doc/failures/operating-point-from-scratch.md).
 
 ## Model, logic and production trim
 
-The behavioural model (model/caelis.py, doc/model.md) is the settled sense loop with its finite loop gain, the
-offset and the trim code, a two-pole amplifier with a zero and the output pole, and the wake-up sequence of bias
-start, PRE with its presets, END and the DAC's start. The model bench sets every parameter from block decks at the
-run's own corner, then compares the model's settled output with the whole circuit at 25 mV (row model_agreement).
+The behavioural model (model/caelis.py, doc/model.md) solves the sense loop from the amplifier's own DC curves
+(the input difference that holds each G, at codes 0 and ±15 and three levels of RSN) and the sense cell's own
+curves, with the output clipped at the sense cell's ceiling. A two-pole amplifier with a zero and the output pole
+give its dynamics, and the wake-up follows bias start, PRE with its presets, END and the DAC's start. The model bench
+sets every curve and parameter from block decks at the run's own corner, never from the amplifier and the sense cell
+closed together, then compares the model's settled output with the whole circuit at 25 mV (row model_agreement) and
+over 10 mV to 50 mV and codes 0 and ±15 (row model_agreement_range). Its wake-up is shorter than the circuit's and is
+a lower bound.
 The control logic is the RTL of doc/ctrl.md, checked in Icarus and routed by the stock flow with a virtual clock of
 10 ns. The production trim (tools/production_trim.py, doc/trim_bench.md) shares the trim bench's search and writes
-the code to fuse for each part.
+the code to fuse for each part, or rejects a part whose residual after trim is more than half the trim_step limit
+or whose output is clipped or flat.
 

@@ -144,39 +144,37 @@ whenever there is one and fails whenever the tool does.
 
 ### Codes of the 20 samples
 
-These rows come from one `make trim JOBS=2` at commit d021840, on the schematic of the logic and the analog cells
-with bdpair, nload and trimdac extracted (capacitance only), at the trim condition.
+These rows come from the `make trim` step of one `make test` at commit 61a3bad, on the schematic of the logic and the
+analog cells with bdpair, nload and trimdac extracted (capacitance only), at the trim condition. The logic is the
+routed netlist of the smallest-drive cells, instanced last in the top cell, so the draws differ from those of
+earlier records that had the logic instanced second.
 
 | Part | Code | TRIM4 | TRIM3 | TRIM2 | TRIM1 | TRIM0 | OUT (mV) | Residual (mV) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | -1 | 1 | 0 | 0 | 0 | 1 | 62.254 | 0.188 | fuse |
-| 2 | -2 | 1 | 0 | 0 | 1 | 0 | 57.986 | -0.168 | fuse |
-| 3 | +2 | 0 | 0 | 0 | 1 | 0 | 65.126 | 0.427 | fuse |
-| 4 | +1 | 0 | 0 | 0 | 0 | 1 | 61.186 | 0.099 | fuse |
-| 5 | +1 | 0 | 0 | 0 | 0 | 1 | 62.032 | 0.169 | fuse |
-| 6 | -1 | 1 | 0 | 0 | 0 | 1 | 55.442 | -0.380 | fuse |
-| 7 | +3 | 0 | 0 | 0 | 1 | 1 | 59.962 | -0.003 | fuse |
-| 8 | -1 | 1 | 0 | 0 | 0 | 1 | 57.577 | -0.202 | fuse |
-| 9 | +1 | 0 | 0 | 0 | 0 | 1 | 60.343 | 0.029 | fuse |
-| 10 | -1 | 1 | 0 | 0 | 0 | 1 | 59.383 | -0.051 | fuse |
-| 11 | +3 | 0 | 0 | 0 | 1 | 1 | 64.798 | 0.400 | fuse |
-| 12 | -4 | 1 | 0 | 1 | 0 | 0 | 60.276 | 0.023 | fuse |
-| 13 | -1 | 1 | 0 | 0 | 0 | 1 | 58.216 | -0.149 | fuse |
-| 14 | -3 | 1 | 0 | 0 | 1 | 1 | 58.682 | -0.110 | fuse |
-| 15 | -1 | 1 | 0 | 0 | 0 | 1 | 59.252 | -0.062 | fuse |
-| 16 | -2 | 1 | 0 | 0 | 1 | 0 | 62.160 | 0.180 | fuse |
-| 17 | -3 | 1 | 0 | 0 | 1 | 1 | 62.359 | 0.197 | fuse |
-| 18 | +2 | 0 | 0 | 0 | 1 | 0 | 63.571 | 0.298 | fuse |
-| 19 | +1 | 0 | 0 | 0 | 0 | 1 | 55.866 | -0.345 | fuse |
-| 20 | 0 | 0 | 0 | 0 | 0 | 0 | 58.077 | -0.160 | fuse |
+| 1 | +1 | 0 | 0 | 0 | 0 | 1 | 62.850 | 0.238 | fuse |
+| 2 | +2 | 0 | 0 | 0 | 1 | 0 | 56.455 | -0.295 | fuse |
+| 3 | 0 | 0 | 0 | 0 | 0 | 0 | 55.475 | -0.377 | fuse |
+| 4 | -1 | 1 | 0 | 0 | 0 | 1 | 55.556 | -0.370 | fuse |
+| 5 | +2 | 0 | 0 | 0 | 1 | 0 | 57.750 | -0.188 | fuse |
+| 6 | +2 | 0 | 0 | 0 | 1 | 0 | 62.802 | 0.234 | fuse |
+| 7 | -1 | 1 | 0 | 0 | 0 | 1 | 64.986 | 0.416 | fuse |
+| 8 | +2 | 0 | 0 | 0 | 1 | 0 | 57.904 | -0.175 | fuse |
+| 9 | +1 | 0 | 0 | 0 | 0 | 1 | 57.236 | -0.230 | fuse |
+| 10 | 0 | 0 | 0 | 0 | 0 | 0 | 61.940 | 0.162 | fuse |
+| 11 | -3 | 1 | 0 | 0 | 1 | 1 | 55.652 | -0.362 | fuse |
+| 12 | 0 | 0 | 0 | 0 | 0 | 0 | 55.512 | -0.374 | fuse |
+| 13 | +3 | 0 | 0 | 0 | 1 | 1 | 57.590 | -0.201 | fuse |
+| 14 | +1 | 0 | 0 | 0 | 0 | 1 | 60.027 | 0.002 | fuse |
+| 15 | -2 | 1 | 0 | 0 | 1 | 0 | 60.598 | 0.050 | fuse |
+| 16 | 0 | 0 | 0 | 0 | 0 | 0 | 60.925 | 0.077 | fuse |
+| 17 | +1 | 0 | 0 | 0 | 0 | 1 | 55.464 | -0.378 | fuse |
+| 18 | 0 | 0 | 0 | 0 | 0 | 0 | 61.683 | 0.140 | fuse |
+| 19 | +2 | 0 | 0 | 0 | 1 | 0 | 63.942 | 0.329 | fuse |
+| 20 | -5 | 1 | 0 | 1 | 0 | 1 | 55.324 | -0.390 | fuse |
 
-Every part reads `fuse` and the tool exited 0. The codes run from -4 to +3, and the largest residual is 0.427 mV
-(part 3, 0.073 mV inside the limit). OUT rises by 20.3 mV to 21.7 mV over the two steps round each code, so no part
-comes near the flat threshold, and no OUT comes near either clip band. Every code and every OUT equals what the
-bench's own search found for the same sample in the same signoff run, and that run met offset_trimmed,
-offset_trimmed_stretch and offset_4mv at every sample. The tool needed 5 or 6 ngspice runs a part, 114 in all, of
-which two were a neighbour that the search had not run (parts 2 and 20). The target took 2 min 59 s on two cores,
-of which 78 s were the tool.
+Every part reads `fuse` and the tool exited 0. The codes run from -5 to +3, and the largest residual is
+0.416 mV (part 7, 0.084 mV inside the limit). The same signoff run met offset_trimmed,
+offset_trimmed_stretch and offset_4mv at every sample.
 
 ## Same draw at every corner
 

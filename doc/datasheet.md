@@ -1,0 +1,212 @@
+# CAELIS datasheet
+
+CAELIS is a high-side current-sense front end for one supply rail of an accelerator die, a hard macro on IHP SG13G2.
+It turns the drop across an on-die shunt, 0 mV to 50 mV at a common mode from 0.95 V up to the analog supply, into a
+ground-referenced 0 V to 0.6 V for a telemetry ADC, with a gain of 12. A bulk-driven PMOS input pair lets the
+amplifier work with its inputs at the rail. The macro wakes from EN in under 2 µs, draws under 300 nA when off, and
+carries a 5-bit sign-magnitude offset trim that is set once at test.
+
+```
+ core rail ─10 Ω─ RSP ─┬──────── R1 (5 kΩ) ────────────┬── N1
+ (shunt)               │                                │
+           ─10 Ω─ RSN ─┼──────────┐           ┌─────────┤ source
+                       │        IN_R         IN_S       │
+  IREF ──▶ bias ── TAIL, BP, BN, BD ──▶ amp ─── G ───▶ MS
+                                 (bdpair, vgen, nload,  │ drain
+  EN ──▶ wake ─END─▶ ctrl ──▶      trimdac, stage2)     ├── OUT ──▶ ADC, 2 pF
+  TRIM[4:0] ───────▶                                    │
+                                                     R2 (60 kΩ) ── VSS
+```
+
+## Pins
+
+| Pin | Type | Range | Notes |
+|---|---|---|---|
+| VDDA | supply | 1.08 V to 1.32 V | analog supply |
+| VSS | ground | 0 V | substrate |
+| RSP | analog input | 0.95 V to VDDA | shunt, supply side; carries the sense current, up to 10 µA |
+| RSN | analog input | RSP − 50 mV to RSP | shunt, load side; drives an amplifier well, no DC current |
+| OUT | analog output | 0 V to 0.6 V | 60 kΩ to VSS on chip; drives the ADC's 2 pF |
+| EN | digital input | 0 V or VDDA | high enables the macro |
+| TRIM4 | digital input | 0 V or VDDA | trim sign, high for a negative code |
+| TRIM3 to TRIM0 | digital input | 0 V or VDDA | trim magnitude, TRIM3 the most significant bit |
+| IREF | current input | 1.00 µA at 25 °C, PTAT | sunk by the macro from a PTAT reference, opened while EN is low |
+
+The SPICE port order of the top cell `caelis` is the order of this table (VDDA VSS RSP RSN OUT EN TRIM4 TRIM3 TRIM2
+TRIM1 TRIM0 IREF).
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| VDDA | 1.08 V to 1.32 V |
+| Temperature | 0 °C to 105 °C |
+| Common mode (RSP) | 0.95 V to VDDA |
+| Shunt voltage (RSP − RSN) | 0 mV to 50 mV |
+| Shunt source impedance | 10 Ω a side |
+| Load on OUT | 2 pF |
+| IREF | 1.00 µA × T/298.15 K |
+
+## Electrical characteristics
+
+Every figure below comes from one sign-off run, the `signoff run` of signoff/caelis.toml in `make test` at commit 61a3bad
+(SIGNOFF PASS, 30 of 30 rows, 3 of 3 planted faults caught), unless the row says otherwise. "Schematic, core
+extracted" means the whole circuit from its schematic with the three drawn blocks (bdpair, nload, trimdac) replaced by
+their Magic extraction; the logic, bias, wake, sense, stage2 and the DAC's reference and switches are schematic with
+wire estimates. The corners are tt (1.2 V, 25 °C), slow_cold (ss, 1.08 V, 0 °C, passives wcs) and fast_hot (ff,
+1.32 V, 105 °C, passives bcs), each at VCM = 0.95 V and VCM = VDDA. "Worst" is the figure nearest its limit.
+
+| Parameter | Conditions | Limit | Typical (tt) | Worst | Where | Source |
+|---|---|---|---|---|---|---|
+| Gain error | slope from 10 mV to 50 mV against 12 V/V | ±1.5 % | −0.44 % | −0.56 % | fast_hot, VCM 0.95 V | schematic, core extracted |
+| Output at 25 mV | tt, 10 Ω a side, 2 pF | 285 mV to 315 mV | 299.1 mV | 299.06 mV | tt, VCM 0.95 V | schematic, core extracted |
+| Output at 50 mV | every corner, no clipping | 570 mV to 630 mV | 597.9 mV | 595.7 mV | slow_cold, VCM 0.95 V | schematic, core extracted |
+| Input offset before trim | code 0, 30 samples | ±12 mV | | 6.79 mV | tt, VCM = VDDA, sample 29 | schematic, core extracted |
+| Systematic offset | code 0, no mismatch | ±0.5 mV | 0.036 mV | −0.19 mV | slow_cold, VCM = VDDA | schematic, core extracted |
+| Input offset after trim | code found at the trim condition and held, 20 samples | ±3 mV | | −1.81 mV | fast_hot, VCM = VDDA, sample 20 | schematic, core extracted |
+| Trimmed output at 4 mV | Vout/12 − 4 mV, code held, 20 samples | ±3 mV | | −1.72 mV | fast_hot, VCM = VDDA, sample 20 | schematic, core extracted |
+| Trim range, positive | code +15 against code 0, trim condition, 20 samples | 12 mV or more | | 12.71 mV | sample 20 | schematic, core extracted |
+| Trim range, negative | code −15 against code 0, trim condition, 20 samples | 12 mV or more | | 13.05 mV | sample 8 | schematic, core extracted |
+| Largest trim step | trim condition, 20 samples | 1.0 mV or less | | 0.941 mV | sample 11 | schematic, core extracted |
+| Smallest trim step | every corner, 20 samples | 0 mV or more (monotonic) | | 0.716 mV | slow_cold, VCM 0.95 V, sample 17 | schematic, core extracted |
+| Wake-up | EN to 1 % of final at 25 mV, codes 0 and ±15, 2 pF | 2 µs | 1.32 µs | 1.41 µs | slow_cold, VCM 0.95 V | schematic, core extracted |
+| Wake-up, hot slow | slow_cold at 105 °C | 2 µs | | 1.61 µs | VCM 0.95 V | schematic, core extracted |
+| Wake-up, low input | 10 mV, code 0 | 2 µs | 1.45 µs | 1.58 µs | slow_cold, VCM = VDDA | schematic, core extracted |
+| Sense-loop phase margin | 10 mV and 50 mV | 55° or more | 69.2° | 63.9° | fast_hot, VCM = VDDA, 50 mV | schematic, core extracted |
+| Trim DAC loop phase margin | code +15 | 55° or more | 69.3° | 60.1° | fast_hot, VCM 0.95 V | schematic, core extracted |
+| Enabled supply current | VDDA and IREF pins, tt | 60 µA | 37.9 µA | 37.9 µA | tt, VCM 0.95 V | schematic, core extracted |
+| Off current | VDDA, IREF, RSP and RSN, EN low, worst of codes 0, +15, −15 and −0, fast_hot | 300 nA | | 251.5 nA | fast_hot, VCM = VDDA, code +15 | schematic, core extracted |
+| Junction forward bias, wake-up | every MOS source and drain against its well or the substrate | 0.3 V | 0.19 V | 0.208 V | slow_cold, VCM 0.95 V | schematic, core extracted |
+| Junction forward bias, steps | shunt steps, live trim changes, EN falling | 0.3 V | 0.19 V | 0.208 V | slow_cold, VCM = VDDA | schematic, core extracted |
+| Model agreement | model against the circuit at 25 mV, code 0 | 3 mV | 0.0001 mV | 0.0009 mV | fast_hot, VCM = VDDA | model and schematic, core extracted |
+| Model agreement over the range | 10, 25 and 50 mV, codes 0 and ±15, unclipped points | 3 mV | 0.018 mV | 0.018 mV | tt, VCM = VDDA | model and schematic, core extracted |
+| Model gain error | model's gain from its block curves against 12 V/V | ±1.5 % | −0.43 % | −0.56 % | fast_hot, VCM 0.95 V | model |
+
+The trim condition is tt, VCM 1.1 V, VDDA 1.2 V and 25 °C. The stretch rows of the specification are printed by the
+same run: wake-up within 1 µs is missed (1.16 µs to 1.41 µs over the corners), and the offset after trim is within
+±0.5 mV at the trim condition (worst 0.437 mV, sample 7).
+
+The control logic's rows come from the same run: its testbench and reset test give 0 failures and 0 unknown outputs,
+and the routed logic has 4.79 ns of setup slack and 0.16 ns of hold slack at the slow Liberty corner, 5.53 ns and
+0.064 ns at the fast one (5 % derate), and no routing violation. The drawn blocks' own rows, from the runs of
+signoff/bdpair.toml, nload.toml and trimdac.toml in the same `make test`: the pair's input capacitance at IN_S is
+366 fF at most (limit 425 fF), the load's mirror pole 5.73 MHz at least (limit 5 MHz), the DAC's gate line 3.39 pF at
+most (limit 3.7 pF), with DRC and LVS clean and no LU.b or wide-metal spacing violation in any of the three.
+
+## Typical curves
+
+The curves below come from the same sign-off run as the table, at the typical corner (tt, 1.2 V, 25 °C), on the
+schematic with the drawn core extracted, unless the title says otherwise. They are drawn by tools/datasheet_plots.py
+(`make datasheet`) from the run's own output.
+
+![Transfer and gain error](datasheet-transfer.png)
+
+The gain error against 12 × Vsense is largest at the bottom of the range, where the offset and the 10 Ω source
+weigh most; the gain_error row takes the slope from 10 mV to 50 mV, which removes the offset.
+
+![Wake-up](datasheet-wake.png)
+
+EN rises at 1 µs. The second rise, after EN has been low for 100 ns, goes through the same sequence.
+
+![Loop gain and phase](datasheet-loop.png)
+
+The loop is opened at G by a voltage injection. The plot stops at 100 MHz, because above about 300 MHz the
+voltage-injection reading rises back above 0 dB. A check of our own with Middlebrook's combined voltage and current
+injection, at tt, VCM 0.95 V and 10 mV (a hand run of the stab deck, schematic with the core extracted, with the
+earlier logic, 20 points a decade), read a loop gain of at most −1.2 dB above 10 MHz (at 200 MHz), falling to
+−6.7 dB at 10 GHz, with the phase between −187° and −263° and no second crossing of 0 dB. The rise is therefore an
+error of the single injection, not loop gain. This region was checked at that one point only, and the kit's models and the extraction,
+which has no inductance, are not meant for it.
+
+![Trim steps](datasheet-dac.png)
+
+![Offset before and after trim](datasheet-offset.png)
+
+### From the behavioural model
+
+These two records are too long for the sign-off run and come from the behavioural model (doc/model.md), with its
+parameters set by the model bench at tt and VCM 0.95 V (`make model-records`).
+
+![Model transfer at every code](model-transfer.png)
+
+![Model wake-up against input](model-wakeup.png)
+
+The model solves the sense loop from the amplifier's and the sense cell's own curves, so its transfer shows the
+clipping at the sense cell's ceiling for large codes at 50 mV. Its wake-up comes out 0.26 µs to 0.54 µs shorter
+than the circuit's at every corner (for example 0.78 µs against 1.11 µs at tt, VCM 0.95 V, in the sign-off run), so
+the wake-up plot is a lower bound and the circuit's own figures above are the ones to use.
+
+## Layout
+
+The input pair, the mirror load and the trim DAC's unit array are drawn in Magic (layout/) and extracted into every
+whole-circuit bench. The pictures are drawn from the GDS of `make layout` by tools/layout_png.py (`make pictures`).
+
+| Block | Picture | Matching |
+|---|---|---|
+| bdpair | ![bdpair](layout-bdpair.png) | four 40u/1.6u units a side in ABBA wells, end dummies, substrate ring |
+| nload | ![nload](layout-nload.png) | series stacks in common centroid |
+| trimdac | ![trimdac](layout-trimdac.png) | unit array with reference and switched units interleaved, dummies on every edge |
+
+Every whole-circuit figure in this datasheet was simulated with the extraction of these three blocks.
+
+## Application notes
+
+### IREF
+
+IREF must be a PTAT current of 1.00 µA at 25 °C, sunk into the macro. The tail current, the DAC's reference current
+and so the trim step all follow it, and the trim step stays proportional to absolute temperature because the pair
+runs in weak inversion. The IREF input is opened while EN is low, so the reference may stay on.
+
+### EN timing
+
+EN high starts the bias, and during the precharge (PRE, from EN until the wake timer's END)
+G, the second stage's input and the DAC's hold capacitor are held at their working levels. The precharge lasted
+0.30 µs to 0.45 µs over the corners and crossings in hand runs of the whole macro at 25 mV (schematic, doc/ctrl_wake.md). The loop then settles;
+the output is within 1 % of its final value 1.32 µs after EN at tt and 1.41 µs at worst. EN low turns every branch
+off at once. A low pulse of 10 ns or more refills the timer and the next rise gives a full precharge. A supply that
+comes up with EN already high gives no precharge, and the loop then wakes without its presets.
+
+When EN falls, END falls through two gates of the timer while the logic's inverter raises ENA_N, and PRE, the NOR of
+the two, pulses briefly before the macro is off. The step bench prints the peak: 0.24 V at slow_cold,
+0.37 V to 0.38 V at tt and 0.50 V to 0.52 V at fast_hot (same sign-off run, no row reads it). The junction rows cover
+the whole turn-off.
+
+### Trim flow and the fuse file
+
+Every part is trimmed once at test, at 25 °C, VDDA 1.2 V, 1.1 V common mode and 5 mV across the shunt. The test
+program binary-searches the code whose output is nearest 60 mV (five codes, then the two beside the one it lands
+on) and fuses it on TRIM4 to TRIM0. tools/production_trim.py does this on the transistor netlist for each mismatch
+sample, and `make trim` writes build/trim/fuses.csv with the columns part, code, TRIM4 to TRIM0, out_mv,
+residual_mv, result and reason (doc/trim_bench.md). A part is rejected rather than fused when its input-referred
+residual is more than 0.5 mV (half the largest allowed step), or its output is clipped or does not move with the
+code. In `make test` at commit 61a3bad, all 20 parts were fused, with codes −5 to +3 and residuals within ±0.416 mV.
+
+The held correction grows with absolute temperature (the DAC current and the pair's weak-inversion gm are both
+PTAT), by about 27 % at 105 °C. A part that needs a large code therefore keeps more offset when hot: part 20 (code
+−5) gives the worst trimmed offset of the run, −1.81 mV at fast_hot. By the same proportion a part that needs most of
+the ±12.9 mV range would keep more than 3 mV at 105 °C; none of the 20 samples comes near that, and no such part has
+been simulated.
+
+### Changing TRIM while enabled
+
+TRIM may change while EN is high, because the DAC steers current and holds no state, but OUT then goes through the
+loop's transient. In the events deck of our own (`signoff sim signoff/caelis.toml events --corner tt`, run by `make
+datasheet` after the sign-off run; schematic, core extracted; 25 mV, VCM 1.1 V) a step from code 0 to +15 moves OUT
+from 299.3 mV to 453.8 mV with a peak of 570.0 mV, an overshoot of 75 % of the step, and settles to 1 % in 0.60 µs.
+The step back to code 0 settles in 0.59 µs without overshoot. A system that reads OUT while changing TRIM should
+wait 1 µs. The fused code is normally static.
+
+### A short low glitch on EN
+
+A low pulse of 5 ns on EN restarts the wake-up: in the same run OUT falls from 299.3 mV to 109.8 mV and is back
+within 1 % 0.79 µs after the pulse. A pulse this short refills the wake timer only in part, so the precharge that
+follows is shorter than a full one, and the bias has had little time to fall.
+
+![Live trim change and EN glitch](datasheet-events.png)
+
+## Control logic
+
+The control logic is combinational: ENA = EN, ENA_N = not EN, PRE = EN and not END, TP[k] = EN and not TRIM4 and
+TRIM[k], TN[k] = EN and TRIM4 and TRIM[k], every output inactive while EN is low. It is written in SystemVerilog
+(rtl/ctrl.sv), routed by the PDK's stock OpenROAD flow with the smallest drive of each cell, and the transistor
+benches simulate the routed netlist (doc/ctrl.md).
