@@ -2,7 +2,6 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -222,19 +221,6 @@ def circuit_deck(header, netlist, vcm, code):
 
 # RUNS
 
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    # Values are read from stdout alone, since ngspice's stderr notes can land inside a printed line.
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
-    whole = done.stdout + (f"\n* ngspice stderr\n{done.stderr}" if done.stderr else "")
-    log.write_text(whole)
-    trim.check_log(whole, done.returncode, log)
-    return done.stdout, log
-
-
 def columns(path, count):
     """Columns of a wrdata file: x, then y of each vector (real vectors), or re and im (complex)."""
     try:
@@ -311,7 +297,7 @@ def parameters(folder, header, netlist, vcm, vdd):
     load = fixture_value("cout", sources)
     values = {"source_ohm": fixture_value("rrsp", sources), "reference_vsense_v": VSENSE, "rsp_v": vcm}
 
-    text, log = run(folder, "sense", sense_deck(header, netlist, vcm, load, vdd))
+    text, log = trim.run_deck(folder, "sense", sense_deck(header, netlist, vcm, load, vdd))
     found = trim.read_values(text, ["g_zero", "f_out"], log)
     data = columns(folder / "sense_dc.txt", 6)
     values |= {"output_pole_hz": found["f_out"], "sense_g_v": data[:, 0].tolist(),
@@ -321,10 +307,10 @@ def parameters(folder, header, netlist, vcm, vdd):
     preset_grid = np.arange(data[0, 0], data[-1, 0], PRESET_STEP)
     preset_curve = zip(preset_grid, np.interp(preset_grid, data[:, 0], data[:, 3]) - (vcm - VSENSE))
 
-    text, log = run(folder, "wake", wake_deck(header, netlist, vcm, vdd))
+    text, log = trim.run_deck(folder, "wake", wake_deck(header, netlist, vcm, vdd))
     values["precharge_s"] = trim.read_values(text, ["precharge"], log)["precharge"]
 
-    text, log = run(folder, "amp", amp_deck(header, netlist, vcm, load, vdd, g_zero, preset_curve))
+    text, log = trim.run_deck(folder, "amp", amp_deck(header, netlist, vcm, load, vdd, g_zero, preset_curve))
     found = trim.read_values(text, ["g_reference", "x_reference", "g_preset", "x_preset"], log)
     curves = [[servo_curve(columns(folder / f"amp_dc_{level}_{index}.txt", 6)) for level in range(len(AMP_LEVELS))]
               for index in range(1 + len(DAC_CODES))]
@@ -343,7 +329,7 @@ def parameters(folder, header, netlist, vcm, vdd):
     values |= {"amp_gain": gain, "amp_pole1_hz": pole1, "amp_pole2_hz": pole2, "amp_zero_hz": zero,
                "g_preset_v": found["g_preset"], "x_preset_v": found["x_preset"], "x_reference_v": found["x_reference"]}
 
-    run(folder, "bias", bias_deck(header, netlist, vcm, load, values["precharge_s"]))
+    trim.run_deck(folder, "bias", bias_deck(header, netlist, vcm, load, values["precharge_s"]))
     data = columns(folder / "bias_tran.txt", 6)
     time = data[:, 0]
     values["bias_start_s"] = max(swing_times(time, data[:, column], ENA_RISE, BIAS_BAND)[0] for column in (1, 3))
@@ -357,7 +343,7 @@ def range_check(folder, header, netlist, vcm, model):
     low, high = model["amp_g_v"][0], model["amp_g_v"][-1]
     worst, reference = None, None
     for code in RANGE_CODES:
-        text, log = run(folder, f"circuit{code:+d}", circuit_deck(header, netlist, vcm, code))
+        text, log = trim.run_deck(folder, f"circuit{code:+d}", circuit_deck(header, netlist, vcm, code))
         outs = trim.outputs(text, RANGE_POINTS, log)
         gates = trim.read_values(text, [f"g_{index}" for index in range(1, len(RANGE_POINTS) + 1)], log)
         for index, (vsense, circuit) in enumerate(zip(RANGE_POINTS, outs), 1):
@@ -408,7 +394,7 @@ def main():
 
         worst, circuit_out = range_check(folder, header, netlist, vcm, model)
 
-        run(folder, "circuit_wake", circuit_wake_deck(header, netlist, vcm))
+        trim.run_deck(folder, "circuit_wake", circuit_wake_deck(header, netlist, vcm))
         data = columns(folder / "circuit_wake.txt", 4)
         time, out, enable = data[:, 0], data[:, 1], data[:, 3]
         rising = np.nonzero((enable[:-1] < vdd / 2) & (enable[1:] >= vdd / 2))[0]

@@ -165,7 +165,8 @@ def outputs(text, points, log="the ngspice log"):
     return result
 
 
-def simulate(folder, name, text, points):
+def run_deck(folder, name, text):
+    """(stdout, log) of one ngspice run of the deck folder/name.sp, after checking the whole log for errors."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -173,12 +174,17 @@ def simulate(folder, name, text, points):
     # pipe they landed inside a printed line ("vNote: Starting dynamic gmin stepping ... sense_2 = ...").
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
-    text = done.stdout + (f"\n* ngspice stderr\n{done.stderr}" if done.stderr else "")
-    log.write_text(text)
-    check_log(text, done.returncode, log)
-    if "Transient op finished" in text:
-        print(f"trim: note, the operating point of {name} converged only through a transient (see {log})", file=sys.stderr)
-    return outputs(done.stdout, points, log)
+    whole = done.stdout + (f"\n* ngspice stderr\n{done.stderr}" if done.stderr else "")
+    log.write_text(whole)
+    check_log(whole, done.returncode, log)
+    if "Transient op finished" in whole:
+        print(f"note: the operating point of {name} converged only through a transient (see {log})", file=sys.stderr)
+    return done.stdout, log
+
+
+def simulate(folder, name, text, points):
+    stdout, log = run_deck(folder, name, text)
+    return outputs(stdout, points, log)
 
 
 # SEARCH
