@@ -89,33 +89,35 @@ of the project, it gave failures = 41, all from the RTL; the routed netlist is u
 
 ## Results
 
-Figures of the logic and the flow come from `signoff sim signoff/caelis.toml logic --corner tt` and
-`signoff sim signoff/caelis.toml flow --corner tt` on this version. The flow bench took 41 s (the flow itself
-39 s) on two cores.
+Every figure below comes from one `make test` at commit 61a3bad, whose sign-off of signoff/caelis.toml ended in
+SIGNOFF PASS. The logic and flow rows run once; the transistor rows simulate cells/ctrl.spice as converted from the
+routed netlist, with the three drawn blocks extracted and the other cells schematic, and each is the worst of
+VCM = 0.95 V and VCM = VDDA. The flow bench takes about 40 s on two cores.
 
 | Figure | Value | Limit |
 |---|---|---|
 | failures (374 checks on the RTL and 374 on the routed netlist) | 0 | 0 |
 | reset_unknowns (4097 vectors on each) | 0 | 0 |
-| setup_slack_slow_ns | 5.191 ns | 0 or more |
-| hold_slack_slow_ns | 0.156 ns | 0 or more |
-| setup_slack_fast_ns | 5.681 ns | 0 or more |
-| hold_slack_fast_ns | 0.063 ns | 0 or more |
+| setup_slack_slow_ns | 4.789 ns | 0 or more |
+| hold_slack_slow_ns | 0.161 ns | 0 or more |
+| setup_slack_fast_ns | 5.528 ns | 0 or more |
+| hold_slack_fast_ns | 0.064 ns | 0 or more |
 | route_violations | 0 | 0 |
-
-The transistor figures come from `signoff sim signoff/caelis.toml BENCH --corner CORNER -j 2` with cells/ctrl.spice
-converted from the routed netlist, the three drawn blocks extracted and the other cells schematic. Each is the worst
-of VCM = 0.95 V and VCM = VDDA. The earlier hand-placed cell gave a wake-up of 1.41 µs and junction figures of
-0.198 V (wake) and 0.214 V (step) at slow_cold in the sign-off run that the README reports.
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| wakeup | 1.319 µs | 1.408 µs | 1.302 µs | 2 µs |
-| wakeup_slow_hot (105 °C, judged at slow_cold) | 1.302 µs | 1.606 µs | 1.302 µs | 2 µs |
-| wakeup_low_input (10 mV, code 0) | 1.452 µs | 1.576 µs | 1.334 µs | 2 µs |
-| junction_wake | 0.187 V | 0.197 V | 0.141 V | 0.3 V |
-| junction_step | 0.180 V | 0.196 V | 0.140 V | 0.3 V |
-| iq_off | | | 238.8 nA | 300 nA |
+| wakeup | 1.318 µs | 1.408 µs | 1.302 µs | 2 µs |
+| wakeup_slow_hot (105 °C, judged at slow_cold) | | 1.605 µs | | 2 µs |
+| wakeup_low_input (10 mV, code 0) | 1.452 µs | 1.576 µs | 1.335 µs | 2 µs |
+| junction_wake | 0.191 V | 0.208 V | 0.165 V | 0.3 V |
+| junction_step | 0.191 V | 0.208 V | 0.165 V | 0.3 V |
+| iq_off (worst of codes 0, +15, −15, −0) | | | 251.5 nA | 300 nA |
 
-The off current was also run with the hand-placed cell (189.4 nA) and with the default flow's port buffers
-(427.6 nA), both at fast_hot on the same version otherwise. Other benches were not run with the new cell here.
+The hand-placed cell that came before gave a wake-up of 1.41 µs and junction figures of 0.198 V (wake) and 0.214 V
+(step) at slow_cold, and 189.4 nA of off current at fast_hot with code 0. The default flow's port buffers gave
+427.6 nA, and the flow's own choice of drive strengths 302 nA at code +15 (doc/failures/off-current-trim-state.md),
+both at fast_hot in runs of the supply bench alone.
+
+PRE is the NOR of END and ENA_N, and it pulses at turn-off, where END falls through two gates of the timer while
+ENA_N rises through one inverter that drives 71 fF. We have not looked at the two edges apart. The step bench prints the peak after EN falls (pre_at_off_v): 0.24 V at slow_cold, 0.38 V at tt and
+0.52 V at fast_hot in the same run. No row reads it, and the junction rows cover the turn-off.

@@ -166,8 +166,7 @@ the output is within 1 % of its final value 1.32 µs after EN at tt and 1.41 µs
 off at once. A low pulse of 10 ns or more refills the timer and the next rise gives a full precharge. A supply that
 comes up with EN already high gives no precharge, and the loop then wakes without its presets.
 
-When EN falls, END falls through two gates of the timer while the logic's inverter raises ENA_N, and PRE, the NOR of
-the two, pulses briefly before the macro is off. The step bench prints the peak: 0.24 V at slow_cold,
+PRE, the NOR of END and the logic's ENA_N, pulses briefly when EN falls, before the macro is off. The step bench prints the peak: 0.24 V at slow_cold,
 0.37 V to 0.38 V at tt and 0.50 V to 0.52 V at fast_hot (same sign-off run, no row reads it). The junction rows cover
 the whole turn-off.
 
