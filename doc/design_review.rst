@@ -433,6 +433,6 @@ Its findings, and what was done:
        keep more than 3 mV after trim when hot. The offset_trimmed row passes because the 20 samples need codes
        -5 to +3.
      - minor
-     - Not changed. The datasheet states it. Over 200 samples the untrimmed offset stayed within -6.1 mV to
-       4.1 mV (doc/monte-carlo.md, with the earlier logic).
+     - Not changed. The datasheet states it. Over 200 samples the untrimmed offset stayed within -4.35 mV to
+       6.75 mV (doc/monte-carlo.md).
      - offset_trimmed (20 samples)

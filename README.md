@@ -98,13 +98,14 @@ the logic (tests/faults/ctrl_decode_crossed.patch, TP1 and TP0 crossed in the RT
 same `make test` then fused all 20 parts with the production trim (codes −5 to +3, doc/trim_bench.md). It took
 26 minutes on 8 cores.
 
-The crossings of the specification's ranges beyond the three corners (doc/crossings.md) and 200 fixed-seed samples
-of the trim DAC and the offset (doc/monte-carlo.md) were run with the earlier hand-placed logic, which was then
-instanced second in the top cell, so their samples are other draws than those above. At the 13 crossings every row
-that the specification judges at every corner held (wake-up at most 1.61 µs, phase margin at least 65.2°, the DAC
-loop's at least 61.9°, junctions at most 0.214 V); over the 200 samples trim_step was at most 0.972 mV and
-trim_range_pos at least 12.53 mV. About one dac run in 200 finds no operating point at one code
-(doc/failures/operating-point-from-scratch.md). Neither sweep has been rerun with the routed logic.
+200 fixed-seed samples of the trim DAC and the offset (`make mc` at commit 544c66c, doc/monte-carlo.md, tt, trim
+condition, drawn core extracted) give trim_step at most 0.982 mV, trim_range_pos at least 12.45 mV, trim_range_neg
+at least 12.77 mV and a smallest step of 0.763 mV over 198 samples, and offset_untrimmed within −4.35 mV to 6.75 mV
+over 200. Samples 45 and 196 give no value at one code of the dac bench, where ngspice finds no operating point
+(doc/failures/operating-point-from-scratch.md). The crossings of the specification's ranges beyond the three
+corners (doc/crossings.md) were run with the earlier hand-placed logic, which was instanced second in the top cell,
+and have not been rerun: at the 13 crossings every row that the specification judges at every corner held
+(wake-up at most 1.61 µs, phase margin at least 65.2°, the DAC loop's at least 61.9°, junctions at most 0.214 V).
 
 signoff/pending, which `make test` prints, is empty: every row of the specification is built and met, apart from
 the stretch row wakeup_stretch, which gates nothing.

@@ -82,7 +82,9 @@ wire estimates. The corners are tt (1.2 V, 25 °C), slow_cold (ss, 1.08 V, 0 °C
 | Model agreement over the range | 10, 25 and 50 mV, codes 0 and ±15, unclipped points | 3 mV | 0.018 mV | 0.018 mV | tt, VCM = VDDA | model and schematic, core extracted |
 | Model gain error | model's gain from its block curves against 12 V/V | ±1.5 % | −0.43 % | −0.56 % | fast_hot, VCM 0.95 V | model |
 
-The trim condition is tt, VCM 1.1 V, VDDA 1.2 V and 25 °C. The stretch rows of the specification are printed by the
+The trim condition is tt, VCM 1.1 V, VDDA 1.2 V and 25 °C. Over 200 samples at the trim condition (`make mc` at
+commit 544c66c, doc/monte-carlo.md) the largest trim step was 0.982 mV and the smallest positive range 12.45 mV, so
+the step has little margin in a large population; two of those samples found no operating point at one code. The stretch rows of the specification are printed by the
 same run: wake-up within 1 µs is missed (1.16 µs to 1.41 µs over the corners), and the offset after trim is within
 ±0.5 mV at the trim condition (worst 0.437 mV, sample 7).
 

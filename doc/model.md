@@ -149,7 +149,8 @@ has eleven units, the sense curves give 11/12 of the OUT, and model_gain_error f
 ## Results
 
 Each figure below comes from `signoff sim signoff/caelis.toml model --corner CORNER --out build/model2-CORNER -j 2`
-on this version. The circuit figures are from the schematic with the drawn core (bdpair, nload, trimdac)
+at commit 0dc69d5; the sign-off run of `make test` at commit 61a3bad, with the routed logic, gave the same figures
+at every corner. The circuit figures are from the schematic with the drawn core (bdpair, nload, trimdac)
 extracted, and the others from the model. dout_mv and the outputs are at 25 mV and code 0.
 
 | Corner | VCM | OUT, model | OUT, circuit | dout_mv | dout_max_mv | Wake-up, model | Wake-up, circuit | Model gain error |
@@ -168,8 +169,8 @@ lies at 858 mV to 860 mV with VCM at 0.95 V and at 982 mV to 1201 mV with VCM at
 highest point (50 mV, code +15, fast_hot) reached.
 
 With the planted fault applied to a copy of the project (`patch -p1`, `make layout`), the same command with
-`--corner tt,slow_cold,fast_hot` gave the figures below. The whole sign-off with its fault check (`signoff run`)
-was not run.
+`--corner tt,slow_cold,fast_hot` gave the figures below. The sign-off's own fault check in `make test` at commit
+61a3bad caught the fault on model_gain_error at all six points (−8.64 % to −8.84 %).
 
 | Corner | VCM | OUT, model | OUT, circuit | dout_mv | dout_max_mv | Model gain error |
 |---|---|---|---|---|---|---|

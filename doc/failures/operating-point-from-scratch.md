@@ -35,7 +35,9 @@ from zero there.
    had converged before. A hint moves the homotopy's path rather than making it safe, so this one was dropped and
    the hints stand as in attempt 2, under which the three sign-off corners converged in every run.
 
-The failure is not solved: about one sample in 200 still gives no value at some code. The 200-sample record
+The failure is not solved: about one sample in 200 still gives no value at some code. With the routed logic
+instanced last in the top cell every draw changed, and the rerun of `make mc` at commit 544c66c had two such samples
+(45 and 196) out of 200. The 200-sample record
 (doc/monte-carlo.md) lists it; a path to the operating point that does not depend on where ngspice starts (a code
 sweep that follows the circuit continuously from code 0) is left open.
 
