@@ -377,15 +377,11 @@ def main():
         if "_mismatch" in header.lower():
             raise TrimError("the header draws mismatch, and the block decks can't hold the whole circuit's sample")
         netlist = Path(trim.environment("SIGNOFF_NETLIST"))
-        if not re.search(r"(?im)^\.subckt\s", netlist.read_text()):
-            raise TrimError(f"{netlist} holds no subcircuit")
+        trim.check_netlist(netlist)
         folder = Path(trim.environment("SIGNOFF_DIR"))
         given = trim.environment("SIGNOFF_VCM").strip()
         vdd = trim.header_vdd(header)
-        try:
-            vcm = vdd if given.lower() == "vdd" else float(given)
-        except ValueError:
-            raise TrimError(f"SIGNOFF_VCM is '{given}', neither a number nor vdd") from None
+        vcm = trim.common_mode(given, vdd)
 
         values = parameters(folder, header, netlist, vcm, vdd)
         values = {"run": f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')} vcm={given}", **values}

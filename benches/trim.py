@@ -2,8 +2,8 @@
 import sys
 from pathlib import Path
 
-from trimsearch import (OFF_TARGET, TARGET, TrimError, check_netlist, deck, environment, find_code, header_vdd, simulate,
-                        typical_header)
+from trimsearch import (OFF_TARGET, TARGET, TrimError, check_netlist, common_mode, deck, environment, find_code, header_vdd,
+                        simulate, typical_header)
 
 # OFFSET READ
 LOW_VSENSE = 0.015
@@ -40,11 +40,7 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         given = environment("SIGNOFF_VCM").strip()
         typical_header(header)  # a header that the search can't use fails before any run
-        vdd = header_vdd(header)
-        try:
-            vcm = vdd if given.lower() == "vdd" else float(given)
-        except ValueError:
-            raise TrimError(f"SIGNOFF_VCM is '{given}', neither a number nor vdd") from None
+        vcm = common_mode(given, header_vdd(header))
 
         code, measured = find_code(header, netlist, folder)
         for tried in sorted(measured):

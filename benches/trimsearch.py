@@ -73,6 +73,14 @@ def header_vdd(text):
     return float(values[-1])
 
 
+def common_mode(given, vdd):
+    """The run's common mode from SIGNOFF_VCM, where 'vdd' means the corner's supply."""
+    try:
+        return vdd if given.lower() == "vdd" else float(given)
+    except ValueError:
+        raise TrimError(f"SIGNOFF_VCM is '{given}', neither a number nor vdd") from None
+
+
 def without_params(text, names):
     """The header less its own definitions of the parameters that the deck sets."""
     lines = []
