@@ -15,4 +15,13 @@ xcw2 DS VSS cparasitic c=15f ; estimate: pair, load and DAC
 xcw3 DR VSS cparasitic c=15f ; estimate: pair, load, DAC and stage2
 xcw4 GATE VSS cparasitic c=30f ; estimate: gate line across the unit array
 xcw5 REF VSS cparasitic c=5f ; estimate
+
+* N-WELL JUNCTIONS OF THE PAIR
+* Magic's extraction leaves out the well-to-substrate junction of bdpair, so the kit's
+* n-well diode stands in for each drawn well (23.58 x 12.98 um in layout/bdpair.tcl,
+* about 43 fF at 1 V), wells A and D on IN_S, B and C on IN_R.
+xnwa IN_S VSS ddnwpsub w=23.58u l=12.98u
+xnwb IN_R VSS ddnwpsub w=23.58u l=12.98u
+xnwc IN_R VSS ddnwpsub w=23.58u l=12.98u
+xnwd IN_S VSS ddnwpsub w=23.58u l=12.98u
 .ends amp

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PMOS = "sg13_lv_pmos"
 NMOS = "sg13_lv_nmos"
-DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "cparasitic"}
+DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "cparasitic", "ddnwpsub"}
 
 
 class NetlistError(Exception):
