@@ -10,7 +10,7 @@ CONFIG = signoff/caelis.toml
 ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc crossings datasheet trim \
+.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc mc-gain crossings datasheet trim \
     model-records logic flow flow-update stale-fuses
 
 LAYOUTS = bdpair nload trimdac
@@ -120,7 +120,9 @@ stale-fuses:
 # LONG SWEEPS, outside CI; each writes its record into doc/, failures too, and then fails if a row missed or a
 # run gave no value
 
-# 200 fixed-seed samples of the dac and offset benches at the trim condition
+# 200 fixed-seed samples of the dac and offset benches at the trim condition, then 200 of the gain bench at
+# fast_hot and VCM 0.95 V (mc-gain), both into one record
+MC_RECORD = doc/monte-carlo.md
 MC_COMMAND = $(SIGNOFF) sim $(CONFIG) dac offset --corner tt --samples 200 --at vcm=1.1 -j $(JOBS) --out build/mc
 MC_TEXT = Schematic of the logic and the analog cells, with the drawn blocks extracted; tt, VCM 1.1 V, VDDA 1.2 V, \
     25 C. A run that gives no value is listed at the end; doc/failures/operating-point-from-scratch.md explains the one known.
@@ -130,7 +132,24 @@ mc: check-generated junctions
 	$(PYTHON) tools/sweep_report.py --config $(CONFIG) --values build/mc/spec/values.csv --runs build/mc/spec/dac \
 	    --log build/mc.log --by sample \
 	    --title "Monte Carlo run of the trim DAC and the offset" --command "$(MC_COMMAND)" \
-	    --text "$(MC_TEXT)" --output doc/monte-carlo.md || exit 1; \
+	    --text "$(MC_TEXT)" --output $(MC_RECORD) || exit 1; \
+	$(MAKE) --no-print-directory mc-gain || status=1; \
+	exit $$status
+
+# appends its section to MC_RECORD, so it runs alone only on a copy of the record
+MC_GAIN_SAMPLES = 200
+MC_GAIN_COMMAND = $(SIGNOFF) sim $(CONFIG) gain --corner fast_hot --samples $(MC_GAIN_SAMPLES) --at vcm=0.95 -j $(JOBS) \
+    --out build/mc-gain
+MC_GAIN_TEXT = Schematic of the logic and the analog cells, with the drawn blocks extracted; fast_hot (ff, 1.32 V, 105 C, \
+    passives bcs), VCM 0.95 V, the corner and common mode with the largest systematic gain error. Mean and sigma are \
+    over the mismatch samples; the worst also counts the run without mismatch.
+mc-gain:
+	@mkdir -p build
+	status=0; $(MC_GAIN_COMMAND) > build/mc-gain.log 2>&1 || status=$$?; tail -n 10 build/mc-gain.log; \
+	$(PYTHON) tools/sweep_report.py --config $(CONFIG) --values build/mc-gain/spec/values.csv \
+	    --runs build/mc-gain/spec/gain --row gain_error_3sigma --log build/mc-gain.log --by sample --spread \
+	    --title "Monte Carlo run of the gain" --command "$(MC_GAIN_COMMAND)" \
+	    --text "$(MC_GAIN_TEXT)" --section --output $(MC_RECORD) || exit 1; \
 	exit $$status
 
 # each block's benches at the crossings of the specification's ranges that the three sign-off corners leave out,

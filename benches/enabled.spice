@@ -15,10 +15,14 @@
 * every homotopy failed (doc/failures/operating-point-from-scratch.md). Starting OUT, N1,
 * G and the chain's taps near the ideal transfer fixed both cases found.
 .nodeset v(out)={12*vsense} v(xdut.n1)={vcm-vsense} v(xdut.g)={vcm-0.4}
-.nodeset v(xdut.xsense.o1)={11*vsense} v(xdut.xsense.o2)={10*vsense} v(xdut.xsense.o3)={9*vsense}
-.nodeset v(xdut.xsense.o4)={8*vsense} v(xdut.xsense.o5)={7*vsense} v(xdut.xsense.o6)={6*vsense}
-.nodeset v(xdut.xsense.o7)={5*vsense} v(xdut.xsense.o8)={4*vsense} v(xdut.xsense.o9)={3*vsense}
-.nodeset v(xdut.xsense.o10)={2*vsense} v(xdut.xsense.o11)={vsense}
+.nodeset v(xdut.xsense.r1h)={vcm-vsense/2} v(xdut.xsense.h1)={11.5*vsense} v(xdut.xsense.o1)={11*vsense}
+.nodeset v(xdut.xsense.h2)={10.5*vsense} v(xdut.xsense.o2)={10*vsense} v(xdut.xsense.h3)={9.5*vsense}
+.nodeset v(xdut.xsense.o3)={9*vsense} v(xdut.xsense.h4)={8.5*vsense} v(xdut.xsense.o4)={8*vsense}
+.nodeset v(xdut.xsense.h5)={7.5*vsense} v(xdut.xsense.o5)={7*vsense} v(xdut.xsense.h6)={6.5*vsense}
+.nodeset v(xdut.xsense.o6)={6*vsense} v(xdut.xsense.h7)={5.5*vsense} v(xdut.xsense.o7)={5*vsense}
+.nodeset v(xdut.xsense.h8)={4.5*vsense} v(xdut.xsense.o8)={4*vsense} v(xdut.xsense.h9)={3.5*vsense}
+.nodeset v(xdut.xsense.o9)={3*vsense} v(xdut.xsense.h10)={2.5*vsense} v(xdut.xsense.o10)={2*vsense}
+.nodeset v(xdut.xsense.h11)={1.5*vsense} v(xdut.xsense.o11)={vsense} v(xdut.xsense.h12)={0.5*vsense}
 
 * Even so, the plain Newton iteration from the hint has not converged in these benches:
 * ngspice always goes on to gmin stepping. Going there at once saves the iterations before

@@ -33,6 +33,18 @@ let gain_error_pct = (slope / 12 - 1) * 100
 let vout_fs_mv = vout[0] * 1000
 print gain_error_pct vout_fs_mv
 
+* GAIN ERROR TERMS
+* The gain is 12 (1 + source + loop)(1 + ratio): the drop of R1's current in the RSP
+* source, N1 missing RSN, and OUT against 12 times the voltage across R1, which holds
+* R2/R1 and any current lost at N1.
+let drop_rsp = v(shunt_p) - v(rsp)
+let miss_n1 = v(xdut.n1) - v(shunt_n)
+let across_r1 = v(rsp) - v(xdut.n1)
+let source_error_pct = -(drop_rsp[0] - drop_rsp[end]) / (vin[0] - vin[end]) * 100
+let loop_error_pct = -(miss_n1[0] - miss_n1[end]) / (vin[0] - vin[end]) * 100
+let ratio_error_pct = ((vout[0] - vout[end]) / (12 * (across_r1[0] - across_r1[end])) - 1) * 100
+print source_error_pct loop_error_pct ratio_error_pct
+
 * TRANSFER FOR THE DATASHEET
 set wr_singlescale
 set wr_vecnames

@@ -214,3 +214,46 @@ def test_missing_run_folder_or_log_fails(tmp_path, config):
     (tmp_path / "dac" / "tt_sample_1").mkdir(parents=True)
     with pytest.raises(sweep_report.ReportError, match="missing"):
         sweep_report.read_runs(tmp_path / "dac", [config])
+
+
+@pytest.mark.parametrize("order", [(-0.6, -0.2, -0.4), (-0.2, -0.4, -0.6)])
+def test_spread_known_answer_in_both_orders(tmp_path, rows, order):
+    values = sweep_report.read_values(values_file(tmp_path, [
+        "window,fast_hot vcm=0.95,-0.5,mV,schematic",
+        *(f"window,fast_hot vcm=0.95 sample {index},{value},mV,schematic" for index, value in enumerate(order, 1)),
+    ]))
+    line = sweep_report.summarise(rows, values, "sample", with_spread=True)[0]
+    assert line.startswith("| window | at least -3, at most 3 | 3 | -0.4 mV | 0.2 mV | -0.6 mV | ")
+
+
+def test_spread_of_one_sample_fails(tmp_path, rows):
+    values = sweep_report.read_values(values_file(tmp_path, ["window,tt,0.1,mV,schematic",
+                                                             "window,tt sample 1,0.2,mV,schematic"]))
+    with pytest.raises(sweep_report.ReportError, match="too few"):
+        sweep_report.summarise(rows, values, "sample", with_spread=True)
+
+
+def test_section_is_appended_to_a_report_with_the_chosen_row(tmp_path, config):
+    values = values_file(tmp_path, ["step,tt sample 1,0.9,mV,schematic", "step,tt sample 2,0.7,mV,schematic",
+                                     "range,tt sample 1,12.5,mV,schematic"])
+    output = tmp_path / "report.md"
+    common = ["--config", str(config), "--values", str(values), "--by", "sample", "--command", "c",
+              "--output", str(output)]
+    sweep_report.main(common + ["--title", "First"])
+    sweep_report.main(common + ["--title", "Second", "--row", "step", "--spread", "--section"])
+    text = output.read_text()
+    assert text.startswith("# First\n") and "\n## Second\n" in text
+    second = text.split("## Second")[1]
+    assert "| step | at most 1 | 2 | 0.8 mV | 0.1414 mV | 0.9 mV |" in second and "| range |" not in second
+
+
+def test_section_without_a_report_or_with_an_unknown_row_fails(tmp_path, config):
+    values = values_file(tmp_path, ["step,tt sample 1,0.9,mV,schematic"])
+    common = ["--config", str(config), "--values", str(values), "--by", "sample", "--title", "T", "--command", "c",
+              "--output", str(tmp_path / "absent.md")]
+    with pytest.raises(sweep_report.ReportError, match="no report to append"):
+        sweep_report.main(common + ["--section"])
+    with pytest.raises(sweep_report.ReportError, match="in no configuration"):
+        sweep_report.main(common + ["--row", "gain"])
+    with pytest.raises(sweep_report.ReportError, match="no figure of range"):
+        sweep_report.main(common + ["--row", "range"])

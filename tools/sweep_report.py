@@ -161,8 +161,18 @@ def limit_text(low, high):
     return ", ".join(parts)
 
 
-def summarise(rows, values, by):
-    """Table lines: by 'sample' gives each row's worst and its failing samples, by 'corner' each corner's worst."""
+def spread(entries):
+    """Mean and sample standard deviation of the values of the mismatch samples among (where, value) entries."""
+    drawn = [value for where, value in entries if sample_of(where) is not None]
+    if len(drawn) < 2:
+        raise ReportError(f"{len(drawn)} mismatch sample(s), too few for a standard deviation")
+    mean = sum(drawn) / len(drawn)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in drawn) / (len(drawn) - 1))
+
+
+def summarise(rows, values, by, with_spread=False):
+    """Table lines: by 'sample' gives each row's worst and its failing samples, by 'corner' each corner's worst.
+    With with_spread, a sample table also gives the mean and the standard deviation of the samples."""
     grouped = defaultdict(list)
     for row, where, value in values:
         if row not in rows:
@@ -179,9 +189,15 @@ def summarise(rows, values, by):
         status = "met" if not failed else ("missed (stretch)" if stretch else "missed")
         if by == "sample":
             samples = {sample_of(entry[0]) for entry in entries}
+            if samples != {None}:
+                samples.discard(None)  # a nominal run beside the samples is not one of them
             failing = {sample_of(entry[0]) for entry in failed}
-            lines.append(f"| {row} | {limit_text(low, high)} | {len(samples)} | {worst:.4g} {unit} | {where} | "
-                         f"{len(failing)} | {status} |")
+            moments = []
+            if with_spread:
+                mean, sigma = spread(entries)
+                moments = [f"{mean:.4g} {unit}", f"{sigma:.4g} {unit}"]
+            lines.append(" | ".join(["", row, limit_text(low, high), str(len(samples)), *moments, f"{worst:.4g} {unit}",
+                                     where, str(len(failing)), status, ""]).strip())
         else:
             lines.append(f"| {row} | {key[1]} | {limit_text(low, high)} | {worst:.4g} {unit} | {where} | "
                          f"{len(failed)} of {len(entries)} | {status} |")
@@ -193,6 +209,8 @@ HEADERS = {
                "|---|---|---|---|---|---|---|"],
     "corner": ["| Row | Corner | Limit | Worst | Where | Outside | Status |",
                "|---|---|---|---|---|---|---|"],
+    "spread": ["| Row | Limit | Samples | Mean | Sigma | Worst | Where | Failing samples | Status |",
+               "|---|---|---|---|---|---|---|---|---|"],
 }
 
 
@@ -211,11 +229,21 @@ def main(argv=None):
     parser.add_argument("--log", type=Path, action="append", default=[],
                         help="the printed output of a sweep, whose runs without a value are listed")
     parser.add_argument("--every", action="store_true", help="list every figure after the table")
+    parser.add_argument("--row", action="append", default=[], help="report this row only (repeat for several)")
+    parser.add_argument("--spread", action="store_true",
+                        help="with --by sample, the mean and standard deviation of the samples as well")
+    parser.add_argument("--section", action="store_true",
+                        help="append the report to --output as a section of its own, instead of writing the file")
     parser.add_argument("--output", type=Path, required=True)
     args = parser.parse_args(argv)
+    if args.spread and args.by != "sample":
+        raise ReportError("--spread needs --by sample")
     rows = {}
     for config in args.config:
         rows.update(read_rows(config))
+    unknown = [row for row in args.row if row not in rows]
+    if unknown:
+        raise ReportError(f"--row {', '.join(unknown)}: in no configuration")
     values = [entry for path in args.values for entry in read_values(path)]
     failed_runs = []
     for folder in args.runs:
@@ -223,23 +251,34 @@ def main(argv=None):
         covered = {row for row, _, _ in found}
         values = [entry for entry in values if entry[0] not in covered] + found
         failed_runs += [f"{folder.name} {where}" for where in failed]
-    lines = [f"# {args.title}", ""]
+    if args.row:
+        values = [entry for entry in values if entry[0] in args.row]
+        missing = [row for row in args.row if row not in {entry[0] for entry in values}]
+        if missing:
+            raise ReportError(f"no figure of {', '.join(missing)} in the sweep")
+    level = "##" if args.section else "#"
+    lines = [f"{level} {args.title}", ""]
     if args.text:
         lines += [args.text, ""]
     lines += [f"Made by `{args.command}` (written by tools/sweep_report.py).", ""]
-    lines += HEADERS[args.by] + summarise(rows, values, args.by)
+    lines += HEADERS["spread" if args.spread else args.by] + summarise(rows, values, args.by, args.spread)
     if args.runs:
         lines += ["", f"The rows of {', '.join(folder.name for folder in args.runs)} were read from the runs' logs, "
                   "because signoff keeps no value of a row that has a failed run. Runs with an ngspice error: "
                   + (", ".join(failed_runs) if failed_runs else "none") + "."]
     if args.log:
         unmeasured = [line for path in args.log for line in read_unmeasured(path)]
-        lines += ["", "## Runs without a value", ""]
+        lines += ["", f"{level}# Runs without a value", ""]
         lines += [f"- {line}" for line in unmeasured] if unmeasured else ["Every run gave its figures."]
     if args.every:
-        lines += ["", "## Every figure", "", "| Row | Where | Value |", "|---|---|---|"]
+        lines += ["", f"{level}# Every figure", "", "| Row | Where | Value |", "|---|---|---|"]
         lines += [f"| {row} | {where} | {value:.5g} {rows[row][2]} |" for row, where, value in values]
-    args.output.write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    if args.section:
+        if not args.output.is_file() or not args.output.read_text().startswith("# "):
+            raise ReportError(f"{args.output}: no report to append a section to")
+        text = args.output.read_text().rstrip("\n") + "\n\n" + text
+    args.output.write_text(text)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ shunt voltage across R1 (5 kΩ) and carries that current into R2 (60 kΩ) to gro
 from 0.95 V up to VDDA. The macro is built on IHP SG13G2 from sg13_lv MOS, rppd, cap_cmim and kit standard cells.
 
 ```
- core rail ─10 Ω─ RSP ─┬──────── R1 (1 unit) ──────────┬── N1
+ core rail ─10 Ω─ RSP ─┬──────── R1 (1 quad) ──────────┬── N1
  (shunt)               │                                │
            ─10 Ω─ RSN ─┼──────────┐           ┌─────────┤ source
                        │        IN_R         IN_S       │
@@ -15,11 +15,11 @@ from 0.95 V up to VDDA. The macro is built on IHP SG13G2 from sg13_lv MOS, rppd,
                                  (bdpair, vgen, nload,  │ drain
   EN ──▶ wake ─END─▶ ctrl ──▶      trimdac, stage2)     ├── OUT ──▶ ADC, 2 pF
   TRIM[4:0] ───────▶  (ENA, ENA_N, PRE, TP[3:0], TN[3:0])│
-                                                     R2 (12 units) ── VSS
+                                                     R2 (12 quads) ── VSS
 ```
 
 The loop forces N1 to RSN, so the current in R1 is the shunt voltage over R1. R2 and the 2 pF load lie outside the
-loop and form the output pole (about 125 ns). The gain is a ratio of identical rppd units.
+loop and form the output pole (about 125 ns). The gain is a ratio of identical rppd units, with 120 Ω added to R2 for the 10 Ω source on RSP.
 
 ## Pins
 
@@ -53,7 +53,7 @@ simulates their extraction.
 | dacref | VDDA VSS BD BP PRE REF | The reference loop. The current fed into BD flows through a level shift into REF, and the loop (through dacdrive) settles where the reference units sink exactly that current, so the unit is one fifteenth of it, near 19 nA at 25 °C (an LSB of 0.86 mV). A 0.34 pF hold capacitor behind a triode NMOS is the loop's dominant pole and zero. During PRE a replica diode fed from one BP finger presets the hold capacitor and REF to the level that the loop will settle at. |
 | dacdrive | VDDA VSS BD GATE | Source follower from VDDA at about 2.3 µA that drives the gate line (about 3 pF) from BD. |
 | stage2 | VDDA VSS RSN X G BP BN ENA ENA_N PRE | NMOS common source (8u/4u) at 16 µA with a 160u/1u PMOS load from BP. The common source has four times the load side's W/L at four times its current, so X sits at the load's VGS and the first stage has no systematic offset. Cc 0.5 pF (cap_cmim) in series with Rz 10 kΩ (rppd). The stage drives G only while RUN = ENA and not PRE, made locally: a short-channel switch on RUN sits under the common source and another in the load's drain, so neither long device is a leakage path while off. During PRE, G is joined through a transmission gate to a diode-connected one-finger replica of MS fed from RSN at 2.5 µA (MS at 5 µA), and X to a copy of one load side at 4 µA. A follower from VDDA with its gate on BN holds X near 0 V at the start of PRE, before the X preset is fed. While off, G is held at RSN and X at VSS. |
-| sense | RSP N1 G OUT VSS | MS is 20u/1u (W/L 20, moderate inversion, VSG 0.25 V at 2 µA in fast_hot), well on its source. R1 is one unit and R2 twelve units of a 1u × 19.2u rppd (5.0 kΩ), with end dummies. |
+| sense | RSP N1 G OUT VSS | MS is 20u/1u (W/L 20, moderate inversion, VSG 0.25 V at 2 µA in fast_hot), well on its source. R1 is one quad (two parallel pairs in series) and R2 twelve quads and a 120 Ω piece, from one 1.5u × 28.8u rppd unit (5.0 kΩ), in one row with R1 in common centroid and end dummies (doc/sense.md). |
 | bias | VDDA VSS IREF TAIL BP BN BD ENA ENA_N | IREF flows through a switch into an NMOS diode (BN, 1 µA). Mirrors from identical units feed a PMOS diode (BP, 2 µA nominal, 2.36 µA at tt because the sink sees more VDS than the diode), the 10 µA tail (8 µA for the pair, 2 µA for vgen's replica), and a four-device PMOS stack that feeds about 0.29 µA into BD. While off, BN and BD are held at VSS and BP is pulled to VDDA by a weak device. |
 | wake | VDDA VSS EN END | One-shot delay. A cap_cmim (1.6 pF) is held at VDDA while EN is low and runs down through 306 kΩ of rppd once EN rises; END is the NOR of EN inverted and the ramp. t_pre is 0.31 µs to 0.45 µs over the corners and crossings. END falls at once with EN, and a low pulse of 10 ns or more refills the capacitor, so PRE fires again in full; a shorter pulse gives a shorter precharge, while the bias has had no time to fall either. No static current in either state. |
 | ctrl | VDDA VSS EN END TRIM4..TRIM0 ENA ENA_N PRE TP3..TP0 TN3..TN0 | ENA = EN, ENA_N = not EN, PRE = EN and not END, TP[k] = EN and not TRIM4 and TRIM[k], TN[k] = EN and TRIM4 and TRIM[k]. Written in SystemVerilog (rtl/ctrl.sv) and taken through the PDK's stock OpenROAD flow; the SPICE cell is generated from the routed netlist (15 kit cells, doc/ctrl.md). |
@@ -87,8 +87,10 @@ uses the smallest drive of each kit cell for the same reason (doc/failures/off-c
 equal to the shunt voltage while off) takes up to 20 nA at 50 mV. The X clamp's drain is cut by a
 short-channel switch on ENA, since the clamp alone would leak about 25 nA.
 
-The gain error is about −0.4 % at tt: −0.2 % from the 10 Ω bench source on RSP, the rest from finite loop gain
-(45 dB to 53 dB of loop gain at 1 kHz).
+The gain error is −0.14 % to −0.36 % over the corners without mismatch, almost all of it the loop's finite gain
+(loop gain 41.6 dB to 52.5 dB at 100 Hz at tt and fast_hot, stab bench). R2 is sized for R1 plus the 10 Ω source on RSP. σ(R2/R1) is 0.13 %, and the
+row gain_error_3sigma holds the mean less and plus three sigma of 20 samples at every corner. doc/sense.md gives
+each term with its run.
 
 The offset before trim is held within ±12 mV for every sample. Mismatch reaches the wells through gm/gmb (about
 5), so the pair at 256 µm² a side contributes about 1.1 mV and the load at 72 µm² a side about 1.2 mV (σ). The

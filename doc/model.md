@@ -143,8 +143,10 @@ circuit's transient.
 
 Three rows read the bench at every corner and both ends of the common mode: model_agreement holds dout_mv to
 3 mV, and our own rows model_agreement_range hold dout_max_mv to 3 mV and model_gain_error hold gain_error_pct to
-±1.5 %, the gain_error row's limit. The planted fault sense_r2_unit_missing ends R2's eleventh unit on VSS, so R2
-has eleven units, the sense curves give 11/12 of the OUT, and model_gain_error fails.
+±1.5 %, the gain_error row's limit. The planted fault sense_r2_unit_missing leaves one unit of R2 open, so R2
+is 12.5 times R1, the sense curves give 12.5/12 of the OUT, and model_gain_error fails (+3.91 % and +3.97 % at tt,
+`signoff sim signoff/caelis.toml model --corner tt -j 2` on a patched copy, schematic with the drawn core
+extracted).
 
 ## Results
 
