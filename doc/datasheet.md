@@ -47,6 +47,45 @@ TRIM1 TRIM0 IREF).
 | Load on OUT | 2 pF |
 | IREF | 1.00 µA × T/298.15 K |
 
+## Absolute maximum ratings
+
+| Quantity | Minimum | Maximum | Basis |
+|---|---|---|---|
+| VDDA to VSS | −0.3 V | 1.6 V | the kit's bound for sg13_lv devices (1.6 V between any two terminals), not run |
+| RSP, RSN to VSS | −0.3 V | VDDA + 0.3 V, and 1.6 V | p+ diffusions at RSP and RSN sit in wells tied to VDDA (sequencing run below) |
+| RSP − RSN | −0.3 V | 0.3 V | swept at VCM 1.1 V with EN high: RSN draws 0.07 µA at most, no junction forward beyond the VDDA rule |
+| EN, TRIM4 to TRIM0 | −0.3 V | VDDA + 0.3 V | gates of standard cells, not run |
+
+Within these ratings but outside the operating conditions the macro is not damaged, but its output is not specified.
+The figures of this section come from the sequencing deck of our own (`signoff sim signoff/caelis.toml sequence
+--corner tt,slow_cold,fast_hot`, schematic, core extracted), which no row reads.
+
+### Power sequencing
+
+VDDA should be up before the shunt rail, or with it. While the rail is live and VDDA is low, RSP and RSN forward-bias
+the p+ diffusions that they drive in VDDA's wells (the G off switch, the preset's hold and its transmission gate), and
+the rail back-powers VDDA:
+
+| Case, shunt rail at 1.1 V with 25 mV across the shunt | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| VDDA held at 0 V: current from the rail into the macro (10 Ω a side) | 4.58 mA | 5.46 mA | 9.34 mA |
+| VDDA held at 0 V: OUT | 7.7 mV | 361 mV | 952 mV |
+| VDDA below which the rail current passes 100 nA | 0.76 V | 0.85 V | 1.01 V |
+| VDDA floating (1 MΩ to VSS): VDDA pulled up to | 0.70 V | 0.78 V | 0.90 V |
+| VDDA floating: current from the rail | 0.70 µA | 0.78 µA | 1.06 µA |
+| VDDA at its corner level, EN low: rail level for 1 µA more than at VCM = VDDA | VDDA + 0.41 V | VDDA + 0.33 V | VDDA + 0.19 V |
+| VDDA at its corner level, EN high: the same | VDDA + 0.45 V | VDDA + 0.36 V | VDDA + 0.23 V |
+
+With VDDA held at 0 V the rail current is limited only by the source's resistance and is outside the absolute
+maximum ratings, and no rating of the junctions at that current has been run. A system whose rail can be live while
+VDDA is off must keep RSP and RSN within 0.3 V of VDDA by its sequencing, or limit the current with series resistors,
+which add to the shunt source's 10 Ω and so to the gain error (−0.02 % for each ohm).
+
+When VDDA drops to 0 V for 12 µs with the rail live and comes back over 10 µs with EN following it, OUT rises while
+VDDA is low (to 0.67 V at slow_cold, 0.93 V at tt and 0.97 V at fast_hot, above the 0.6 V full scale) and is back
+within 3 mV of its settled value by 0.16 µs after VDDA reaches its level. After the ramp no junction is forward
+biased. An ADC must not take OUT as a reading while VDDA is below its range.
+
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run, the `signoff run` of signoff/caelis.toml in `make test` at commit 61a3bad
@@ -158,6 +197,11 @@ Every whole-circuit figure in this datasheet was simulated with the extraction o
 IREF must be a PTAT current of 1.00 µA at 25 °C, sunk into the macro. The tail current, the DAC's reference current
 and so the trim step all follow it, and the trim step stays proportional to absolute temperature because the pair
 runs in weak inversion. The IREF input is opened while EN is low, so the reference may stay on.
+
+Without IREF the bias has no current, and OUT is not a reading. In the sequencing deck (25 mV, VCM 1.1 V, EN high
+after VDDA's ramp) OUT settled at 3.1 mV at slow_cold, 119 mV to 137 mV at tt and 476 mV to 484 mV at fast_hot, with
+the IREF pin open and with the reference's own supply at 0 V. These lie inside the output range, so telemetry can't
+tell a missing reference from a load, and the system must check the reference by its own means.
 
 ### EN timing
 
