@@ -108,6 +108,9 @@ about 15 mV above the gate line, so the reference units stay saturated at fast_h
 
 The phase margin must be 55° or more. The loop crosses over between 1.1 MHz (10 mV) and 3 MHz (50 mV). The mirror
 pole, stage2's gate capacitance and the N1 well capacitance all lie inside the simulated loop of the stab bench.
+Magic's extraction of bdpair carries the wiring but not the junction of the pair's wells to the substrate, so the
+amplifier cell adds the kit's n-well diode (ddnwpsub) for each drawn well, 23.58 µm × 12.98 µm and about 43 fF at 1 V
+of reverse bias, two on IN_S and two on IN_R. Every whole-circuit bench carries them until the extraction does.
 
 Wake-up must take 2 µs or less with the extracted core, and the schematic is held to 1.6 µs at every corner and at
 the crossings to leave room for it. The bias is up 0.2 µs to 0.35 µs after EN. PRE then holds G at the MS replica's
