@@ -37,7 +37,7 @@ ask for at that corner (25 mV and 10 mV input, 25 °C and 105 °C, both VCM ends
 |---|---|---|---|---|
 | 1 | Precharge of eight timer legs (0.48 µs at tt) instead of six, so END waits for the bias | 1.08 µs, peak 305 mV | tt: 1.15 µs to 1.40 µs, against 1.30 µs to 1.47 µs | no better at the worst run; kept six legs |
 | 2 | Stage2's load switch moved to the load's source, so no charge from the idle load node reaches G at END | 1.24 µs, peak 383 mV | not run | the kick on G reverses, since X is still high; dropped |
-| 3 | BP start boost: while PRE is high, three more PMOS diode units and about 6 µA more sink pull BP down four times as fast to the same level | 0.73 µs, peak 302 mV | tt: 0.92 µs to 1.36 µs; slow_cold at 25 mV and 25 °C: 1.49 µs at both VCM ends, against 1.41 µs (its other slow_cold runs were stopped) | the codes ±15 runs are then set by the DAC's reference start, and slow_cold is slower; not kept |
+| 3 | BP start boost: while PRE is high, three more PMOS diode units and about 6 µA more sink pull BP down four times as fast to the same level | 0.73 µs, peak 302 mV | tt: 0.92 µs to 1.36 µs; slow_cold at 25 mV and 25 °C: 1.49 µs at both VCM ends, against 1.41 µs and 1.42 µs for the committed design at the same corner (its other slow_cold runs were stopped) | the codes ±15 runs are then set by the DAC's reference start, and slow_cold is slower; not kept |
 
 A boost of the tail during PRE as well (three times the tail current) was also tried in the hand deck. It
 overshot TAIL to 1.11 V and unbalanced the first stage at END, so OUT fell to 17 mV before settling. It was
