@@ -21,33 +21,33 @@ PARAMETER_FILE = "model_parameters.json"
 VSENSE = 0.025
 CODE = 0
 NOMINAL_GAIN = 12.0
-DAC_CODES = (15, -15)
 FIT_TOP_HZ = 3e6            # above this the injection reads feedthrough, not the amplifier
 SETTLE_BAND = caelis.SETTLE_BAND
 
-# CURVES
+# BLOCK DECKS
 SENSE_STEP = 2e-3
 SERVO_SPAN = 0.05           # the servo's largest input difference
-SERVO_LINEAR = 0.04         # points beyond this are the amplifier at a rail
 SERVO_EDGE = 0.05           # Gt sweep starts and ends this far inside the supply
-AMP_STEP = 10e-3
-AMP_LEVELS = (0.0, 0.025, 0.05)    # RSN below VCM of the amplifier's curves
-PRESET_STEP = 0.01          # G spacing of the sense curve inside the preset deck
+SERVO_STEP = 10e-3
+SLOPE_SPAN = 4e-3           # MS's gm from G 4 mV either side of the reference
+CM_POINTS = (0.01, 0.05)    # RSN below VCM for the amplifier's common-mode slope
+DAC_CODES = (1, 15, -1, -15)
 
 # RANGE CHECK
 RANGE_POINTS = (0.025, 0.01, 0.05)
-RANGE_CODES = (0, 15, -15)
-CLIP_MARGIN = 0.02          # the circuit's G this near an end of the amplifier's range counts as clipped
+RANGE_CODES = (0, 15, -15, 5, -10, 7)
+CLIP_MARGIN = 0.02          # the circuit's G this near an end of the amplifier's swing counts as clipped
 
 # WHOLE-CIRCUIT WAKE RUN
 EN_RISE = 0.5e-6
 WAKE_STOP = 5.0e-6
 FINAL_WINDOW = 0.5e-6
 
-# BIAS START RUN
+# PRESET RUN
 ENA_RISE = 0.1e-6
 BIAS_BAND = 0.05            # the bias is up once BN and BP are within 5 % of their swing
 BIAS_STOP = 2.1e-6
+LANDING_LEAD = 1e-9         # G and X are read this long before PRE falls
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -98,16 +98,18 @@ def logic_sources(ena="dc {vdd}", ena_n="dc 0", pre="dc 0"):
 
 
 def sense_deck(header, netlist, vcm, load, vdd):
-    """The sense cell twice: N1 held at RSN for the G of the reference point, N1 free for the curves and the
-    output pole."""
+    """The sense cell twice: N1 held at RSN for the reference point, R1, R2 and MS's gm, and N1 free for the
+    ceiling and the output pole."""
     lines = deck_head("CAELIS model: sense cell", header, netlist, vcm) + [
         "vrsp rsp 0 {vcm}", "vn1 n1 0 {vcm-vsense}", "vg g 0 0.6 ac 1",
         "xheld rsp n1 g out 0 sense", f"cheld out 0 {load:.6g}",
         "vrspf rspf 0 {vcm}", "xfree rspf n1f g outf 0 sense", f"cfree outf 0 {load:.6g}", ""]
     return "\n".join(lines + control([
         f"dc vg 0.1 {vdd:.6g} {SENSE_STEP:.6g}",
-        "let current = -i(vrspf)",
-        "wrdata sense_dc.txt current v(n1f) v(outf)",
+        "let r1_current = -i(vrsp)",
+        "let ms_current = -i(vrsp) - i(vn1)",
+        "let free_current = -i(vrspf)",
+        "wrdata sense_dc.txt r1_current ms_current v(out) free_current v(outf)",
         "meas dc at_zero when i(vn1)=0",
         "let g_zero = at_zero",
         "print g_zero",
@@ -138,37 +140,34 @@ def code_steps(code, vdd):
             for pin in ("tp", "tn") for bit, level in zip((3, 2, 1, 0), pins[1:])]
 
 
-def amp_deck(header, netlist, vcm, load, vdd, g_zero, preset_curve):
+def amp_deck(header, netlist, vcm, load, vdd, g_zero):
     """Bias and amplifier with MS on G, its source held at RSN as the loop holds it. A servo sets IN_S - IN_R to
-    hold G near Gt, and the deck sweeps Gt. With PRE high the input follows the sense cell's N1 at the preset G
-    instead, as it does in the circuit while the loop is open."""
-    table = ", ".join(f"{g:.6g}, {d:.6g}" for g, d in preset_curve)
+    hold G near Gt: a sweep of Gt gives the swing of G, and operating points at Gt = Gref give the offset at each
+    code and two levels of RSN, the current drawn by IN_S and X. The AC run reads A(s)."""
     lines = deck_head("CAELIS model: amplifier", header, netlist, vcm) + [
         "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
         "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
         "xsense rsp n1h g out 0 sense", f"cout out 0 {load:.6g}",
         "vrsp rsp 0 {vcm}", "vn1h n1h 0 {vcm-vsense}", "vrsn rsn 0 {vcm-vsense}",
-        f"vgt gt 0 {g_zero:.9g}", "vsel sel 0 1",
-        f"bpreset dpre 0 v = pwl(v(g), {table})",
-        f"bservo ns rsn v = v(sel) * {SERVO_SPAN:g} * tanh((v(g) - v(gt)) / {SERVO_SPAN:g}) + (1 - v(sel)) * v(dpre)",
+        f"vgt gt 0 {g_zero:.9g}",
+        f"bservo ns rsn v = {SERVO_SPAN:g} * tanh((v(g) - v(gt)) / {SERVO_SPAN:g})",
         "vinj n1 ns dc 0 ac 1",
         *logic_sources(), "",
         ".nodeset v(bd)=0.65 v(xamp.gate)=0.27 v(xamp.ref)=0.28 v(xamp.xdref.hold)=0.28",
         f".nodeset v(g)={g_zero:.6g}", ".option noopiter", ""]
-    steps = []
-    for level, below in enumerate(AMP_LEVELS):
-        steps += [f"alter vrsn dc = {vcm - below:.9g}", f"alter vn1h dc = {vcm - below:.9g}"]
-        for index, code in enumerate((0, *DAC_CODES)):
-            steps += code_steps(code, vdd)
-            steps += [f"dc vgt {SERVO_EDGE:.6g} {vdd - SERVO_EDGE:.6g} {AMP_STEP:.6g}", "let d = v(n1) - v(rsn)",
-                      f"wrdata amp_dc_{level}_{index}.txt v(g) d i(vinj)"]
-    steps += code_steps(0, vdd) + [f"alter vrsn dc = {vcm - VSENSE:.9g}", f"alter vn1h dc = {vcm - VSENSE:.9g}"]
-    steps += ["op", "let g_reference = v(g)", "let x_reference = v(xamp.dr)", "print g_reference x_reference"]
-
-    # PRE held high: G and X at their presets, with the first stage still pushing on X
-    steps += ["alter vsel dc = 0", f"alter vpre dc = {vdd:.6g}", "op", "let g_preset = v(g)",
-              "let x_preset = v(xamp.dr)", "print g_preset x_preset", "alter vpre dc = 0", "alter vsel dc = 1"]
-    steps += ["op", "ac dec 20 1 100meg", "let response = -v(g) / v(n1)", "wrdata amp_ac.txt response"]
+    steps = [f"dc vgt {SERVO_EDGE:.6g} {vdd - SERVO_EDGE:.6g} {SERVO_STEP:.6g}", "wrdata amp_swing.txt v(g)",
+             f"alter vgt dc = {g_zero:.9g}"]
+    for code in (*DAC_CODES, 0):
+        name = f"{'p' if code >= 0 else 'n'}{abs(code)}"
+        steps += code_steps(code, vdd) + ["op", f"let d_{name} = v(n1) - v(rsn)", f"let g_{name} = v(g)",
+                                          f"print d_{name} g_{name}"]
+    steps += ["let x_reference = v(xamp.dr)", "let amp_input = -i(vinj)", "print x_reference amp_input"]
+    for below in CM_POINTS:
+        name = f"{below * 1e3:.0f}"
+        steps += [f"alter vrsn dc = {vcm - below:.9g}", f"alter vn1h dc = {vcm - below:.9g}", "op",
+                  f"let d_cm{name} = v(n1) - v(rsn)", f"let g_cm{name} = v(g)", f"print d_cm{name} g_cm{name}"]
+    steps += [f"alter vrsn dc = {vcm - VSENSE:.9g}", f"alter vn1h dc = {vcm - VSENSE:.9g}",
+              "op", "ac dec 20 1 100meg", "let response = -v(g) / v(n1)", "wrdata amp_ac.txt response"]
     return "\n".join(lines + control(steps))
 
 
@@ -181,16 +180,21 @@ def amp_core(load, ena="dc {vdd}", ena_n="dc 0", pre="dc 0"):
         *logic_sources(ena, ena_n, pre), ""]
 
 
-def bias_deck(header, netlist, vcm, load, precharge):
-    """The bias from EN low with its real loads, PRE as the timer gives it."""
+def preset_deck(header, netlist, vcm, load, precharge):
+    """Bias, amplifier and sense cell from EN low, PRE as the timer gives it. Only BN and BP, and G and X up to
+    END, are read: until END stage2 does not drive G, so the loop is open."""
     rise, end = ENA_RISE, ENA_RISE + precharge
     ena = f"pwl(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} {{vdd}})"
     ena_n = f"pwl(0 {{vdd}} {rise:.6g} {{vdd}} {rise + 50e-12:.6g} 0)"
     pre = f"pwl(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} {{vdd}} {end:.6g} {{vdd}} {end + 50e-12:.6g} 0)"
-    lines = deck_head("CAELIS model: bias start", header, netlist, vcm) + amp_core(load, ena, ena_n, pre)
+    lines = deck_head("CAELIS model: bias start and presets", header, netlist, vcm) + amp_core(load, ena, ena_n, pre)
+    landing = end - LANDING_LEAD
     return "\n".join(lines + control([
-        "save v(bn) v(bp) v(xamp.gate)", f"tran 1n {BIAS_STOP:.6g} 0 2n",
-        "wrdata bias_tran.txt v(bn) v(bp) v(xamp.gate)"]))
+        "save v(bn) v(bp) v(g_amp) v(xamp.dr)", f"tran 1n {BIAS_STOP:.6g} 0 2n",
+        "wrdata preset_tran.txt v(bn) v(bp)",
+        f"meas tran g_end find v(g_amp) at={landing:.9g}",
+        f"meas tran x_end find v(xamp.dr) at={landing:.9g}",
+        "let g_landing = g_end", "let x_landing = x_end", "print g_landing x_landing"]))
 
 
 def circuit_wake_deck(header, netlist, vcm):
@@ -279,68 +283,71 @@ def swing_times(time, values, start, band):
     return time[entries[0]] - start, last - start
 
 
-def servo_curve(data):
-    """(G, d, current drawn by IN_S) of one Gt sweep: the points where the amplifier still moves G, G rising."""
-    g, d, current = data[:, 1], data[:, 3], -data[:, 5]
-    keep = np.abs(d) < SERVO_LINEAR
-    g, d, current = g[keep], d[keep], current[keep]
-    order = np.argsort(g)
-    g, d, current = g[order], d[order], current[order]
-    rising = np.concatenate([[True], np.diff(g) > 1e-6])
-    if rising.sum() < caelis.LEAST_POINTS:
-        raise TrimError("the amplifier's sweep holds too few points where it moves G")
-    return g[rising], d[rising], current[rising]
+def at(grid, values, point):
+    return float(np.interp(point, grid, values))
 
 
 def parameters(folder, header, netlist, vcm, vdd):
     sources = SOURCES.read_text()
     load = fixture_value("cout", sources)
-    values = {"source_ohm": fixture_value("rrsp", sources), "reference_vsense_v": VSENSE, "rsp_v": vcm}
+    values = {"rsp_v": vcm, "source_ohm": fixture_value("rrsp", sources), "reference_vsense_v": VSENSE}
 
+    # SENSE CELL
     text, log = trim.run_deck(folder, "sense", sense_deck(header, netlist, vcm, load, vdd))
     found = trim.read_values(text, ["g_zero", "f_out"], log)
-    data = columns(folder / "sense_dc.txt", 6)
-    values |= {"output_pole_hz": found["f_out"], "sense_g_v": data[:, 0].tolist(),
-               "sense_current_a": data[:, 1].tolist(), "sense_n1_v": data[:, 3].tolist(),
-               "sense_out_v": data[:, 5].tolist()}
+    data = columns(folder / "sense_dc.txt", 10)
+    g, r1_current, ms_current, held_out, free_out = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 9]
     g_zero = found["g_zero"]
-    preset_grid = np.arange(data[0, 0], data[-1, 0], PRESET_STEP)
-    preset_curve = zip(preset_grid, np.interp(preset_grid, data[:, 0], data[:, 3]) - (vcm - VSENSE))
+    current = at(g, r1_current, g_zero)
+    if current <= 0:
+        raise TrimError(f"the sense cell carries {current:g} A at its reference point")
+    values |= {"g_reference_v": g_zero, "reference_current_a": current, "r1_ohm": VSENSE / current,
+               "r2_ohm": at(g, held_out, g_zero) / current, "output_pole_hz": found["f_out"],
+               "ms_gm_s": (at(g, ms_current, g_zero - SLOPE_SPAN) - at(g, ms_current, g_zero + SLOPE_SPAN))
+               / (2 * SLOPE_SPAN)}
 
+    # TIMER
     text, log = trim.run_deck(folder, "wake", wake_deck(header, netlist, vcm, vdd))
     values["precharge_s"] = trim.read_values(text, ["precharge"], log)["precharge"]
 
-    text, log = trim.run_deck(folder, "amp", amp_deck(header, netlist, vcm, load, vdd, g_zero, preset_curve))
-    found = trim.read_values(text, ["g_reference", "x_reference", "g_preset", "x_preset"], log)
-    curves = [[servo_curve(columns(folder / f"amp_dc_{level}_{index}.txt", 6)) for level in range(len(AMP_LEVELS))]
-              for index in range(1 + len(DAC_CODES))]
-    low = max(curve[0][0] for code in curves for curve in code)
-    high = min(curve[0][-1] for code in curves for curve in code)
-    grid = np.arange(low, high, AMP_STEP)
-    if len(grid) < caelis.LEAST_POINTS:
-        raise TrimError(f"the amplifier's sweeps share only {low:.3f} V to {high:.3f} V of G")
-    values["amp_g_v"] = grid.tolist()
-    values["amp_rsn_v"] = [vcm - below for below in reversed(AMP_LEVELS)]
-    for index, code in enumerate(curves):
-        values[caelis.AMP_LEVELS[index]] = [np.interp(grid, g, d).tolist() for g, d, _ in reversed(code)]
-        values[caelis.AMP_LEVELS[3 + index]] = [np.interp(grid, g, current).tolist() for g, _, current in reversed(code)]
+    # AMPLIFIER
+    text, log = trim.run_deck(folder, "amp", amp_deck(header, netlist, vcm, load, vdd, g_zero))
+    names = ["x_reference", "amp_input"] + [f"{kind}_{'p' if code >= 0 else 'n'}{abs(code)}"
+                                            for code in (*DAC_CODES, 0) for kind in ("d", "g")]
+    names += [f"{kind}_cm{below * 1e3:.0f}" for below in CM_POINTS for kind in ("d", "g")]
+    found = trim.read_values(text, names, log)
+    swing = columns(folder / "amp_swing.txt", 2)[:, 1]
     data = columns(folder / "amp_ac.txt", 3)
     gain, pole1, pole2, zero = fit_response(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    values |= {"amp_gain": gain, "amp_pole1_hz": pole1, "amp_pole2_hz": pole2, "amp_zero_hz": zero,
-               "g_preset_v": found["g_preset"], "x_preset_v": found["x_preset"], "x_reference_v": found["x_reference"]}
 
-    trim.run_deck(folder, "bias", bias_deck(header, netlist, vcm, load, values["precharge_s"]))
-    data = columns(folder / "bias_tran.txt", 6)
-    time = data[:, 0]
-    values["bias_start_s"] = max(swing_times(time, data[:, column], ENA_RISE, BIAS_BAND)[0] for column in (1, 3))
-    release = ENA_RISE + values["precharge_s"]
-    values["dac_start_s"] = swing_times(time, data[:, 5], release, SETTLE_BAND)[1] + values["precharge_s"]
+    def held(name):
+        """IN_S - IN_R that holds G exactly at Gref: the servo leaves G a little off it."""
+        return found[f"d_{name}"] + (found[f"g_{name}"] - g_zero) / gain
+
+    reference = held("p0")
+    lsb_pos, lsb_neg = reference - held("p1"), held("n1") - reference
+    high, low = (f"cm{below * 1e3:.0f}" for below in CM_POINTS)
+    values |= {"amp_gain": gain, "amp_pole1_hz": pole1, "amp_pole2_hz": pole2, "amp_zero_hz": zero,
+               "amp_offset_v": reference, "amp_input_a": found["amp_input"],
+               "amp_cm_slope": (held(high) - held(low)) / (CM_POINTS[1] - CM_POINTS[0]),
+               "g_low_v": float(swing.min()), "g_high_v": float(swing.max()), "x_reference_v": found["x_reference"],
+               "dac_lsb_pos_v": lsb_pos, "dac_lsb_neg_v": lsb_neg,
+               "dac_segment_pos_v": (reference - held("p15") - lsb_pos) / 7,
+               "dac_segment_neg_v": (held("n15") - reference - lsb_neg) / 7}
+    values["out_ceiling_v"] = at(g, free_out, values["g_low_v"])
+
+    # BIAS START AND PRESETS
+    text, log = trim.run_deck(folder, "preset", preset_deck(header, netlist, vcm, load, values["precharge_s"]))
+    found = trim.read_values(text, ["g_landing", "x_landing"], log)
+    data = columns(folder / "preset_tran.txt", 4)
+    values["bias_start_s"] = max(swing_times(data[:, 0], data[:, column], ENA_RISE, BIAS_BAND)[0] for column in (1, 3))
+    values |= {"g_landing_v": found["g_landing"], "x_landing_v": found["x_landing"]}
     return values
 
 
 def range_check(folder, header, netlist, vcm, model):
     """(worst |model - circuit|, OUT of the circuit at 25 mV and code 0) over the points where neither clips."""
-    low, high = model["amp_g_v"][0], model["amp_g_v"][-1]
+    low, high = model["g_low_v"], model["g_high_v"]
     worst, reference = None, None
     for code in RANGE_CODES:
         text, log = trim.run_deck(folder, f"circuit{code:+d}", circuit_deck(header, netlist, vcm, code))
@@ -400,23 +407,26 @@ def main():
             enable[rising[0] + 1] - enable[rising[0]])
         final = out[time >= WAKE_STOP - FINAL_WINDOW].mean()
         circuit_wake = caelis.wake_time(time, out, final, edge)
+        circuit_peak = out.max()
 
         model_out = caelis.settled_out(model, VSENSE, CODE)
         model_time, model_wave = caelis.wake(model, VSENSE, CODE, stop=WAKE_STOP - EN_RISE)
         model_wake = caelis.wake_time(model_time, model_wave, model_out)
         gain_error = (caelis.closed_loop_gain(model) / NOMINAL_GAIN - 1) * 100
-        top = caelis.ceiling(model)
     except (TrimError, caelis.ModelError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
     print(f"dout_mv = {abs(model_out - circuit_out) * 1e3:.4f}")
     print(f"dout_max_mv = {worst * 1e3:.4f}")
-    print(f"out_ceiling_model_mv = {top * 1e3:.4f}")
+    print(f"out_ceiling_model_mv = {model['out_ceiling_v'] * 1e3:.4f}")
     print(f"out_model_mv = {model_out * 1e3:.4f}")
     print(f"out_circuit_mv = {circuit_out * 1e3:.4f}")
     print(f"t_wake_model_us = {model_wake * 1e6:.4f}")
     print(f"t_wake_circuit_us = {circuit_wake * 1e6:.4f}")
+    print(f"wake_error_pct = {(model_wake / circuit_wake - 1) * 100:.4f}")
+    print(f"out_peak_model_mv = {model_wave.max() * 1e3:.4f}")
+    print(f"out_peak_circuit_mv = {circuit_peak * 1e3:.4f}")
     print(f"out_final_circuit_mv = {final * 1e3:.4f}")
     print(f"gain_error_pct = {gain_error:.4f}")
     return 0

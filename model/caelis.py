@@ -10,42 +10,35 @@ SETTLE_BAND = 0.01  # wake-up ends at the last exit from 1 % of the final output
 # PARAMETERS
 # name: (least, greatest, unit), all finite numbers
 RANGES = {
-    "source_ohm": (0.0, 1e3, "ohm"),               # bench shunt source on RSP
-    "rsp_v": (0.0, 2.0, "V"),                      # RSP of the sense curves
+    "rsp_v": (0.0, 2.0, "V"),                      # VCM, the run's common mode
+    "source_ohm": (0.0, 1e3, "ohm"),               # bench source on RSP
+    "r1_ohm": (1e2, 1e6, "ohm"),
+    "r2_ohm": (1e2, 1e7, "ohm"),
+    "ms_gm_s": (1e-7, 1e-2, "S"),                  # MS, source held
+    "reference_vsense_v": (0.0, 0.1, "V"),
+    "reference_current_a": (0.0, 1e-3, "A"),       # MS at the reference point
+    "g_reference_v": (0.0, 2.0, "V"),
     "output_pole_hz": (1e4, 1e9, "Hz"),            # R2 and the load on OUT
+    "out_ceiling_v": (0.0, 2.0, "V"),              # OUT with G at the bottom of its swing
     "amp_gain": (10.0, 1e8, "V/V"),                # DC, from IN_S - IN_R to G
     "amp_pole1_hz": (1.0, 1e9, "Hz"),
     "amp_pole2_hz": (1.0, 1e10, "Hz"),
     "amp_zero_hz": (-1e11, 1e11, "Hz"),            # positive: left half plane
-    "reference_vsense_v": (0.0, 0.1, "V"),
+    "amp_offset_v": (-0.05, 0.05, "V"),            # IN_S - IN_R that holds Gref, code 0
+    "amp_cm_slope": (-1.0, 1.0, "V/V"),            # offset change against RSN
+    "amp_input_a": (-1e-6, 1e-6, "A"),             # drawn by IN_S from N1
+    "g_low_v": (0.0, 2.0, "V"),                    # swing of G
+    "g_high_v": (0.0, 2.0, "V"),
     "x_reference_v": (0.0, 2.0, "V"),
-    "g_preset_v": (0.0, 2.0, "V"),
-    "x_preset_v": (0.0, 2.0, "V"),
+    "dac_lsb_pos_v": (0.0, 0.01, "V"),             # input-referred, raising OUT
+    "dac_segment_pos_v": (0.0, 0.02, "V"),
+    "dac_lsb_neg_v": (0.0, 0.01, "V"),
+    "dac_segment_neg_v": (0.0, 0.02, "V"),
     "bias_start_s": (0.0, 1e-5, "s"),
     "precharge_s": (0.0, 1e-5, "s"),
-    "dac_start_s": (0.0, 1e-5, "s"),
+    "g_landing_v": (0.0, 2.0, "V"),                # G at END
+    "x_landing_v": (0.0, 2.0, "V"),                # X at END
 }
-
-# CURVES
-# name: (least, greatest, unit); each a list on the G list before it
-SENSE_CURVES = {
-    "sense_g_v": (0.0, 2.0, "V"),                  # G, rising
-    "sense_current_a": (-1e-6, 1e-3, "A"),         # from RSP, N1 free
-    "sense_n1_v": (-0.1, 2.0, "V"),
-    "sense_out_v": (-0.1, 2.0, "V"),
-}
-AMP_CURVES = {
-    "amp_g_v": (0.0, 2.0, "V"),                    # G, rising
-    "amp_d_v": (-0.1, 0.1, "V"),                   # IN_S - IN_R that holds G, code 0, one list an RSN level
-    "amp_d_pos_v": (-0.1, 0.1, "V"),               # code +15
-    "amp_d_neg_v": (-0.1, 0.1, "V"),               # code -15
-    "amp_in_a": (-1e-6, 1e-6, "A"),                # drawn by IN_S, code 0
-    "amp_in_pos_a": (-1e-6, 1e-6, "A"),
-    "amp_in_neg_a": (-1e-6, 1e-6, "A"),
-}
-AMP_LEVELS = ("amp_d_v", "amp_d_pos_v", "amp_d_neg_v", "amp_in_a", "amp_in_pos_a", "amp_in_neg_a")
-FULL_CODE = 15
-LEAST_POINTS = 8
 
 
 class ModelError(Exception):
@@ -62,54 +55,17 @@ def check_number(name, value, least, greatest, unit, origin):
     return float(value)
 
 
-def check_list(name, points, length, limits, origin):
-    if not isinstance(points, list):
-        raise ModelError(f"{name} in {origin} is not a list")
-    if len(points) != length:
-        raise ModelError(f"{name} in {origin} has {len(points)} points, not {length}")
-    return np.array([check_number(name, value, *limits, origin) for value in points])
-
-
-def check_grid(name, points, limits, origin, least=LEAST_POINTS):
-    if not isinstance(points, list) or len(points) < least:
-        raise ModelError(f"{name} in {origin} is not a list of at least {least} points")
-    grid = check_list(name, points, len(points), limits, origin)
-    if np.any(np.diff(grid) <= 0):
-        raise ModelError(f"{name} in {origin} does not rise at every point")
-    return grid
-
-
-def check_curves(values, origin):
-    checked = {"sense_g_v": check_grid("sense_g_v", values["sense_g_v"], SENSE_CURVES["sense_g_v"], origin)}
-    for name, limits in list(SENSE_CURVES.items())[1:]:
-        checked[name] = check_list(name, values[name], len(checked["sense_g_v"]), limits, origin)
-    checked["amp_g_v"] = check_grid("amp_g_v", values["amp_g_v"], AMP_CURVES["amp_g_v"], origin)
-    checked["amp_rsn_v"] = check_grid("amp_rsn_v", values["amp_rsn_v"], RANGES["rsp_v"], origin, least=1)
-    for name in AMP_LEVELS:
-        levels = values[name]
-        if not isinstance(levels, list) or len(levels) != len(checked["amp_rsn_v"]):
-            raise ModelError(f"{name} in {origin} is not a list of one curve for each of the amp_rsn_v levels")
-        checked[name] = np.array([check_list(name, curve, len(checked["amp_g_v"]), AMP_CURVES[name], origin)
-                                  for curve in levels])
-    return checked
-
-
 def check_parameters(values, origin="the parameters"):
     if not isinstance(values, dict):
         raise ModelError(f"{origin} are not a table of names and values")
-    missing = [name for name in (*RANGES, *SENSE_CURVES, *AMP_CURVES, "amp_rsn_v") if name not in values]
+    missing = [name for name in RANGES if name not in values]
     if missing:
         raise ModelError(f"{origin} lack {', '.join(missing)}")
     checked = {name: check_number(name, values[name], *limits, origin) for name, limits in RANGES.items()}
     if abs(checked["amp_zero_hz"]) < 1e3:
         raise ModelError(f"amp_zero_hz in {origin} is {checked['amp_zero_hz']:g} Hz, too near the origin")
-    checked |= check_curves(values, origin)
-    # The loop's search needs both curves falling with G. Steps below the simulator's noise are let through.
-    if np.any(np.diff(checked["sense_current_a"]) > 1e-10):
-        raise ModelError(f"sense_current_a in {origin} rises with G somewhere")
-    for name in AMP_LEVELS[:3]:
-        if np.any(np.diff(checked[name], axis=1) > 1e-7):
-            raise ModelError(f"{name} in {origin} rises with G somewhere")
+    if not checked["g_low_v"] < checked["g_reference_v"] < checked["g_high_v"]:
+        raise ModelError(f"g_reference_v in {origin} does not lie between g_low_v and g_high_v")
     return checked
 
 
@@ -126,7 +82,7 @@ def load_parameters(path):
     return check_parameters(values, str(path))
 
 
-# DC TRANSFER
+# TRIM
 
 def trim_pins(code):
     if code not in CODES:
@@ -134,105 +90,63 @@ def trim_pins(code):
     return [int(code < 0)] + [(abs(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def amplifier_curve(p, kind, g, code, rsn):
-    """A curve of the amplifier at G and RSN, the code's taken in proportion between code 0 and full scale.
-
-    Between the RSN levels of the curves it is interpolated, and beyond them it is held at the nearest level.
-    """
+def dac_shift(p, code):
+    """Input-referred shift of the code: |c| >> 1 segments and the LSB unit for an odd |c|."""
     trim_pins(code)
-    if rsn is None:
-        rsn = p["rsp_v"] - p["reference_vsense_v"]
-
-    def curve(name):
-        levels = [np.interp(g, p["amp_g_v"], level) for level in p[name]]
-        return float(np.interp(rsn, p["amp_rsn_v"], levels))
-
-    name, unit = kind.rsplit("_", 1)
-    untrimmed = curve(kind)
-    if code == 0:
-        return untrimmed
-    full = curve(f"{name}_{'pos' if code > 0 else 'neg'}_{unit}")
-    return untrimmed + abs(code) / FULL_CODE * (full - untrimmed)
+    segments, lsb = abs(code) >> 1, abs(code) & 1
+    if code >= 0:
+        return segments * p["dac_segment_pos_v"] + lsb * p["dac_lsb_pos_v"]
+    return -(segments * p["dac_segment_neg_v"] + lsb * p["dac_lsb_neg_v"])
 
 
-def amplifier_input(p, g, code=0, rsn=None):
-    """IN_S - IN_R that holds G."""
-    return amplifier_curve(p, "amp_d_v", g, code, rsn)
+def offset(p, code, rsn):
+    """Vos(c, RSN) = Vos0 + k_cm (RSN - RSNref) - shift(c); a positive code raises OUT."""
+    rsn_reference = p["rsp_v"] - p["reference_vsense_v"]
+    return p["amp_offset_v"] + p["amp_cm_slope"] * (rsn - rsn_reference) - dac_shift(p, code)
 
 
-def amplifier_current(p, g, code=0, rsn=None):
-    """Current that IN_S draws from N1 with G held."""
-    return amplifier_curve(p, "amp_in_a", g, code, rsn)
+# DC TRANSFER
+# d = N1 - RSN = vsense - (R1 + Rs) I                       R1 and the source carry I
+# G = Gref - A0 (d - Vos)                                   amplifier
+# I - iA = Iref + gm (N1 - G - VSGref), N1 = VCM - (R1 + Rs) I        MS
+# OUT = R2 (I - iA), within 0 and the ceiling
+
+def ms_current(p, g, current):
+    """MS's current at G with R1 carrying current: the linear law about the reference point."""
+    n1 = p["rsp_v"] - (p["r1_ohm"] + p["source_ohm"]) * current
+    vsg_reference = p["rsp_v"] - p["reference_vsense_v"] - p["g_reference_v"]
+    return p["reference_current_a"] + p["ms_gm_s"] * (n1 - g - vsg_reference)
 
 
-def sense_state(p, g, load=0.0):
-    """(I, N1, OUT) of the sense cell at G, I being MS's current, with the shunt source on RSP and a load current
-    drawn from N1.
-
-    The curves hold RSP at rsp_v with nothing on N1. A load on N1 moves the cell as lowering RSP by R1 times the
-    load, the source lowers RSP by Rs times R1's current, and lowering RSP moves the cell as raising G by as much.
-    So the curves are read at G + shift, found by iteration (Rs dI/dG is far below one).
-    """
-    rs = p["source_ohm"]
-    shift = 0.0
-    for _ in range(20):
-        current = float(np.interp(g + shift, p["sense_g_v"], p["sense_current_a"]))
-        n1 = float(np.interp(g + shift, p["sense_g_v"], p["sense_n1_v"]))
-        r1 = (p["rsp_v"] - n1) / current if current > 0 else 0.0
-        wanted = rs * (current + load) + r1 * load
-        if abs(wanted - shift) < 1e-12:
-            break
-        shift = wanted
-    out = float(np.interp(g + shift, p["sense_g_v"], p["sense_out_v"]))
-    return current, n1 - shift, out
-
-
-def g_range(p):
-    """G that both the amplifier's and the sense cell's curves cover."""
-    shift = p["source_ohm"] * max(p["sense_current_a"][0], 0.0)
-    low = max(p["amp_g_v"][0], p["sense_g_v"][0])
-    high = min(p["amp_g_v"][-1], p["sense_g_v"][-1] - shift)
-    if not low < high:
-        raise ModelError("the amplifier's and the sense cell's curves share no range of G")
-    return low, high
+def open_loop_current(p, g):
+    """R1's current with G held (the precharge): I - iA = Iref + gm (VCM - (R1 + Rs) I - G - VSGref)."""
+    series = p["r1_ohm"] + p["source_ohm"]
+    vsg_reference = p["rsp_v"] - p["reference_vsense_v"] - p["g_reference_v"]
+    drive = p["reference_current_a"] + p["amp_input_a"] + p["ms_gm_s"] * (p["rsp_v"] - g - vsg_reference)
+    return drive / (1 + p["ms_gm_s"] * series)
 
 
 def operating_point(p, vsense, code=0):
-    """Settled loop: (G, I, OUT, clip), clip 'top' or 'bottom' where the amplifier runs out of G.
-
-    The amplifier needs d(G) at its input and the sense cell gives N1(G) - RSN. Their difference falls with G, so
-    the loop's point is its single root, found by bisection. Without a root G sits at the end of its range.
-    """
+    """Settled loop: (G, I, OUT, clip), clip 'top' where G or OUT leaves its swing at the bottom of G, 'bottom'
+    where G leaves it at the top."""
+    series = p["r1_ohm"] + p["source_ohm"]
+    gain, gm = p["amp_gain"], p["ms_gm_s"]
     rsn = p["rsp_v"] - vsense
-
-    def state(g):
-        return sense_state(p, g, amplifier_current(p, g, code, rsn))
-
-    def mismatch(g):
-        return amplifier_input(p, g, code, rsn) - (state(g)[1] - rsn)
-
-    low, high = g_range(p)
-    if mismatch(low) <= 0:
-        g, clip = low, "top"
-    elif mismatch(high) >= 0:
-        g, clip = high, "bottom"
-    else:
-        clip = None
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if mismatch(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        g = 0.5 * (low + high)
-    current, _, out = state(g)
-    return g, current, max(0.0, out), clip
-
-
-def ceiling(p):
-    """OUT with G at the bottom of its range: the highest level that the loop can reach."""
-    low = g_range(p)[0]
-    return max(0.0, sense_state(p, low, amplifier_current(p, low))[2])
+    vos = offset(p, code, rsn)
+    vsg_reference = p["rsp_v"] - p["reference_vsense_v"] - p["g_reference_v"]
+    drive = (p["reference_current_a"] + p["amp_input_a"]
+             + gm * (p["rsp_v"] - vsg_reference - p["g_reference_v"]) + gm * gain * (vsense - vos))
+    current = drive / (1 + gm * series * (1 + gain))
+    g = p["g_reference_v"] - gain * (vsense - series * current - vos)
+    # MS carries no negative current, so the loop opens there and G runs to the top of its swing.
+    if g > p["g_high_v"] or current < p["amp_input_a"]:
+        g = p["g_high_v"]
+        out = p["r2_ohm"] * (open_loop_current(p, g) - p["amp_input_a"])
+        return g, current, min(max(out, 0.0), p["out_ceiling_v"]), "bottom"
+    out = p["r2_ohm"] * (current - p["amp_input_a"])
+    if g < p["g_low_v"] or out > p["out_ceiling_v"]:
+        return p["g_low_v"], current, p["out_ceiling_v"], "top"
+    return g, current, max(out, 0.0), None
 
 
 def settled_out(p, vsense, code=0):
@@ -243,36 +157,6 @@ def closed_loop_gain(p, step=1e-3):
     """Slope of OUT against the shunt voltage at the reference point, code 0."""
     vsense = p["reference_vsense_v"]
     return (settled_out(p, vsense + step) - settled_out(p, vsense - step)) / (2 * step)
-
-
-def linearised(p, vsense, step=1e-3):
-    """The loop about its settled point at code 0, for the wake-up.
-
-    Iref is the settled current and Gref its G with RSP at rsp_v, Rt = -dG/dI of the sense cell, R1 the
-    resistance that puts d at its settled value, and Vos the offset that puts the amplifier there at its AC gain.
-    The linear loop therefore settles exactly at the curves' point.
-    """
-    g, current, out, clip = operating_point(p, vsense)
-    if clip or current <= 0:
-        raise ModelError(f"the loop is clipped at {vsense * 1e3:g} mV, so the wake-up has no linear loop to follow")
-    rs = p["source_ohm"]
-    lower, upper = (sense_state(p, g + change)[0] for change in (-step, step))
-    transresistance = 2 * step / (lower - upper) - rs
-    reference = g + rs * current
-    rsn = p["rsp_v"] - vsense
-    d = float(amplifier_input(p, g, 0, rsn))
-    steps = {code: abs(float(amplifier_input(p, g, code, rsn)) - d) / FULL_CODE for code in (FULL_CODE, -FULL_CODE)}
-    r1 = (vsense - d) / current - rs
-    return {"gain_ratio": out / (current * r1), "r1_ohm": r1, "ms_transresistance_ohm": transresistance,
-            "offset_v": d - rs * current / p["amp_gain"], "g_reference_v": reference,
-            "reference_current_a": current, "dac_step_pos_v": steps[FULL_CODE], "dac_step_neg_v": steps[-FULL_CODE]}
-
-
-def linear_offset(p, code):
-    """Amplifier input offset (IN_S - IN_R) at the reference G level; positive codes lower it."""
-    trim_pins(code)
-    step = p["dac_step_pos_v"] if code > 0 else p["dac_step_neg_v"]
-    return p["offset_v"] - code * step
 
 
 # AMPLIFIER
@@ -316,64 +200,58 @@ def first_order(start, final, tau, time):
 # WAKE-UP
 
 def wake(p, vsense, code=0, stop=5e-6, step=1e-9):
-    """OUT against time from the EN edge at t = 0. Returns (time, out)."""
+    """OUT against time from the EN edge at t = 0. Returns (time, out).
+
+    States after END: the amplifier's two modal states (dG = G - Gref) and OUT. With MS linear and N1 static,
+    I = (K - gm dG) / (1 + gm (R1 + Rs)), so d and OUT's drive are affine in dG.
+    """
     time = np.arange(0.0, stop + step / 2, step)
     out = np.zeros_like(time)
-    tables = p
-    p = p | linearised(p, vsense)
-    tau_out = 1 / (2 * np.pi * p["output_pole_hz"])
-    r1, rs, rt = p["r1_ohm"], p["source_ohm"], p["ms_transresistance_ohm"]
-    scale = p["gain_ratio"] * r1
-    reference = p["reference_current_a"]
+    tau = 1 / (2 * np.pi * p["output_pole_hz"])
+    series = p["r1_ohm"] + p["source_ohm"]
+    gm, r2, load = p["ms_gm_s"], p["r2_ohm"], p["amp_input_a"]
 
     # PRECHARGE
-    # G sits at its preset once the bias is up, and OUT follows through the output pole.
+    # G is held at its landing point from the bias start, and OUT follows MS's current through the output pole.
     bias_up = p["bias_start_s"]
     release = max(p["precharge_s"], bias_up)
-    preset_out = max(0.0, sense_state(tables, p["g_preset_v"])[2])
+    preset_out = max(0.0, r2 * (open_loop_current(p, p["g_landing_v"]) - load))
     during = (time >= bias_up) & (time < release)
-    out[during] = first_order(0.0, preset_out, tau_out, time[during] - bias_up)
-    level = float(first_order(0.0, preset_out, tau_out, release - bias_up))
+    out[during] = first_order(0.0, preset_out, tau, time[during] - bias_up)
+    level = float(first_order(0.0, preset_out, tau, release - bias_up))
 
-    # At the release the Miller capacitor carries an X error straight onto G, because
-    # it is much larger than the G node's own capacitance.
-    g_start = p["g_preset_v"] - p["g_reference_v"] - (p["x_preset_v"] - p["x_reference_v"])
+    # RELEASE
+    # stage2 starts driving G with X off its settled level, and the Miller capacitor, far larger than G's own
+    # capacitance, carries that error onto G at once.
+    g_start = p["g_landing_v"] - p["g_reference_v"] - (p["x_landing_v"] - p["x_reference_v"])
 
     # LOOP AFTER RELEASE
-    # states: amplifier (2), OUT; input u = -(d - Vos) with d = vsense - (R1 + Rs) I
+    # I = I0 - k dG with I0 = (Iref + iA + gm (VCM - VSGref - Gref)) / (1 + gm (R1 + Rs)) and k = gm / (1 + gm (R1 + Rs))
+    vsg_reference = p["rsp_v"] - p["reference_vsense_v"] - p["g_reference_v"]
+    k = gm / (1 + gm * series)
+    i0 = (p["reference_current_a"] + load + gm * (p["rsp_v"] - vsg_reference - p["g_reference_v"])) / (1 + gm * series)
     a, b, c = amplifier_states(p)
-    transfer = 1 / (rt + rs)                      # -dI/dG
     system = np.zeros((3, 3))
-    system[:2, :2] = a + np.outer(b, c) * (-(r1 + rs) * transfer)
-    system[2, :2] = -scale * transfer * c / tau_out
-    system[2, 2] = -1 / tau_out
-    after = time >= release
-    if after.any():
-        untrimmed = linear_offset(p, 0)
-        trimmed = linear_offset(p, code)
-        dac_on = max(p["dac_start_s"], release)
+    system[:2, :2] = a + np.outer(b, c) * (-series * k)    # u = -(d - Vos), d = vsense - series (I0 - k dG)
+    system[2, :2] = -r2 * k * c / tau
+    system[2, 2] = -1 / tau
+    vos = offset(p, code, p["rsp_v"] - vsense)
+    forcing = np.array([*(b * -(vsense - series * i0 - vos)), r2 * (i0 - load) / tau])
 
-        def forcing(offset):
-            drive = offset - vsense + (r1 + rs) * transfer * rt * reference
-            return np.array([b[0] * drive, b[1] * drive, scale * transfer * rt * reference / tau_out])
-
+    after = np.nonzero(time >= release)[0]
+    if len(after):
         state = np.zeros(3)
-        dc_gain = c @ np.linalg.solve(-a, b)
-        state[:2] = np.linalg.solve(-a, b) * g_start / dc_gain
+        holding = np.linalg.solve(-a, b)
+        state[:2] = holding * g_start / (c @ holding)
         state[2] = level
         augmented = np.zeros((4, 4))
         augmented[:3, :3] = system * step
-        transition = None
-        offset = None
-        for index in np.nonzero(after)[0]:
+        augmented[:3, 3] = forcing * step
+        transition = matrix_exponential(augmented)
+        for index in after:
             out[index] = state[2]
-            wanted = trimmed if time[index] >= dac_on else untrimmed
-            if wanted != offset:
-                offset = wanted
-                augmented[:3, 3] = forcing(offset) * step
-                transition = matrix_exponential(augmented)
             state = transition[:3, :3] @ state + transition[:3, 3]
-    return time, np.maximum(out, 0.0)
+    return time, np.clip(out, 0.0, p["out_ceiling_v"])
 
 
 def wake_time(time, out, final=None, start=0.0, band=SETTLE_BAND):

@@ -27,39 +27,38 @@ def hand_case(**changes):
 # DC TRANSFER
 
 def test_ideal_loop_gives_the_resistor_ratio():
-    # A = 1e8 leaves 12 x 25 mV within 2 uV
-    p = hand_case(curve_gain=1e8, iref=0.0)
+    p = hand_case(amp_gain=1e8)
     assert caelis.settled_out(p, 0.025) == pytest.approx(0.300, abs=2e-6)
     assert caelis.closed_loop_gain(p) == pytest.approx(12.0, rel=1e-6)
 
 
 def test_finite_loop_gain():
-    # A = 1000, beta = 5k/15k = 1/3, T = 333.3: OUT = 0.3 x 1000/1003 = 299.1027 mV
-    p = hand_case(curve_gain=1000.0, iref=0.0)
-    assert caelis.settled_out(p, 0.025) == pytest.approx(0.29910269, abs=1e-8)
-    assert caelis.closed_loop_gain(p) == pytest.approx(12 * 1000 / 1003, rel=1e-9)
+    # A = 1000, 40 mV: I = (5 uA + 100 uS x 25 mV + 100 uS x 1000 x 40 mV) / (1 + 100 uS x 5k x 1001)
+    # = 4.0075 mA / 501.5 = 7.991027 uA, OUT = 60k x I = 479.4616 mV; slope 12 x 0.5 x 1000 / 501.5
+    p = hand_case(amp_gain=1000.0)
+    assert caelis.settled_out(p, 0.040) == pytest.approx(0.47946162, abs=1e-8)
+    assert caelis.closed_loop_gain(p) == pytest.approx(12 * 500 / 501.5, rel=1e-9)
 
 
-def test_reference_point_is_exact_at_finite_gain():
-    # At vsense = R1 Iref + Vos the loop sits at its reference current whatever A is.
-    p = hand_case(curve_gain=50.0, offset=0.001, iref=4.8e-6)
-    g, current, out, clip = caelis.operating_point(p, 0.025)
-    assert current == pytest.approx(4.8e-6, rel=1e-9)
-    assert g == pytest.approx(0.5, abs=1e-9)
-    assert clip is None
+def test_reference_point_holds_at_any_gain():
+    # At 25 mV with no offset the loop sits at Iref and Gref whatever A is.
+    g, current, out, clip = caelis.operating_point(hand_case(amp_gain=50.0), 0.025)
+    assert current == pytest.approx(5e-6, rel=1e-12)
+    assert g == pytest.approx(0.5, abs=1e-12)
+    assert (out, clip) == (pytest.approx(0.3, abs=1e-12), None)
 
 
 def test_source_resistance():
     # 10 ohm on RSP: OUT = 12 x 5k x 25 mV / 5.01k = 299.4012 mV
-    p = hand_case(curve_gain=1e8, iref=0.0, source_ohm=10.0)
+    p = hand_case(amp_gain=1e8, source_ohm=10.0)
     assert caelis.settled_out(p, 0.025) == pytest.approx(0.2994012, abs=2e-6)
 
 
-def test_loop_solved_from_the_curves():
-    # A = 1000, Rs = 10, Iref = 5 uA, Vos = 0.3 mV, 40 mV:
-    # I = (1000 x 39.7 mV + 15k x 5 uA) / (15k + 10 + 1000 x 5.01k) = 39.775 / 5025010 = 7.915407 uA,
-    # OUT = 60k x I = 474.9244 mV, G = 0.5 - 15k x 2.915407 uA - 10 x 7.915407 uA = 0.4561897 V
-    p = hand_case(curve_gain=1000.0, offset=0.0003, source_ohm=10.0)
+def test_every_term_of_the_loop():
+    # A = 1000, Rs = 10, Vos = 0.3 mV, 40 mV:
+    # I = (5 uA + 2.5 uA + 100 uS x 1000 x 39.7 mV) / (1 + 100 uS x 5.01k x 1001) = 3.9775 mA / 502.501 = 7.915407 uA,
+    # OUT = 60k x I = 474.9244 mV, G = 0.5 - 1000 x (40 mV - 5.01k x I - 0.3 mV) = 0.4561897 V
+    p = hand_case(amp_gain=1000.0, amp_offset_v=0.0003, source_ohm=10.0)
     g, current, out, clip = caelis.operating_point(p, 0.040)
     assert current == pytest.approx(7.915407e-6, rel=1e-6)
     assert out == pytest.approx(0.4749244, abs=1e-7)
@@ -67,26 +66,43 @@ def test_loop_solved_from_the_curves():
     assert clip is None
 
 
+@pytest.mark.parametrize("code, shift", [
+    (0, 0.0),
+    (1, 0.8e-3),              # the LSB alone
+    (2, 1.7e-3),              # one segment
+    (5, 2 * 1.7e-3 + 0.8e-3),
+    (7, 3 * 1.7e-3 + 0.8e-3),
+    (15, 7 * 1.7e-3 + 0.8e-3),
+    (-1, -0.9e-3),
+    (-10, -5 * 1.8e-3),
+    (-15, -(7 * 1.8e-3 + 0.9e-3)),
+])
+def test_dac_shift_counts_segments_and_lsb(code, shift):
+    p = hand_case(dac_segment_pos_v=1.7e-3)
+    assert caelis.dac_shift(p, code) == pytest.approx(shift, abs=1e-15)
+
+
 @pytest.mark.parametrize("code, out", [
     (0, 0.288),     # 12 x (25 - 1) mV
-    (5, 0.336),     # offset 1 - 5 x 0.8 = -3 mV
-    (-5, 0.234),    # offset 1 + 5 x 0.9 = 5.5 mV
+    (5, 0.336),     # offset 1 - 4 = -3 mV
+    (-5, 0.234),    # offset 1 + 4.5 = 5.5 mV
+    (-10, 0.180),   # offset 1 + 9 = 10 mV
+    (7, 0.3552),    # offset 1 - 5.6 = -4.6 mV
     (15, 0.432),    # offset 1 - 12 = -11 mV
     (-15, 0.126),   # offset 1 + 13.5 = 14.5 mV
 ])
 def test_offset_with_trim(code, out):
-    p = hand_case(curve_gain=1e8, iref=0.0, offset=0.001)
+    p = hand_case(amp_gain=1e8, amp_offset_v=0.001)
     assert caelis.settled_out(p, 0.025, code) == pytest.approx(out, abs=2e-6)
 
 
 @pytest.mark.parametrize("vsense, out", [
-    (0.025, 0.300),        # at the 25 mV level
-    (0.010, 0.11964),      # 2 mV/V x 15 mV = 30 uV less: 12 x 9.97 mV
-    (0.040, 0.48036),      # between the 25 mV and 50 mV levels: 30 uV more
-    (0.055, 0.6606),       # beyond the 50 mV level, held there: 50 uV more
+    (0.025, 0.300),        # at the reference RSN
+    (0.010, 0.11964),      # RSN 15 mV higher: 30 uV more offset, 12 x 9.97 mV
+    (0.050, 0.6006),       # RSN 25 mV lower: 50 uV less
 ])
 def test_common_mode_of_the_amplifier(vsense, out):
-    p = hand_case(curve_gain=1e8, iref=0.0, cm_slope=0.002)
+    p = hand_case(amp_gain=1e8, amp_cm_slope=0.002)
     assert caelis.settled_out(p, vsense) == pytest.approx(out, abs=2e-6)
 
 
@@ -97,35 +113,28 @@ def test_code_out_of_range(code):
 
 
 def test_output_never_negative():
-    p = hand_case(curve_gain=1e8, iref=0.0, offset=0.004)
+    # 2 mV against a 4 mV offset asks for less than no current: G runs to its top and MS is off.
+    p = hand_case(amp_gain=1e8, amp_offset_v=0.004)
     assert caelis.operating_point(p, 0.002)[2:] == (0.0, "bottom")
 
 
 def test_output_clips_at_the_ceiling():
-    # MS gives at most 12 uA, so OUT stops at 12 x 5k x 12 uA = 720 mV: 50 mV at code +15 asks for 744 mV.
-    # At 45 mV the loop still holds: 12 x 57 mV = 684 mV.
-    p = hand_case(curve_gain=1e8, iref=0.0)
-    assert caelis.ceiling(p) == pytest.approx(0.720, abs=1e-9)
-    assert caelis.operating_point(p, 0.050, 15)[2:] == (pytest.approx(0.720, abs=1e-9), "top")
-    assert caelis.operating_point(p, 0.045, 15)[2:] == (pytest.approx(0.684, abs=2e-6), None)
+    # 50 mV at code +15 asks for 12.4 uA, so G = 0.463 - 74 mV = 0.389 V, below the swing's 0.4 V: OUT at the
+    # ceiling. 40 mV asks for 10.4 uA and G = 0.409 V, which holds: 12 x 52 mV = 624 mV.
+    p = hand_case(amp_gain=1e8, g_low_v=0.4)
+    assert caelis.operating_point(p, 0.050, 15)[2:] == (0.72, "top")
+    assert caelis.operating_point(p, 0.040, 15)[2:] == (pytest.approx(0.624, abs=2e-6), None)
 
 
 def test_current_drawn_by_the_amplifier():
-    # N1 held at RSN: R1 carries 25 mV / 5k = 5 uA, of which IN_S takes 10 nA, so MS carries 4.99 uA and
-    # OUT = 60k x 4.99 uA = 299.4 mV.
-    p = hand_case(curve_gain=1e8, iref=0.0, load=10e-9)
+    # R1 carries 25 mV / 5k = 5 uA, of which IN_S takes 10 nA: OUT = 60k x 4.99 uA = 299.4 mV.
+    p = hand_case(amp_gain=1e8, amp_input_a=10e-9)
     assert caelis.settled_out(p, 0.025) == pytest.approx(0.2994, abs=2e-6)
 
 
-def test_linear_loop_settles_at_the_curves_point():
-    p = hand_case(curve_gain=2000.0, offset=0.0005, source_ohm=10.0, amp_gain=1500.0)
-    line = p | caelis.linearised(p, 0.030)
-    g, current, out, clip = caelis.operating_point(p, 0.030)
-    a, r1, rs, rt = line["amp_gain"], line["r1_ohm"], line["source_ohm"], line["ms_transresistance_ohm"]
-    linear = (a * (0.030 - caelis.linear_offset(line, 0)) + rt * line["reference_current_a"]) / (rt + rs + a * (r1 + rs))
-    assert linear == pytest.approx(current, rel=1e-9)
-    assert rt == pytest.approx(15000.0, rel=1e-6)
-    assert line["dac_step_pos_v"] == pytest.approx(0.8e-3, rel=1e-6)
+def test_open_loop_current():
+    # G held 7.5 mV above Gref: I = (5 uA - 0.75 uA) / 1.5 + ... = (5 uA + 100 uS x 17.5 mV) / 1.5 = 4.5 uA
+    assert caelis.open_loop_current(hand_case(), 0.5075) == pytest.approx(4.5e-6, rel=1e-12)
 
 
 # AMPLIFIER
@@ -182,7 +191,7 @@ def test_wake_time_refuses_an_unsettled_wave():
 
 
 def test_wake_of_a_known_sequence():
-    # Bias up at 0.1 us; the G preset gives 4.5 uA (270 mV) through the 1 MHz output pole until END at
+    # Bias up at 0.1 us; G lands at 0.5075 V, 4.5 uA (270 mV) through the 1 MHz output pole until END at
     # 0.4 us, where OUT is 270 (1 - exp(-0.3 us / tau)) = 229.0 mV. The loop settles in nanoseconds, so
     # OUT then runs from 229.0 mV to 300 mV through the pole: 0.4 us + tau ln(71.0 / 3.0) = 0.9036 us.
     p = hand_case()
@@ -193,14 +202,24 @@ def test_wake_of_a_known_sequence():
     assert caelis.wake_time(time, out, caelis.settled_out(p, 0.025)) == pytest.approx(0.9036e-6, abs=10e-9)
 
 
-def test_wake_preset_level_moves_with_x():
-    # An X preset 7.5 mV above its settled level moves G down by as much at END,
-    # so the loop starts from 5 uA, not 4.5 uA, and has less to do.
+def test_x_landing_high_moves_g_down():
+    # X landing 7.5 mV above its settled level moves G down by as much at END, so a slow loop starts from
+    # 5 uA, not 4.5 uA, and has less to do.
     slow = dict(amp_gain=1e3, amp_pole1_hz=1e3)
     time, first = caelis.wake(hand_case(**slow), 0.025, stop=3e-6)
-    time, second = caelis.wake(hand_case(x_preset_v=0.4075, **slow), 0.025, stop=3e-6)
+    time, second = caelis.wake(hand_case(x_landing_v=0.4075, **slow), 0.025, stop=3e-6)
     final = caelis.settled_out(hand_case(**slow), 0.025)
     assert caelis.wake_time(time, second, final) < caelis.wake_time(time, first, final)
+
+
+def test_overshoot_comes_from_the_landing_point():
+    # G landing 30 mV below Gref with a 1 MHz loop drives MS 2 uA above its settled current at END, and OUT
+    # rises past its final value; landing at Gref it does not.
+    slow = dict(amp_gain=1e3, amp_pole1_hz=1e3, g_landing_v=0.5)
+    time, level = caelis.wake(hand_case(**slow), 0.025, stop=4e-6)
+    time, low = caelis.wake(hand_case(**(slow | dict(g_landing_v=0.47))), 0.025, stop=4e-6)
+    assert level.max() == pytest.approx(0.300, abs=1e-4)
+    assert low.max() > 0.310
 
 
 # PARAMETER FILE
@@ -213,7 +232,7 @@ def write_case(tmp_path, values):
 
 def test_parameter_file_reads(tmp_path):
     p = caelis.load_parameters(write_case(tmp_path, model_hand.values()))
-    assert p["amp_gain"] == 1e5 and p["amp_d_v"].shape == (3, 91) and p["amp_in_a"].shape == (3, 91)
+    assert p["amp_gain"] == 1e5 and p["r2_ohm"] == 60000.0
 
 
 def test_missing_parameter_file(tmp_path):
@@ -226,33 +245,24 @@ def test_garbled_parameter_file():
         caelis.load_parameters(CASES / "model_parameters_truncated.json")
 
 
-def rising(values):
-    values["sense_current_a"][5] = 1e-3
-
-
 @pytest.mark.parametrize("name, value, message", [
     ("amp_gain", None, "lack amp_gain"),
     ("amp_gain", "12", "not a number"),
-    ("amp_gain", True, "not a number"),
+    ("r1_ohm", True, "not a number"),
+    ("ms_gm_s", [1e-4], "not a number"),
     ("x_reference_v", float("nan"), "not a finite number"),
     ("rsp_v", float("inf"), "not a finite number"),
     ("rsp_v", 24.0, "outside"),
     ("output_pole_hz", -1e6, "outside"),
+    ("r2_ohm", 0.0, "outside"),
+    ("dac_segment_neg_v", -1e-3, "outside"),
     ("amp_zero_hz", 10.0, "too near the origin"),
-    ("sense_g_v", [0.5] * 20, "does not rise"),
-    ("sense_g_v", [0.1, 0.2], "at least 8 points"),
-    ("sense_out_v", [0.1] * 20, "points, not"),
-    ("amp_d_v", [[0.0] * 91], "one curve for each"),
-    ("amp_rsn_v", "1.15", "not a list"),
-    ("amp_d_pos_v", 0.0, "one curve for each"),
-    ("sense_current_a", rising, "rises with G"),
+    ("g_low_v", 0.6, "does not lie between"),
 ])
 def test_bad_parameter_file(tmp_path, name, value, message):
     values = model_hand.values()
     if value is None:
         del values[name]
-    elif callable(value):
-        value(values)
     else:
         values[name] = value
     with pytest.raises(caelis.ModelError, match=message):
@@ -362,16 +372,17 @@ def figures(stdout):
 
 
 def hand_out(vsense, code):
-    """OUT of the fake ngspice's straight lines: A = 1007, Rs = 10, Iref = 5 uA, steps 0.8 mV and 0.9 mV."""
+    """The model's OUT for the fake ngspice's blocks: A = 1007, Rs = 10, gm = 100 uS, steps 0.8 mV and 0.9 mV."""
     offset = -code * (0.8e-3 if code > 0 else 0.9e-3)
-    current = (1007 * (vsense - offset) + 15000 * 5e-6) / (15000 + 10 + 1007 * 5010)
+    current = (5e-6 + 1e-4 * 0.025 + 1e-4 * 1007 * (vsense - offset)) / (1 + 1e-4 * 5010 * 1008)
     return max(0.0, 60000 * current)
 
 
 def test_bench_with_a_known_circuit(tmp_path):
-    # I = (1007 x 25 mV + 15k x 5 uA) / (15k + 10 + 1007 x 5.01k) = 4.990040 uA, OUT = 299.4024 mV against 299.0 mV.
-    # Gain 12 x 5k x 1007 / 5060080 = 11.94052, -0.4956 %. The circuit's OUT leaves the 1 % band 0.2 us ln 100
-    # after 1 us, EN crosses half the supply at 0.5025 us: 1.4185 us. BP is within 5 % 80 ns ln 20 after ENA.
+    # I = (5 uA + 2.5 uA + 100 uS x 1007 x 25 mV) / (1 + 100 uS x 5.01k x 1008) = 4.990040 uA, OUT = 299.4024 mV
+    # against 299.0 mV. Gain 12 x 0.1007 x 5k / 506.008 = 11.94052, -0.4956 %. The circuit's OUT leaves the 1 %
+    # band 0.2 us ln 100 after 1 us, EN crosses half the supply at 0.5025 us: 1.4185 us. BP is within 5 % 80 ns ln 20
+    # after ENA.
     done = run_bench(tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
@@ -380,21 +391,27 @@ def test_bench_with_a_known_circuit(tmp_path):
     assert found["dout_mv"] == pytest.approx(0.4024, abs=2e-3)
     assert found["gain_error_pct"] == pytest.approx(-0.4956, abs=1e-3)
     assert found["t_wake_circuit_us"] == pytest.approx(1.4185, abs=3e-3)
+    assert found["wake_error_pct"] == pytest.approx((found["t_wake_model_us"] / 1.4185 - 1) * 100, abs=0.3)
+    assert found["out_peak_circuit_mv"] == pytest.approx(299.0, abs=0.1)
 
     # Both clip at 10 mV and code -15 (the loop asks for less than no current), and that point is left out.
     worst = max(abs(hand_out(vsense, code) - 11.96 * (vsense + code * (0.8e-3 if code > 0 else 0.9e-3)))
-                for vsense in (0.01, 0.025, 0.05) for code in (0, 15, -15) if (vsense, code) != (0.01, -15))
+                for vsense in (0.01, 0.025, 0.05) for code in (0, 15, -15, 5, -10, 7) if (vsense, code) != (0.01, -15))
     assert found["dout_max_mv"] == pytest.approx(worst * 1e3, abs=2e-3)
     assert "10 mV, code -15 is left out" in done.stderr
+    assert "10 mV, code -10: model" in done.stderr
     assert found["out_ceiling_model_mv"] == pytest.approx(720.0, abs=1e-3)
 
     written = json.loads((tmp_path / "run" / "model_parameters.json").read_text())
     assert written["run"] == "fast_hot vcm=vdd"
     expected = {"source_ohm": 10.0, "output_pole_hz": 1e6, "precharge_s": 0.4e-6, "amp_gain": 1007.0,
-                "bias_start_s": 239.66e-9, "dac_start_s": 860.5e-9, "rsp_v": 1.32}
+                "bias_start_s": 239.66e-9, "rsp_v": 1.32, "r1_ohm": 5000.0, "r2_ohm": 60000.0, "ms_gm_s": 1e-4,
+                "g_reference_v": 0.5, "g_low_v": 0.2, "g_high_v": 1.1, "dac_lsb_pos_v": 0.8e-3,
+                "dac_segment_pos_v": 1.6e-3, "dac_lsb_neg_v": 0.9e-3, "dac_segment_neg_v": 1.8e-3,
+                "g_landing_v": 0.5075}
     for name, value in expected.items():
         assert written[name] == pytest.approx(value, rel=5e-3), name
-    assert written["amp_rsn_v"] == pytest.approx([1.27, 1.295, 1.32])
+    assert written["amp_cm_slope"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("deck", ["sense", "amp", "circuit+0", "circuit-15"])

@@ -55,7 +55,7 @@ def main():
         p = caelis.load_parameters(arguments.parameters)
         transfer_rows = transfer(p)
         wake_rows = wakeup(p)
-        top = caelis.ceiling(p)
+        top = p["out_ceiling_v"]
     except caelis.ModelError as error:
         print(f"model_records: error: {error}", file=sys.stderr)
         return 1
@@ -90,7 +90,7 @@ def main():
     axes.set_xlabel("shunt voltage (mV), code 0")
     axes.set_ylabel("wake-up to 1 % (us)")
     axes.set_ylim(bottom=0)
-    axes.set_title(f"Behavioural model: wake-up from EN against input, a lower bound of the circuit's\n"
+    axes.set_title(f"Behavioural model: wake-up from EN against input\n"
                    f"parameters from {arguments.run}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -156,7 +156,7 @@ carries only the macro's current. The decks read `{vcm}` and `{vsense}`.
 | stab | AC loop gain with G opened by a voltage injection | pm_deg, ugf_mhz, gm_db |
 | dacstab | AC loop gain of the DAC's reference loop, opened at dacdrive's input | pm_deg, ugf_mhz |
 | supply | transient, EN low and then high | iq_off_na, iq_on_ua |
-| model | block decks that set the behavioural model's curves and parameters, then the model against the whole circuit at 25 mV, and at 10, 25 and 50 mV with codes 0 and ±15 | dout_mv, dout_max_mv, gain_error_pct, both wake-up times |
+| model | block decks that set the behavioural model's parameters, then the model against the whole circuit at 25 mV, at 10, 25 and 50 mV with codes 0, ±15, +5, −10 and +7, and in the wake-up | dout_mv, dout_max_mv, gain_error_pct, wake_error_pct |
 | logic | Icarus testbench against a reference model, and the reset test, on the RTL and the routed netlist (no corner) | failures, reset_unknowns |
 | flow | the control logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners (no corner) | setup and hold slack at each corner, route_violations |
 | events | a live trim step and a 5 ns low glitch on EN, for the datasheet (no row) | overshoot, settling and recovery times |
@@ -175,14 +175,14 @@ circuit's own (doc/failures/operating-point-from-scratch.md).
 
 ## Model, logic and production trim
 
-The behavioural model (model/caelis.py, doc/model.md) solves the sense loop from the amplifier's own DC curves
-(the input difference that holds each G, at codes 0 and ±15 and three levels of RSN) and the sense cell's own
-curves, with the output clipped at the sense cell's ceiling. A two-pole amplifier with a zero and the output pole
-give its dynamics, and the wake-up follows bias start, PRE with its presets, END and the DAC's start. The model bench
-sets every curve and parameter from block decks at the run's own corner, never from the amplifier and the sense cell
-closed together, then compares the model's settled output with the whole circuit at 25 mV (row model_agreement) and
-over 10 mV to 50 mV and codes 0 and ±15 (row model_agreement_range). Its wake-up is shorter than the circuit's and is
-a lower bound.
+The behavioural model (model/caelis.py, doc/model.md) is the sense loop's equation: R1 and R2, MS's gm about its
+reference point, an amplifier with finite gain, an offset that moves with RSN and the trim DAC as counted segments and
+an LSB, the bench's 10 Ω source, and clipping at the ends of G's swing. Its wake-up starts the loop at END from the
+landing points of G and X that a transient of the bias and the amplifier gives, with A(s) and the output pole after
+it. The model bench measures every parameter as one number from block decks at the run's own corner, never from the
+amplifier and the sense cell closed together, then compares the model's settled output with the whole circuit at
+25 mV (row model_agreement) and over 10 mV to 50 mV at codes 0, ±15, +5, −10 and +7 (row model_agreement_range), and
+its wake-up with the circuit's (row model_wakeup, ±20 %).
 The control logic is the RTL of doc/ctrl.md, checked in Icarus and routed by the stock flow with a virtual clock of
 10 ns. The production trim (tools/production_trim.py, doc/trim_bench.md) shares the trim bench's search and writes
 the code to fuse for each part, or rejects a part whose residual after trim is more than half the trim_step limit
