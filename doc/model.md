@@ -142,21 +142,29 @@ schematic is held to 1.6 µs, so a model within 20 % of a wake-up at 1.6 µs sti
 that plans its first sample from the model's wake-up is then not planned on a time that the part can't meet.
 
 The planted fault sense_r2_unit_missing ends R2's eleventh unit on VSS, so R2 has eleven units, the sense deck reads
-R2 at 11/12 of its value, and model_gain_error fails.
+R2 at 11/12 of its value, and model_gain_error fails. With the patch applied to a copy of the project (`patch -p1`,
+`make layout junctions`), the model bench at tt gave a model gain error of −8.73 % (VCM 0.95 V) and −8.69 % (VDDA),
+and model_agreement_range stayed met (1.07 mV), because the model follows the faulty sense cell as it should.
 
 ## Results
 
-Each figure below comes from `signoff sim signoff/caelis.toml model --corner tt,slow_cold,fast_hot -j 2`. The
+Each figure below comes from `signoff sim signoff/caelis.toml model --corner tt,slow_cold,fast_hot -j 2` at commit
+2980f8c. The
 circuit figures are from the schematic with the drawn core (bdpair, nload, trimdac) extracted, and the others from
 the model. dout_mv and the outputs are at 25 mV and code 0.
 
 | Corner | VCM | OUT, model | dout_mv | dout_max_mv | Wake-up, model | Wake-up, circuit | wake_error_pct | Peak, model | Peak, circuit | Model gain error |
 |---|---|---|---|---|---|---|---|---|---|---|
-RESULTS_TABLE
+| tt | 0.95 V | 299.06 mV | 0.0000 | 0.676 | 0.72 µs | 1.11 µs | −35.6 | 299.1 mV | 355.2 mV | −0.43 % |
+| tt | VDDA | 299.16 mV | 0.0000 | 1.164 | 0.55 µs | 1.22 µs | −55.3 | 299.2 mV | 449.9 mV | −0.39 % |
+| slow_cold | 0.95 V | 296.78 mV | 0.0002 | 0.807 | 1.11 µs | 1.19 µs | −6.7 | 296.8 mV | 310.4 mV | −0.39 % |
+| slow_cold | VDDA | 296.68 mV | 0.0002 | 1.158 | 1.02 µs | 1.30 µs | −21.8 | 296.7 mV | 380.9 mV | −0.33 % |
+| fast_hot | 0.95 V | 300.15 mV | 0.0006 | 0.574 | 0.62 µs | 0.99 µs | −37.4 | 317.0 mV | 325.3 mV | −0.56 % |
+| fast_hot | VDDA | 300.27 mV | 0.0012 | 1.218 | 0.73 µs | 1.11 µs | −34.0 | 347.0 mV | 415.4 mV | −0.48 % |
 
 At every corner and both ends of the common mode the point at 10 mV and code −15 is clipped at the bottom in both
 the model and the circuit (the loop asks for less than no current) and is left out. The largest difference over the
-range is at 50 mV and code −15 at VCM = VDDA, where the DAC's step has moved with the pair's input level, which the
+range is at 50 mV and code −15 at every point, largest with VCM = VDDA, where the DAC's step has moved with the pair's input level, which the
 model holds at its reference RSN.
 
 model_wakeup is missed at five of the six points and stands in the pending list with its figures. The model's wake-up
