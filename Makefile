@@ -162,9 +162,16 @@ crossings: check-generated junctions
 # the model bench once at tt and VCM 0.95 V for a parameter file, then the model alone: the transfer at every code
 # (build/model/transfer.csv), the wake-up against input (build/model/wakeup.csv) and their pictures in doc/
 MODEL_COMMAND = $(SIGNOFF) sim $(CONFIG) model --corner tt --at vcm=0.95 -j 2 --out build/model-records
+# A missed row is written to build/model/rows.txt and the records are drawn all the same; an error stops here.
 model-records: layout
 	@mkdir -p build/model
-	$(MODEL_COMMAND) > build/model-records.log 2>&1 || { tail -n 20 build/model-records.log; exit 1; }
+	@status=0; $(MODEL_COMMAND) > build/model-records.log 2>&1 || status=$$?; \
+	grep "^row " build/model-records.log > build/model/rows.txt || true; \
+	if [ $$status -ne 0 ] && { grep -q "model: error:" build/model-records.log || ! grep -q ", missed" build/model/rows.txt \
+	    || grep -Ev "^row [a-z_]+, (met|missed) " build/model/rows.txt; }; then \
+	    tail -n 20 build/model-records.log; exit 1; \
+	fi; \
+	if grep -q ", missed" build/model/rows.txt; then echo "model-records: a row is missed (build/model/rows.txt)"; fi
 	tail -n 5 build/model-records.log
 	$(PYTHON) tools/model_records.py --parameters build/model-records/spec/model/tt_vcm_0.95/model_parameters.json \
 	    --run "the model bench at tt, VCM 0.95 V (make model-records)" --records build/model --pictures doc

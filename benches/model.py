@@ -47,7 +47,13 @@ FINAL_WINDOW = 0.5e-6
 ENA_RISE = 0.1e-6
 BIAS_BAND = 0.05            # the bias is up once BN and BP are within 5 % of their swing
 BIAS_STOP = 2.1e-6
-LANDING_LEAD = 1e-9         # G and X are read this long before PRE falls
+LANDING_LEAD = 1e-9         # G is read this long before PRE falls
+
+# START RUNS
+SETTLE_READS = (0.2e-6, 0.4e-6)   # IN_S's extra current is read this long after END, past the kick
+OFFSET_READ = 0.4e-6              # the servo's input is read this long after END
+START_TAIL = 1e-6                 # the run goes on this long after END
+KICK_WINDOW = (10e-9, 200e-9)     # the kick ends at X's lowest point in this window after END
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -143,7 +149,7 @@ def code_steps(code, vdd):
 def amp_deck(header, netlist, vcm, load, vdd, g_zero):
     """Bias and amplifier with MS on G, its source held at RSN as the loop holds it. A servo sets IN_S - IN_R to
     hold G near Gt: a sweep of Gt gives the swing of G, and operating points at Gt = Gref give the offset at each
-    code and two levels of RSN, the current drawn by IN_S and X. The AC run reads A(s)."""
+    code and two levels of RSN and the current drawn by IN_S. The AC run reads A(s)."""
     lines = deck_head("CAELIS model: amplifier", header, netlist, vcm) + [
         "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
         "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
@@ -161,7 +167,7 @@ def amp_deck(header, netlist, vcm, load, vdd, g_zero):
         name = f"{'p' if code >= 0 else 'n'}{abs(code)}"
         steps += code_steps(code, vdd) + ["op", f"let d_{name} = v(n1) - v(rsn)", f"let g_{name} = v(g)",
                                           f"print d_{name} g_{name}"]
-    steps += ["let x_reference = v(xamp.dr)", "let amp_input = -i(vinj)", "print x_reference amp_input"]
+    steps += ["let amp_input = -i(vinj)", "print amp_input"]
     for below in CM_POINTS:
         name = f"{below * 1e3:.0f}"
         steps += [f"alter vrsn dc = {vcm - below:.9g}", f"alter vn1h dc = {vcm - below:.9g}", "op",
@@ -180,21 +186,60 @@ def amp_core(load, ena="dc {vdd}", ena_n="dc 0", pre="dc 0"):
         *logic_sources(ena, ena_n, pre), ""]
 
 
-def preset_deck(header, netlist, vcm, load, precharge):
-    """Bias, amplifier and sense cell from EN low, PRE as the timer gives it. Only BN and BP, and G and X up to
-    END, are read: until END stage2 does not drive G, so the loop is open."""
+def enable_waves(precharge):
+    """ENA, ENA_N and PRE from EN low, PRE as the timer gives it. Returns (ena, ena_n, pre, END)."""
     rise, end = ENA_RISE, ENA_RISE + precharge
     ena = f"pwl(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} {{vdd}})"
     ena_n = f"pwl(0 {{vdd}} {rise:.6g} {{vdd}} {rise + 50e-12:.6g} 0)"
     pre = f"pwl(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} {{vdd}} {end:.6g} {{vdd}} {end + 50e-12:.6g} 0)"
+    return ena, ena_n, pre, end
+
+
+def preset_deck(header, netlist, vcm, load, precharge):
+    """Bias, amplifier and sense cell from EN low. Only BN and BP, and G up to END, are read: until END stage2 does
+    not drive G, so the loop is open."""
+    ena, ena_n, pre, end = enable_waves(precharge)
     lines = deck_head("CAELIS model: bias start and presets", header, netlist, vcm) + amp_core(load, ena, ena_n, pre)
-    landing = end - LANDING_LEAD
     return "\n".join(lines + control([
-        "save v(bn) v(bp) v(g_amp) v(xamp.dr)", f"tran 1n {BIAS_STOP:.6g} 0 2n",
+        "save v(bn) v(bp) v(g_amp)", f"tran 1n {BIAS_STOP:.6g} 0 2n",
         "wrdata preset_tran.txt v(bn) v(bp)",
-        f"meas tran g_end find v(g_amp) at={landing:.9g}",
-        f"meas tran x_end find v(xamp.dr) at={landing:.9g}",
-        "let g_landing = g_end", "let x_landing = x_end", "print g_landing x_landing"]))
+        f"meas tran g_end find v(g_amp) at={end - LANDING_LEAD:.9g}",
+        "let g_landing = g_end", "print g_landing"]))
+
+
+def start_deck(header, netlist, vcm, load, precharge, offset):
+    """Bias and amplifier from EN low with IN_S held at RSN plus the offset, and MS on G with its source held, so
+    that no loop closes after END. G and X give the kick of stage2's switches, and the current of the source on
+    IN_S gives the charge that the settling bias pushes into the input."""
+    ena, ena_n, pre, end = enable_waves(precharge)
+    lines = deck_head("CAELIS model: amplifier start, input held", header, netlist, vcm) + [
+        "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
+        "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
+        "xsense rsp n1h g out 0 sense", f"cout out 0 {load:.6g}",
+        "vrsp rsp 0 {vcm}", "vn1h n1h 0 {vcm-vsense}", "vrsn rsn 0 {vcm-vsense}",
+        f"vheld n1 rsn {offset:.9g}",
+        *logic_sources(ena, ena_n, pre), ""]
+    return "\n".join(lines + control([
+        "save v(g) v(xamp.dr) i(vheld)", f"tran 1n {end + START_TAIL:.6g} 0 2n",
+        "let drawn = -i(vheld)", "wrdata start_tran.txt v(g) v(xamp.dr) drawn"])), end
+
+
+def settle_deck(header, netlist, vcm, load, precharge, g_reference, feedback):
+    """Bias and amplifier from EN low, with a servo that sets IN_S - IN_R to feedback x (G - Gref), the sense
+    cell's share of G that reaches the input. The amplifier then recovers from the kick at END at the loop's pace,
+    and its input shows the offset of a first stage whose bias is still settling."""
+    ena, ena_n, pre, end = enable_waves(precharge)
+    lines = deck_head("CAELIS model: amplifier start, servo on the input", header, netlist, vcm) + [
+        "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
+        "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
+        "xsense rsp n1h g out 0 sense", f"cout out 0 {load:.6g}",
+        "vrsp rsp 0 {vcm}", "vn1h n1h 0 {vcm-vsense}", "vrsn rsn 0 {vcm-vsense}",
+        f"vgt gt 0 {g_reference:.9g}",
+        f"bservo n1 rsn v = {SERVO_SPAN:g} * tanh({feedback:.6g} * (v(g) - v(gt)) / {SERVO_SPAN:g})",
+        *logic_sources(ena, ena_n, pre), ""]
+    return "\n".join(lines + control([
+        "save v(n1) v(rsn)", f"tran 1n {end + START_TAIL:.6g} 0 2n",
+        "let input = v(n1) - v(rsn)", "wrdata settle_tran.txt input"])), end
 
 
 def circuit_wake_deck(header, netlist, vcm):
@@ -283,6 +328,28 @@ def swing_times(time, values, start, band):
     return time[entries[0]] - start, last - start
 
 
+def kick_end(time, g, x, end, window=KICK_WINDOW):
+    """G where X is lowest in the window after END: stage2 has then absorbed the kick of its switches, and from
+    there G moves only as the first stage drives it. The window skips the switches' own edge, in which X can dip
+    for a nanosecond."""
+    inside = np.nonzero((time >= end + window[0]) & (time <= end + window[1]))[0]
+    if len(inside) < 3 or time[-1] < end + window[1]:
+        raise TrimError("the start run does not reach past the kick at END")
+    lowest = inside[np.argmin(x[inside])]
+    if lowest in (inside[0], inside[-1]):
+        raise TrimError("X is still falling at an end of the kick's window in the start run")
+    return float(g[lowest])
+
+
+def settling_current(time, extra, end, reads=SETTLE_READS):
+    """(extra current at END, time constant) of IN_S's extra current as one exponential through two reads."""
+    first, second = (at(time, extra, end + delay) for delay in reads)
+    if first * second <= 0 or abs(second) >= abs(first):
+        raise TrimError(f"IN_S's extra current after END ({first:.3g} A, then {second:.3g} A) does not decay")
+    constant = (reads[1] - reads[0]) / np.log(first / second)
+    return first * np.exp(reads[0] / constant), constant
+
+
 def at(grid, values, point):
     return float(np.interp(point, grid, values))
 
@@ -312,7 +379,7 @@ def parameters(folder, header, netlist, vcm, vdd):
 
     # AMPLIFIER
     text, log = trim.run_deck(folder, "amp", amp_deck(header, netlist, vcm, load, vdd, g_zero))
-    names = ["x_reference", "amp_input"] + [f"{kind}_{'p' if code >= 0 else 'n'}{abs(code)}"
+    names = ["amp_input"] + [f"{kind}_{'p' if code >= 0 else 'n'}{abs(code)}"
                                             for code in (*DAC_CODES, 0) for kind in ("d", "g")]
     names += [f"{kind}_cm{below * 1e3:.0f}" for below in CM_POINTS for kind in ("d", "g")]
     found = trim.read_values(text, names, log)
@@ -330,7 +397,7 @@ def parameters(folder, header, netlist, vcm, vdd):
     values |= {"amp_gain": gain, "amp_pole1_hz": pole1, "amp_pole2_hz": pole2, "amp_zero_hz": zero,
                "amp_offset_v": reference, "amp_input_a": found["amp_input"],
                "amp_cm_slope": (held(high) - held(low)) / (CM_POINTS[1] - CM_POINTS[0]),
-               "g_low_v": float(swing.min()), "g_high_v": float(swing.max()), "x_reference_v": found["x_reference"],
+               "g_low_v": float(swing.min()), "g_high_v": float(swing.max()),
                "dac_lsb_pos_v": lsb_pos, "dac_lsb_neg_v": lsb_neg,
                "dac_segment_pos_v": (reference - held("p15") - lsb_pos) / 7,
                "dac_segment_neg_v": (held("n15") - reference - lsb_neg) / 7}
@@ -338,10 +405,27 @@ def parameters(folder, header, netlist, vcm, vdd):
 
     # BIAS START AND PRESETS
     text, log = trim.run_deck(folder, "preset", preset_deck(header, netlist, vcm, load, values["precharge_s"]))
-    found = trim.read_values(text, ["g_landing", "x_landing"], log)
+    found = trim.read_values(text, ["g_landing"], log)
     data = columns(folder / "preset_tran.txt", 4)
     values["bias_start_s"] = max(swing_times(data[:, 0], data[:, column], ENA_RISE, BIAS_BAND)[0] for column in (1, 3))
-    values |= {"g_landing_v": found["g_landing"], "x_landing_v": found["x_landing"]}
+    values["g_landing_v"] = found["g_landing"]
+
+    # START WITH THE INPUT HELD
+    deck, end = start_deck(header, netlist, vcm, load, values["precharge_s"], values["amp_offset_v"])
+    trim.run_deck(folder, "start", deck)
+    data = columns(folder / "start_tran.txt", 6)
+    values["g_kick_v"] = kick_end(data[:, 0], data[:, 1], data[:, 3], end)
+    values["amp_input_start_a"], values["bias_settle_s"] = settling_current(
+        data[:, 0], data[:, 5] - values["amp_input_a"], end)
+
+    # START WITH A SERVO ON THE INPUT
+    series = values["r1_ohm"] + values["source_ohm"]
+    feedback = series * values["ms_gm_s"] / (1 + series * values["ms_gm_s"])
+    deck, end = settle_deck(header, netlist, vcm, load, values["precharge_s"], g_zero, feedback)
+    trim.run_deck(folder, "settle", deck)
+    data = columns(folder / "settle_tran.txt", 2)
+    extra = at(data[:, 0], data[:, 1], end + OFFSET_READ) - values["amp_offset_v"]
+    values["amp_offset_start_v"] = extra * np.exp(OFFSET_READ / values["bias_settle_s"])
     return values
 
 

@@ -29,7 +29,6 @@ RANGES = {
     "amp_input_a": (-1e-6, 1e-6, "A"),             # drawn by IN_S from N1
     "g_low_v": (0.0, 2.0, "V"),                    # swing of G
     "g_high_v": (0.0, 2.0, "V"),
-    "x_reference_v": (0.0, 2.0, "V"),
     "dac_lsb_pos_v": (0.0, 0.01, "V"),             # input-referred, raising OUT
     "dac_segment_pos_v": (0.0, 0.02, "V"),
     "dac_lsb_neg_v": (0.0, 0.01, "V"),
@@ -37,7 +36,10 @@ RANGES = {
     "bias_start_s": (0.0, 1e-5, "s"),
     "precharge_s": (0.0, 1e-5, "s"),
     "g_landing_v": (0.0, 2.0, "V"),                # G at END
-    "x_landing_v": (0.0, 2.0, "V"),                # X at END
+    "g_kick_v": (0.0, 2.0, "V"),                   # G once stage2 has taken over from the preset
+    "amp_input_start_a": (-1e-5, 1e-5, "A"),       # extra current drawn by IN_S at END, bias settling
+    "amp_offset_start_v": (-0.1, 0.1, "V"),        # extra offset at END, bias settling
+    "bias_settle_s": (1e-9, 1e-5, "s"),
 }
 
 
@@ -202,8 +204,10 @@ def first_order(start, final, tau, time):
 def wake(p, vsense, code=0, stop=5e-6, step=1e-9):
     """OUT against time from the EN edge at t = 0. Returns (time, out).
 
-    States after END: the amplifier's two modal states (dG = G - Gref) and OUT. With MS linear and N1 static,
-    I = (K - gm dG) / (1 + gm (R1 + Rs)), so d and OUT's drive are affine in dG.
+    States after END: the amplifier's two modal states (dG = G - Gref), OUT, and the extra current e that IN_S
+    draws and the extra offset v of the first stage while the bias settles, e' = -e / tau_bias and
+    v' = -v / tau_bias. With MS linear and N1 static, I = I0 + (e - gm dG) / (1 + gm (R1 + Rs)), so d and OUT's
+    drive are affine in the states.
     """
     time = np.arange(0.0, stop + step / 2, step)
     out = np.zeros_like(time)
@@ -220,37 +224,37 @@ def wake(p, vsense, code=0, stop=5e-6, step=1e-9):
     out[during] = first_order(0.0, preset_out, tau, time[during] - bias_up)
     level = float(first_order(0.0, preset_out, tau, release - bias_up))
 
-    # RELEASE
-    # stage2 starts driving G with X off its settled level, and the Miller capacitor, far larger than G's own
-    # capacitance, carries that error onto G at once.
-    g_start = p["g_landing_v"] - p["g_reference_v"] - (p["x_landing_v"] - p["x_reference_v"])
-
     # LOOP AFTER RELEASE
-    # I = I0 - k dG with I0 = (Iref + iA + gm (VCM - VSGref - Gref)) / (1 + gm (R1 + Rs)) and k = gm / (1 + gm (R1 + Rs))
+    # The loop starts from G after the kick of stage2's switches, with the amplifier's states at rest.
+    # I0 = (Iref + iA + gm (VCM - VSGref - Gref)) / (1 + gm (R1 + Rs)), u = -(d - Vos - v), d = vsense - (R1 + Rs) I
     vsg_reference = p["rsp_v"] - p["reference_vsense_v"] - p["g_reference_v"]
-    k = gm / (1 + gm * series)
-    i0 = (p["reference_current_a"] + load + gm * (p["rsp_v"] - vsg_reference - p["g_reference_v"])) / (1 + gm * series)
+    share = 1 / (1 + gm * series)
+    i0 = (p["reference_current_a"] + load + gm * (p["rsp_v"] - vsg_reference - p["g_reference_v"])) * share
     a, b, c = amplifier_states(p)
-    system = np.zeros((3, 3))
-    system[:2, :2] = a + np.outer(b, c) * (-series * k)    # u = -(d - Vos), d = vsense - series (I0 - k dG)
-    system[2, :2] = -r2 * k * c / tau
+    system = np.zeros((5, 5))
+    system[:2, :2] = a + np.outer(b, c) * (-series * gm * share)
+    system[:2, 3] = b * series * share
+    system[:2, 4] = b
+    system[2, :2] = -r2 * gm * share * c / tau
     system[2, 2] = -1 / tau
+    system[2, 3] = r2 * (share - 1) / tau                          # OUT = R2 (I - iA - e)
+    system[3, 3] = system[4, 4] = -1 / p["bias_settle_s"]
     vos = offset(p, code, p["rsp_v"] - vsense)
-    forcing = np.array([*(b * -(vsense - series * i0 - vos)), r2 * (i0 - load) / tau])
+    forcing = np.array([*(b * -(vsense - series * i0 - vos)), r2 * (i0 - load) / tau, 0.0, 0.0])
 
     after = np.nonzero(time >= release)[0]
     if len(after):
-        state = np.zeros(3)
+        state = np.zeros(5)
         holding = np.linalg.solve(-a, b)
-        state[:2] = holding * g_start / (c @ holding)
-        state[2] = level
-        augmented = np.zeros((4, 4))
-        augmented[:3, :3] = system * step
-        augmented[:3, 3] = forcing * step
+        state[:2] = holding * (p["g_kick_v"] - p["g_reference_v"]) / (c @ holding)
+        state[2:] = level, p["amp_input_start_a"], p["amp_offset_start_v"]
+        augmented = np.zeros((6, 6))
+        augmented[:5, :5] = system * step
+        augmented[:5, 5] = forcing * step
         transition = matrix_exponential(augmented)
         for index in after:
             out[index] = state[2]
-            state = transition[:3, :3] @ state + transition[:3, 3]
+            state = transition[:5, :5] @ state + transition[:5, 5]
     return time, np.clip(out, 0.0, p["out_ceiling_v"])
 
 

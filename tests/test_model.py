@@ -202,24 +202,37 @@ def test_wake_of_a_known_sequence():
     assert caelis.wake_time(time, out, caelis.settled_out(p, 0.025)) == pytest.approx(0.9036e-6, abs=10e-9)
 
 
-def test_x_landing_high_moves_g_down():
-    # X landing 7.5 mV above its settled level moves G down by as much at END, so a slow loop starts from
-    # 5 uA, not 4.5 uA, and has less to do.
+def test_kick_at_gref_leaves_less_to_do():
+    # G starting at Gref after the kick has MS at 5 uA, not 4.5 uA, so a slow loop has less to do.
     slow = dict(amp_gain=1e3, amp_pole1_hz=1e3)
     time, first = caelis.wake(hand_case(**slow), 0.025, stop=3e-6)
-    time, second = caelis.wake(hand_case(x_landing_v=0.4075, **slow), 0.025, stop=3e-6)
+    time, second = caelis.wake(hand_case(g_kick_v=0.5, **slow), 0.025, stop=3e-6)
     final = caelis.settled_out(hand_case(**slow), 0.025)
     assert caelis.wake_time(time, second, final) < caelis.wake_time(time, first, final)
 
 
-def test_overshoot_comes_from_the_landing_point():
-    # G landing 30 mV below Gref with a 1 MHz loop drives MS 2 uA above its settled current at END, and OUT
-    # rises past its final value; landing at Gref it does not.
-    slow = dict(amp_gain=1e3, amp_pole1_hz=1e3, g_landing_v=0.5)
+def test_overshoot_comes_from_the_kick():
+    # G starting 30 mV below Gref with a 1 MHz loop drives MS 2 uA above its settled current at END, and OUT
+    # rises past its final value; starting at Gref it does not.
+    slow = dict(amp_gain=1e3, amp_pole1_hz=1e3, g_landing_v=0.5, g_kick_v=0.5)
     time, level = caelis.wake(hand_case(**slow), 0.025, stop=4e-6)
-    time, low = caelis.wake(hand_case(**(slow | dict(g_landing_v=0.47))), 0.025, stop=4e-6)
+    time, low = caelis.wake(hand_case(**(slow | dict(g_kick_v=0.47))), 0.025, stop=4e-6)
     assert level.max() == pytest.approx(0.300, abs=1e-4)
     assert low.max() > 0.310
+
+
+def test_current_pushed_into_the_input_while_the_bias_settles():
+    # With the fast loop R1's current stays at 5 uA, so 1 uA pushed into N1 by IN_S, decaying with 0.3 us, goes
+    # through MS and the 1 MHz output pole: 60 mV x 0.3 / (0.3 - tau) x (exp(-t / 0.3 us) - exp(-t / tau)),
+    # 27.58 mV at 0.3 us after END.
+    plain = hand_case(bias_settle_s=0.3e-6)
+    time, first = caelis.wake(plain, 0.025, stop=3e-6)
+    time, second = caelis.wake(hand_case(bias_settle_s=0.3e-6, amp_input_start_a=-1e-6), 0.025, stop=3e-6)
+    index = np.searchsorted(time, 0.7e-6)
+    tau_us = TAU * 1e6
+    expected = 0.060 * 0.3 / (0.3 - tau_us) * (math.exp(-1.0) - math.exp(-0.3 / tau_us))
+    assert second[index] - first[index] == pytest.approx(expected, abs=0.2e-3)
+    assert second[-1] == pytest.approx(first[-1], abs=0.05e-3)
 
 
 # PARAMETER FILE
@@ -250,7 +263,8 @@ def test_garbled_parameter_file():
     ("amp_gain", "12", "not a number"),
     ("r1_ohm", True, "not a number"),
     ("ms_gm_s", [1e-4], "not a number"),
-    ("x_reference_v", float("nan"), "not a finite number"),
+    ("g_kick_v", float("nan"), "not a finite number"),
+    ("bias_settle_s", 0.0, "outside"),
     ("rsp_v", float("inf"), "not a finite number"),
     ("rsp_v", 24.0, "outside"),
     ("output_pole_hz", -1e6, "outside"),
@@ -337,6 +351,43 @@ def test_swing_times_refuses_a_flat_or_unsettled_wave():
         bench.swing_times(time, np.array([0.0] * 5 + [1.0] * 4 + [0.5, 1.0]), 0.0, 0.01)
 
 
+def test_offset_while_the_bias_settles():
+    # With the fast loop, 1 mV of extra offset at END, decaying with 0.3 us, moves R1's current by 0.2 uA and OUT
+    # through the output pole by 12 mV x 0.3 / (0.3 - tau) x (exp(-t / 0.3 us) - exp(-t / tau)) at t after END,
+    # 5.52 mV at 0.3 us; a positive offset lowers OUT.
+    time, first = caelis.wake(hand_case(bias_settle_s=0.3e-6), 0.025, stop=3e-6)
+    time, second = caelis.wake(hand_case(bias_settle_s=0.3e-6, amp_offset_start_v=1e-3), 0.025, stop=3e-6)
+    index = np.searchsorted(time, 0.7e-6)
+    tau_us = TAU * 1e6
+    expected = -0.012 * 0.3 / (0.3 - tau_us) * (math.exp(-1.0) - math.exp(-0.3 / tau_us))
+    assert second[index] - first[index] == pytest.approx(expected, abs=0.1e-3)
+
+
+def test_kick_end():
+    # X peaks after END and is lowest 100 ns later, where G is 0.49 V; an early dip of X is skipped.
+    time = np.arange(0, 1e-6, 1e-9)
+    x = 0.4 + 1e-3 * ((time - 0.2e-6) / 10e-9) ** 2
+    x[100] = 0.3
+    g = np.where(time < 0.2e-6, 0.6, 0.49 - 0.1 * (time - 0.2e-6))
+    assert bench.kick_end(time, g, x, 0.1e-6) == pytest.approx(0.49)
+    with pytest.raises(bench.TrimError, match="still falling"):
+        bench.kick_end(time, g, x, 0.4e-6)
+    with pytest.raises(bench.TrimError, match="does not reach"):
+        bench.kick_end(time[:120], g[:120], x[:120], 0.1e-6)
+
+
+def test_settling_current():
+    time = np.arange(0, 2e-6, 1e-9)
+    extra = np.where(time < 0.5e-6, 0.0, -1e-6 * np.exp(-(time - 0.5e-6) / 150e-9))
+    start, constant = bench.settling_current(time, extra, 0.5e-6)
+    assert start == pytest.approx(-1e-6, rel=1e-3)
+    assert constant == pytest.approx(150e-9, rel=1e-3)
+    with pytest.raises(bench.TrimError, match="does not decay"):
+        bench.settling_current(time, -1e-9 * np.exp((time - 0.5e-6) / 150e-9), 0.5e-6)
+    with pytest.raises(bench.TrimError, match="does not decay"):
+        bench.settling_current(time, np.where(time < 0.8e-6, -1e-9, 1e-9), 0.5e-6)
+
+
 def test_columns_refuse_a_garbled_file(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("0 1 0 2\n1e-9 nan 1e-9 2\n")
@@ -408,13 +459,14 @@ def test_bench_with_a_known_circuit(tmp_path):
                 "bias_start_s": 239.66e-9, "rsp_v": 1.32, "r1_ohm": 5000.0, "r2_ohm": 60000.0, "ms_gm_s": 1e-4,
                 "g_reference_v": 0.5, "g_low_v": 0.2, "g_high_v": 1.1, "dac_lsb_pos_v": 0.8e-3,
                 "dac_segment_pos_v": 1.6e-3, "dac_lsb_neg_v": 0.9e-3, "dac_segment_neg_v": 1.8e-3,
-                "g_landing_v": 0.5075}
+                "g_landing_v": 0.5075, "g_kick_v": 0.49, "amp_input_start_a": -1e-6, "bias_settle_s": 150e-9,
+                "amp_offset_start_v": 2e-3}
     for name, value in expected.items():
         assert written[name] == pytest.approx(value, rel=5e-3), name
     assert written["amp_cm_slope"] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("deck", ["sense", "amp", "circuit+0", "circuit-15"])
+@pytest.mark.parametrize("deck", ["sense", "amp", "start", "settle", "circuit+0", "circuit-15"])
 def test_bench_fails_on_an_ngspice_error(tmp_path, deck):
     done = run_bench(tmp_path, FAKE_NGSPICE_BROKEN=deck)
     assert done.returncode != 0

@@ -39,7 +39,7 @@ elif name == "wake":
 elif name == "amp":
     for code in (1, 15, -1, -15, 0):
         print(f"d_{'p' if code >= 0 else 'n'}{abs(code)} = {-shift(code):.10e}\ng_{'p' if code >= 0 else 'n'}{abs(code)} = 0.5")
-    print("x_reference = 0.4\namp_input = 0\nd_cm10 = 0\ng_cm10 = 0.5\nd_cm50 = 0\ng_cm50 = 0.5")
+    print("amp_input = 0\nd_cm10 = 0\ng_cm10 = 0.5\nd_cm50 = 0\ng_cm50 = 0.5")
     target = np.arange(0.05, vdd - 0.05 + 1e-9, 0.01)
     np.savetxt("amp_swing.txt", np.column_stack([target, np.clip(target, 0.2, 1.1)]))
     frequency = np.logspace(0, 8, 161)
@@ -47,12 +47,25 @@ elif name == "amp":
     response = 1007 * (1 + s / (2 * math.pi * 22e6)) / ((1 + s / (2 * math.pi * 6.9e3)) * (1 + s / (2 * math.pi * 5.6e6)))
     np.savetxt("amp_ac.txt", np.column_stack([frequency, response.real, response.imag]))
 elif name == "preset":
-    print("g_landing = 0.5075\nx_landing = 0.4")
+    print("g_landing = 0.5075")
     time = np.arange(0, 2.1e-6 + 1e-12, 1e-9)
     late = np.clip(time - 0.1e-6, 0, None)
     bn = np.where(time > 0.1e-6, 0.5 * (1 - np.exp(-late / 50e-9)), 0.0)
     bp = np.where(time > 0.1e-6, 1.2 - 0.4 * (1 - np.exp(-late / 80e-9)), 1.2)
     np.savetxt("preset_tran.txt", np.column_stack([time, bn, time, bp]))
+elif name == "start":
+    # END at 0.5 us; X lowest 100 ns later with G at 0.49 V, and 1 uA pushed out of IN_S decaying with 150 ns
+    time = np.arange(0, 1.5e-6 + 1e-12, 1e-9)
+    late = np.clip(time - 0.5e-6, 0, None)
+    x = np.where(time < 0.5e-6, 0.41, 0.4 + 1e-3 * ((late - 0.1e-6) / 10e-9) ** 2)
+    g = np.where(time < 0.5e-6, 0.5075, 0.49)
+    drawn = np.where(time < 0.5e-6, 0.0, -1e-6 * np.exp(-late / 150e-9))
+    np.savetxt("start_tran.txt", np.column_stack([time, g, time, x, time, drawn]))
+elif name == "settle":
+    # 2 mV of extra offset at END decaying with 150 ns
+    time = np.arange(0, 1.5e-6 + 1e-12, 1e-9)
+    late = np.clip(time - 0.5e-6, 0, None)
+    np.savetxt("settle_tran.txt", np.column_stack([time, np.where(time < 0.5e-6, 0.0, 2e-3 * np.exp(-late / 150e-9))]))
 elif name.startswith("circuit") and name != "circuit_wake":
     code = int(name[len("circuit"):])
     vsense = [float(re.findall(r"(?m)^\.param vcm=\S+ vsense=(\S+)", text)[-1])]

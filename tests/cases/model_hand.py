@@ -21,7 +21,6 @@ SCALARS = {
     "amp_input_a": 0.0,
     "g_low_v": 0.2,
     "g_high_v": 1.1,
-    "x_reference_v": 0.4,
     "dac_lsb_pos_v": 0.8e-3,
     "dac_segment_pos_v": 1.6e-3,
     "dac_lsb_neg_v": 0.9e-3,
@@ -29,7 +28,10 @@ SCALARS = {
     "bias_start_s": 1e-7,
     "precharge_s": 4e-7,
     "g_landing_v": 0.5075,
-    "x_landing_v": 0.4,
+    "g_kick_v": 0.5075,
+    "amp_input_start_a": 0.0,
+    "amp_offset_start_v": 0.0,
+    "bias_settle_s": 1.5e-7,
 }
 
 
