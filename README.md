@@ -83,7 +83,7 @@ Rows of the project's own, from the same run:
 | wakeup_slow_hot (slow_cold at 105 °C) | 2 µs | 1.61 µs | VCM 0.95 V | drawn core extracted | met |
 | wakeup_low_input (10 mV, code 0) | 2 µs | 1.58 µs | slow_cold, VCM = VDDA | drawn core extracted | met |
 | model_agreement_range (10 to 50 mV, codes 0, ±15, +5, −10, +7) | 3 mV | 1.22 mV | fast_hot, VCM = VDDA | model against drawn core extracted | met (model bench alone, doc/model.md) |
-| model_wakeup (the model's wake-up against the circuit's) | ±20 % | −55.3 % | tt, VCM = VDDA | model against drawn core extracted | missed, pending (model bench alone, doc/model.md) |
+| model_wakeup (the model's wake-up against the circuit's) | ±20 % | +8.0 % | fast_hot, VCM 0.95 V | model against drawn core extracted | met (model bench alone, doc/model.md) |
 | model_gain_error (the model's own gain) | ±1.5 % | −0.56 % | fast_hot, VCM 0.95 V | model | met |
 | bdpair: cin_s (capacitance at IN_S, 3 MHz) | 425 fF | 366 fF | fast_hot, VCM 0.95 V | bdpair extracted | met |
 | nload: mirror_pole | 5 MHz or more | 5.73 MHz | fast_hot | nload extracted | met |
@@ -108,9 +108,8 @@ corners (doc/crossings.md) were run with the earlier hand-placed logic, which wa
 and have not been rerun: at the 13 crossings every row that the specification judges at every corner held
 (wake-up at most 1.61 µs, phase margin at least 65.2°, the DAC loop's at least 61.9°, junctions at most 0.214 V).
 
-signoff/pending, which `make test` prints, holds one row of our own, model_wakeup: the behavioural model's wake-up is
-shorter than the circuit's (doc/model.md). Every row of the specification is built and met, apart from the stretch
-row wakeup_stretch, which gates nothing.
+signoff/pending, which `make test` prints, is empty. Every row of the specification is built and met, apart from the
+stretch row wakeup_stretch, which gates nothing.
 
 ## Use
 

@@ -177,9 +177,10 @@ circuit's own (doc/failures/operating-point-from-scratch.md).
 
 The behavioural model (model/caelis.py, doc/model.md) is the sense loop's equation: R1 and R2, MS's gm about its
 reference point, an amplifier with finite gain, an offset that moves with RSN and the trim DAC as counted segments and
-an LSB, the bench's 10 Ω source, and clipping at the ends of G's swing. Its wake-up starts the loop at END from the
-landing points of G and X that a transient of the bias and the amplifier gives, with A(s) and the output pole after
-it. The model bench measures every parameter as one number from block decks at the run's own corner, never from the
+an LSB, the bench's 10 Ω source, and clipping at the ends of G's swing. Its wake-up starts the loop at END from G
+after the kick of stage2's switches, with A(s) and the output pole after it, and with a current out of IN_S and an
+offset of the first stage that decay with the settling of the pair's bias. Transients of the bias and the amplifier
+with the input held, or driven by a servo, give them. The model bench measures every parameter as one number from block decks at the run's own corner, never from the
 amplifier and the sense cell closed together, then compares the model's settled output with the whole circuit at
 25 mV (row model_agreement) and over 10 mV to 50 mV at codes 0, ±15, +5, −10 and +7 (row model_agreement_range), and
 its wake-up with the circuit's (row model_wakeup, ±20 %).

@@ -46,20 +46,30 @@ The wake-up follows the circuit's sequence from EN rising at t = 0:
 |---|---|---|
 | off | t < tbias | OUT = 0 |
 | precharge | tbias to tpre | G held at its landing point Gland, OUT rises through the output pole towards R2 × MS's current there |
-| loop | max(tpre, tbias) | loop starts from G = Gland − (Xland − Xref), OUT from its level at END |
+| loop | max(tpre, tbias) | loop starts from G = Gkick, OUT from its level at END, with the first stage's bias still settling |
 
-With G held, MS's current is I = (Iref + iA + gm (VCM − G − VSGref)) / (1 + gm (R1 + Rs)). Gland and Xland are G and
-X (the first stage's output) at the end of the precharge in a transient of the bias and the amplifier, not their DC
-presets: X lands 20 mV to 30 mV above its settled level because BP is still settling while PRE holds it. At END
-the Miller capacitor, far larger than G's own capacitance, carries the X error onto G at once. The overshoot of OUT
-follows from that start: G lands low, MS carries more than the settled current until the loop pulls G back, and
-the output pole integrates the excess.
+With G held, MS's current is I = (Iref + iA + gm (VCM − G − VSGref)) / (1 + gm (R1 + Rs)). Gland is G at the end of
+the precharge in a transient of the bias and the amplifier, not its DC preset.
+
+When PRE falls, stage2's switches close and kick G up by about 0.1 V within a few nanoseconds. X, which the preset
+left 20 mV to 30 mV above its settled level, then drives G through the common source until the Miller capacitor has
+brought X back, and G ends well below Gref (0.685 V against 0.773 V at tt with VCM = VDDA). Gkick is G at that point,
+where X stops falling. The overshoot of OUT follows from it: MS carries more than its settled current until the
+loop pulls G back, and the output pole integrates the excess.
+
+The pair's gate bias VG and TAIL are still rising at END and settle with a time constant τb of about 0.15 µs.
+While they rise the first stage is not yet the one that A(s) describes, in two ways that both decay with τb:
+
+- the pair's gate-to-well capacitance pushes current out of IN_S into N1, so IN_S draws iA + e(t) with
+  e(t) = e0 exp(−t/τb), and MS carries that much more for the same current in R1;
+- the first stage has an extra offset v(t) = v0 exp(−t/τb), and the loop holds d at Vos + v(t).
 
 After END the amplifier is A(s) = A0 (1 + s/ωz) / ((1 + s/ωp1)(1 + s/ωp2)) in modal form, one state a pole in volts
-of G, started at the DC state that holds the starting G. MS and R1 are static (the N1 pole lies near 100 MHz), so
-I = I0 − gm (G − Gref)/(1 + gm (R1 + Rs)) and d follow from G, and OUT follows R2 (I − iA) through the output pole.
-The three states are integrated exactly with the matrix exponential at a 1 ns step. The wake-up time is the last
-exit of OUT from 1 % of its settled value, as in the wakeup row.
+of G, started at the DC state that holds Gkick. MS and R1 are static (the N1 pole lies near 100 MHz), so
+I = I0 + (e − gm (G − Gref))/(1 + gm (R1 + Rs)), d = vsense − (R1 + Rs) I, the amplifier's input is −(d − Vos − v),
+and OUT follows R2 (I − iA − e) through the output pole. The five states (two of the amplifier, OUT, e and v) are
+integrated exactly with the matrix exponential at a 1 ns step. The wake-up time is the last exit of OUT from 1 % of
+its settled value, as in the wakeup row.
 
 ## Parameters
 
@@ -84,11 +94,13 @@ swing of G stops the model with an error that names it.
 | dac_lsb_pos_v, dac_lsb_neg_v | Wlsb | amplifier: offset at codes +1 and −1 against code 0 |
 | dac_segment_pos_v, dac_segment_neg_v | Wseg | amplifier: offset at codes ±15 less the LSB, over seven segments |
 | g_low_v, g_high_v | Glow, Ghigh | amplifier: G over a sweep of the servo's target |
-| x_reference_v | Xref | amplifier: X at Gref, code 0 |
 | reference_vsense_v | 25 mV, the reference point | the bench |
 | precharge_s | tpre, EN to END | timer |
 | bias_start_s | tbias | preset: BN and BP within 5 % of their swing |
-| g_landing_v, x_landing_v | Gland, Xland | preset: G and X 1 ns before PRE falls |
+| g_landing_v | Gland | preset: G 1 ns before PRE falls |
+| g_kick_v | Gkick | start: G at X's lowest point 10 ns to 200 ns after END |
+| amp_input_start_a, bias_settle_s | e0, τb | start: the held source's current less iA, 0.2 µs and 0.4 µs after END, as one exponential taken back to END |
+| amp_offset_start_v | v0 | settle: IN_S − IN_R less Vos0, 0.4 µs after END, taken back to END with τb |
 
 The block decks are built by the bench from the run's header and netlist, so the drawn blocks are their extracted
 netlists there as in every other bench. IREF comes from the fixture's own PTAT source and kit mirror in every deck.
@@ -105,12 +117,18 @@ netlists there as in every other bench. IREF comes from the fixture's own PTAT s
   stops with an error if the fit misses the response by more than 5 % below 3 MHz or gives complex or unstable
   poles.
 - **preset deck**: bias, amp and sense in a transient from ENA low, with PRE high for the timer deck's tpre. BN and
-  BP are read, and G and X only up to END: stage2 does not drive G before END, so the loop is open while they
-  are read.
+  BP are read, and G only up to END: stage2 does not drive G before END, so the loop is open while it is read.
+- **start deck**: bias and amp in the same transient with IN_S held at RSN + Vos0 by an ideal source, and G on a
+  copy of the sense cell whose N1 is held at RSN, so no loop closes after END. G and X give the kick, and the
+  source's current gives e0 and τb. X can dip for a nanosecond as the switches close, so the search for its lowest
+  point starts 10 ns after END.
+- **settle deck**: as the start deck, with a servo that sets IN_S − IN_R to β (G − Gref), β = (R1 + Rs) gm /
+  (1 + gm (R1 + Rs)) the share of G that the sense cell brings back to the input. The amplifier then recovers from
+  the kick at the loop's own pace, and 0.4 µs after END its input holds only the offset of the settling bias.
 
 ## Model bench
 
-The bench (`python3 benches/model.py`, bench `model` of the main configuration) runs the four block decks, writes
+The bench (`python3 benches/model.py`, bench `model` of the main configuration) runs the six block decks, writes
 model_parameters.json into its run folder, and loads it through the model. It then runs the whole circuit through
 the common fixture: operating points at 25 mV, 10 mV and 50 mV at each of the codes 0, +15, −15, +5, −10 and +7 (the
 trim bench's deck, with G printed), and a transient from EN low as in the wake bench, with EN rising at 0.5 µs and
@@ -143,32 +161,43 @@ that plans its first sample from the model's wake-up is then not planned on a ti
 
 The planted fault sense_r2_unit_missing ends R2's eleventh unit on VSS, so R2 has eleven units, the sense deck reads
 R2 at 11/12 of its value, and model_gain_error fails. With the patch applied to a copy of the project (`patch -p1`,
-`make layout junctions`), the model bench at tt gave a model gain error of −8.73 % (VCM 0.95 V) and −8.69 % (VDDA),
-and model_agreement_range stayed met (1.07 mV), because the model follows the faulty sense cell as it should.
+`make layout junctions`), the model bench at tt (commit 098f90d) gave a model gain error of −8.73 % (VCM 0.95 V) and
+−8.69 % (VDDA), and model_agreement_range (1.07 mV) and model_wakeup (+5.7 % and +5.5 %) stayed met, because the
+model follows the faulty sense cell as it should.
 
 ## Results
 
 Each figure below comes from `signoff sim signoff/caelis.toml model --corner tt,slow_cold,fast_hot -j 2` at commit
-2980f8c. The
-circuit figures are from the schematic with the drawn core (bdpair, nload, trimdac) extracted, and the others from
-the model. dout_mv and the outputs are at 25 mV and code 0.
+098f90d. The circuit figures are from the schematic with the drawn core (bdpair, nload, trimdac) extracted, and the
+others from the model. dout_mv and the outputs are at 25 mV and code 0.
 
 | Corner | VCM | OUT, model | dout_mv | dout_max_mv | Wake-up, model | Wake-up, circuit | wake_error_pct | Peak, model | Peak, circuit | Model gain error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.95 V | 299.06 mV | 0.0000 | 0.676 | 0.72 µs | 1.11 µs | −35.6 | 299.1 mV | 355.2 mV | −0.43 % |
-| tt | VDDA | 299.16 mV | 0.0000 | 1.164 | 0.55 µs | 1.22 µs | −55.3 | 299.2 mV | 449.9 mV | −0.39 % |
-| slow_cold | 0.95 V | 296.78 mV | 0.0002 | 0.807 | 1.11 µs | 1.19 µs | −6.7 | 296.8 mV | 310.4 mV | −0.39 % |
-| slow_cold | VDDA | 296.68 mV | 0.0002 | 1.158 | 1.02 µs | 1.30 µs | −21.8 | 296.7 mV | 380.9 mV | −0.33 % |
-| fast_hot | 0.95 V | 300.15 mV | 0.0006 | 0.574 | 0.62 µs | 0.99 µs | −37.4 | 317.0 mV | 325.3 mV | −0.56 % |
-| fast_hot | VDDA | 300.27 mV | 0.0012 | 1.218 | 0.73 µs | 1.11 µs | −34.0 | 347.0 mV | 415.4 mV | −0.48 % |
+| tt | 0.95 V | 299.06 mV | 0.0000 | 0.676 | 1.17 µs | 1.11 µs | +5.5 | 344.3 mV | 355.2 mV | −0.43 % |
+| tt | VDDA | 299.16 mV | 0.0000 | 1.164 | 1.28 µs | 1.22 µs | +5.1 | 423.3 mV | 449.9 mV | −0.39 % |
+| slow_cold | 0.95 V | 296.78 mV | 0.0002 | 0.807 | 1.28 µs | 1.19 µs | +7.9 | 308.7 mV | 310.4 mV | −0.39 % |
+| slow_cold | VDDA | 296.68 mV | 0.0002 | 1.158 | 1.38 µs | 1.30 µs | +6.3 | 352.0 mV | 380.9 mV | −0.33 % |
+| fast_hot | 0.95 V | 300.15 mV | 0.0006 | 0.574 | 1.07 µs | 0.99 µs | +8.0 | 340.0 mV | 325.3 mV | −0.56 % |
+| fast_hot | VDDA | 300.27 mV | 0.0012 | 1.218 | 1.17 µs | 1.11 µs | +5.6 | 413.9 mV | 415.4 mV | −0.48 % |
+
+The wake-up parameters of the same run:
+
+| Corner | VCM | Gkick | Gref | e0 | v0 | τb |
+|---|---|---|---|---|---|---|
+| tt | 0.95 V | 0.484 V | 0.523 V | −433 nA | −7.4 mV | 149 ns |
+| tt | VDDA | 0.685 V | 0.773 V | −712 nA | −14.3 mV | 147 ns |
+| slow_cold | 0.95 V | 0.487 V | 0.468 V | −339 nA | −7.0 mV | 163 ns |
+| slow_cold | VDDA | 0.555 V | 0.598 V | −472 nA | −10.1 mV | 163 ns |
+| fast_hot | 0.95 V | 0.614 V | 0.618 V | −410 nA | −8.3 mV | 143 ns |
+| fast_hot | VDDA | 0.929 V | 0.989 V | −773 nA | −15.5 mV | 141 ns |
 
 At every corner and both ends of the common mode the point at 10 mV and code −15 is clipped at the bottom in both
 the model and the circuit (the loop asks for less than no current) and is left out. The largest difference over the
-range is at 50 mV and code −15 at every point, largest with VCM = VDDA, where the DAC's step has moved with the pair's input level, which the
-model holds at its reference RSN.
+range is at 50 mV and code −15 at every point, largest with VCM = VDDA, where the DAC's step has moved with the
+pair's input level, which the model holds at its reference RSN.
 
-model_wakeup is missed at five of the six points and stands in the pending list with its figures. The model's wake-up
-is 7 % to 55 % shorter than the circuit's, and its overshoot is smaller (see the limits below).
+Every row is met at every point. The model's wake-up is 5 % to 8 % longer than the circuit's, so a system that plans
+from it waits a little longer than it needs to.
 
 ## Tests
 
@@ -176,8 +205,9 @@ tests/test_model.py checks each equation against a hand-worked case (tests/cases
 loop gain, the shunt source, a point solved with every term, the DAC's count of segments and LSB at codes with
 unequal bits (+5, +7, −10) and at ±1 and ±15, the amplifier's common mode, the current drawn by IN_S, MS's current
 with G held, the clip at the ceiling and at the bottom, the amplifier's response at its pole and the wake-up of a
-known sequence, with the overshoot that a low landing of G gives. It also checks the parameter file's errors, the
-bench's fit and waveform arithmetic, and the whole bench against a stand-in for ngspice
+known sequence, with the overshoot that a low Gkick gives and the hand-worked response to the current and the offset
+of the settling bias. It also checks the parameter file's errors, the bench's fit and waveform arithmetic, the
+reading of the kick and of the settling current, and the whole bench against a stand-in for ngspice
 (tests/cases/fake_ngspice_model.py) that answers every deck with a known circuit, including a point left out of the
 range check.
 
@@ -187,21 +217,18 @@ range check.
 transfer from 0 mV to 50 mV in 1 mV steps at every code (build/model/transfer.csv) and the wake-up at code 0 from
 5 mV to 50 mV (build/model/wakeup.csv). tools/model_records.py draws doc/model-transfer.png, with the model's
 ceiling as a dashed line, and doc/model-wakeup.png from them. Both pictures come from the model with the parameters
-of that run.
+of that run. The rows of the run are written to build/model/rows.txt. A missed row is noted there and the records are
+drawn all the same; a bench error stops the target.
 
 ## Limits of the model
 
-- The model's wake-up is shorter than the circuit's. In a rerun of the bench's whole-circuit transient at tt with
-  VCM = VDDA and more nodes saved, two things lie outside the model:
-  - G rises by about 130 mV in the 4 ns after PRE falls (0.772 V to 0.900 V) as stage2's switches close, then falls
-    to 0.695 V, 78 mV below its settled level, and OUT overshoots to 450 mV. The model starts from the landing
-    point read before END and has no such kick.
-  - The pair's gate bias VG and TAIL are still settling at END (VG 0.45 V against 0.665 V settled, with a time
-    constant of about 0.15 µs), so the first stage runs at a lower gain and the loop is slower than A(s) says
-    until they settle.
-  Both come from the bias and stage2 blocks after END, where the loop is closed. A block deck that holds the
-  amplifier's input with the servo through END would give the kick and the settling of the offset without closing
-  the sense loop, and is the next step.
+- The kick and the settling bias are read with the input held at 25 mV and code 0 and used at every input and
+  code. At code 0 every select switch of the trim DAC is open, so the DAC takes no part in the wake-up there. At
+  other codes the settling of its gate line after END is not in the model, and the bench compares the wake-up at
+  code 0 only.
+- The model's peak is 0.4 % to 7.6 % below the circuit's at five points and 4.5 % above it at fast_hot with VCM
+  0.95 V.
+  The loop starts from Gkick at END, while in the circuit G reaches it about 0.1 µs later.
 - The parameters hold the circuit only at the run's own VCM, and the model is not meant for another.
 - The DAC's weights are taken at the reference RSN (25 mV), so the step's move with the pair's input level shows
   as up to 1.2 mV at 50 mV and code −15.
