@@ -21,7 +21,7 @@ xdsw 0 ds dr seg1 seg2 seg3 seg4 seg5 seg6 seg7 lsb tp3 tp2 tp1 tp0 tn3 tn2 tn1 
 xdref vdda 0 bd bp pre ref dacref
 vinj bd_drive bd dc 0 ac 1
 xddrive vdda 0 bd_drive gate dacdrive
-xstage2 vdda 0 rsn dr g bp bn ena ena_n pre stage2
+xstage2 vdda 0 rsn n1 dr g bp bn ena ena_n pre stage2
 xcw1 vg 0 cparasitic c=20f
 xcw2 ds 0 cparasitic c=15f
 xcw3 dr 0 cparasitic c=15f

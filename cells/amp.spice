@@ -7,7 +7,7 @@ xdac VSS GATE REF SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 LSB trimdac
 xdsw VSS DS DR SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 LSB TP3 TP2 TP1 TP0 TN3 TN2 TN1 TN0 trimswitch
 xdref VDDA VSS BD BP PRE REF dacref
 xddrive VDDA VSS BD GATE dacdrive
-xstage2 VDDA VSS IN_R DR G BP BN ENA ENA_N PRE stage2
+xstage2 VDDA VSS IN_R IN_S DR G BP BN ENA ENA_N PRE stage2
 
 * WIRE ESTIMATES
 xcw1 VG VSS cparasitic c=20f ; estimate: gate bus of the pair

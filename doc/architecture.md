@@ -52,7 +52,7 @@ simulates their extraction.
 | trimswitch | VSS DS DR SEG1..SEG7 LSB TP3..TP0 TN3..TN0 | The select networks. The three upper bits are decoded into the seven segments inside the networks, so each step adds one unit or swaps a segment for the LSB unit. A set bit sinks from DS (TP, raising OUT) or from DR (TN). |
 | dacref | VDDA VSS BD BP PRE REF | The reference loop. The current fed into BD flows through a level shift into REF, and the loop (through dacdrive) settles where the reference units sink exactly that current, so the unit is one fifteenth of it, near 19 nA at 25 °C (an LSB of 0.86 mV). A 0.34 pF hold capacitor behind a triode NMOS is the loop's dominant pole and zero. During PRE a replica diode fed from one BP finger presets the hold capacitor and REF to the level that the loop will settle at. |
 | dacdrive | VDDA VSS BD GATE | Source follower from VDDA at about 2.3 µA that drives the gate line (about 3 pF) from BD. |
-| stage2 | VDDA VSS RSN X G BP BN ENA ENA_N PRE | NMOS common source (8u/4u) at 16 µA with a 160u/1u PMOS load from BP. The common source has four times the load side's W/L at four times its current, so X sits at the load's VGS and the first stage has no systematic offset. Cc 0.5 pF (cap_cmim) in series with Rz 10 kΩ (rppd). The stage drives G only while RUN = ENA and not PRE, made locally: a short-channel switch on RUN sits under the common source and another in the load's drain, so neither long device is a leakage path while off. During PRE, G is joined through a transmission gate to a diode-connected one-finger replica of MS fed from RSN at 2.5 µA (MS at 5 µA), and X to a copy of one load side at 4 µA. A follower from VDDA with its gate on BN holds X near 0 V at the start of PRE, before the X preset is fed. While off, G is held at RSN and X at VSS. |
+| stage2 | VDDA VSS RSN N1 X G BP BN ENA ENA_N PRE | NMOS common source (8u/4u) at 16 µA with a 160u/1u PMOS load from BP. The common source has four times the load side's W/L at four times its current, so X sits at the load's VGS and the first stage has no systematic offset. Cc 0.5 pF (cap_cmim) in series with Rz 10 kΩ (rppd). The stage drives G only while RUN = ENA and not PRE, made locally: a short-channel switch on RUN sits under the common source and another in the load's drain, so neither long device is a leakage path while off. During PRE, G is joined through a transmission gate to a diode-connected one-finger replica of MS fed from RSN at 2.5 µA (MS at 5 µA), and X to a copy of one load side at 4 µA. A follower from VDDA with its gate on BN holds X near 0 V at the start of PRE, before the X preset is fed. While off, G is held at N1 and X at VSS. |
 | sense | RSP N1 G OUT VSS | MS is 20u/1u (W/L 20, moderate inversion, VSG 0.25 V at 2 µA in fast_hot), well on its source. R1 is one unit and R2 twelve units of a 1u × 19.2u rppd (5.0 kΩ), with end dummies. |
 | bias | VDDA VSS IREF TAIL BP BN BD ENA ENA_N | IREF flows through a switch into an NMOS diode (BN, 1 µA). Mirrors from identical units feed a PMOS diode (BP, 2 µA nominal, 2.36 µA at tt because the sink sees more VDS than the diode), the 10 µA tail (8 µA for the pair, 2 µA for vgen's replica), and a four-device PMOS stack that feeds about 0.29 µA into BD. While off, BN and BD are held at VSS and BP is pulled to VDDA by a weak device. |
 | wake | VDDA VSS EN END | One-shot delay. A cap_cmim (1.6 pF) is held at VDDA while EN is low and runs down through 306 kΩ of rppd once EN rises; END is the NOR of EN inverted and the ramp. t_pre is 0.31 µs to 0.45 µs over the corners and crossings. END falls at once with EN, and a low pulse of 10 ns or more refills the capacitor, so PRE fires again in full; a shorter pulse gives a shorter precharge, while the bias has had no time to fall either. No static current in either state. |
@@ -73,18 +73,22 @@ No source or drain junction may be forward-biased by more than 0.3 V at any time
 against the substrate. The pair's wells are on N1 and
 RSN, MS and the G preset replica have their wells on their sources, and every other PMOS has its well on VDDA. VG
 is held low while off, so at EN the pair conducts before TAIL rises and TAIL approaches the wells from below. G is
-held at RSN, not at VDDA, while off, and the replica's diode node is joined to G only during PRE, so the replica's
-drain never rises above its well. BP is pulled up slowly at turn-off, because a fast edge couples through the mirror
+held at N1, not at VDDA, while off, and the replica's diode node is joined to G only during PRE, so the replica's
+drain never rises more than the shunt voltage above its well. BP is pulled up slowly at turn-off, because a fast edge couples through the mirror
 gates into the nodes behind the enable switches. The nets inside the DAC's stacked select switches carry wire
 estimates, because a falling select gate otherwise pulls them below VSS.
 
 The enabled supply current (VDDA and IREF pins) is 37.9 µA at tt against 60 µA. The off current (VDDA, IREF,
 RSP and RSN together) is held to 300 nA at fast_hot, at every kind of fused code, because the logic's leakage
-depends on the trim pins: 207 nA at code 0 and 251.5 nA at code +15 with VCM = VDDA (both from `make test` at
-commit 61a3bad, schematic with the drawn core extracted). Every path from VDDA to VSS is cut by a short-channel
-switch at VGS = 0 or by a stack, because the long lv NMOS leaks 20 nA/µm to 70 nA/µm at VGS = 0 there. The logic
-uses the smallest drive of each kit cell for the same reason (doc/failures/off-current-trim-state.md), and MS (VSG
-equal to the shunt voltage while off) takes up to 20 nA at 50 mV. The X clamp's drain is cut by a
+depends on the trim pins. It is 212.6 nA at code +15 with VCM = VDDA, at 25 mV and at 50 mV, and 223.7 nA at worst
+over 20 mismatch samples (row iq_off_mismatch). The budget by device is in doc/off-current.md. The logic takes
+129 nA of it, about 9 nA for every kit cell whose output stage is off, and is the largest share. Every path from
+VDDA to VSS is cut by a short-channel switch at VGS = 0 or by a stack, because the long lv NMOS leaks 20 nA/µm to
+70 nA/µm at VGS = 0 there. Switches that hold a full VDDA across them while off (the IREF switch, the BP sink's
+switch, the replica sink's switch) are stacks of two, and the PMOS switches in the tail, the X preset feed and
+stage2's RUN inverter are twice the shortest length. The logic uses the smallest drive of each kit cell for the same
+reason (doc/failures/off-current-trim-state.md). G is held at N1 while off, so MS sits at VSG = 0 and takes 6.8 nA
+whatever the shunt voltage, where G on RSN gave it 20.5 nA at 50 mV. The X clamp's drain is cut by a
 short-channel switch on ENA, since the clamp alone would leak about 25 nA.
 
 The gain error is about −0.4 % at tt: −0.2 % from the 10 Ω bench source on RSP, the rest from finite loop gain
@@ -155,7 +159,7 @@ carries only the macro's current. The decks read `{vcm}` and `{vsense}`.
 | step | shunt steps 0, 25, 45, 5 and 25 mV, then live trim changes 0 to −15, −15 to +7 and back, then EN falls | vout_settled_mv, vbs_fwd_max_v, t_settle_us |
 | stab | AC loop gain with G opened by a voltage injection | pm_deg, ugf_mhz, gm_db |
 | dacstab | AC loop gain of the DAC's reference loop, opened at dacdrive's input | pm_deg, ugf_mhz |
-| supply | transient, EN low and then high | iq_off_na, iq_on_ua |
+| supply | one transient: EN low with the trim pins at codes +15, −15, −0 and 0, then EN high | iq_off_na, iq_on_ua |
 | model | block decks that set the behavioural model's curves and parameters, then the model against the whole circuit at 25 mV, and at 10, 25 and 50 mV with codes 0 and ±15 | dout_mv, dout_max_mv, gain_error_pct, both wake-up times |
 | logic | Icarus testbench against a reference model, and the reset test, on the RTL and the routed netlist (no corner) | failures, reset_unknowns |
 | flow | the control logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners (no corner) | setup and hold slack at each corner, route_violations |

@@ -73,10 +73,12 @@ README.md gives them.
 
 ## Testbenches
 
-`benches/supply.sp` holds EN low for 4 µs from a settled operating point and then high for 6 µs. It prints the off
-current (VDDA, IREF, RSP and RSN pins, mean over 2.5 µs to 4 µs) as iq_off_na and the enabled current (VDDA and
-IREF, mean over 8.5 µs to 10 µs) as iq_on_ua. The enabled current counts only when OUT reads 12 times the shunt
-voltage within 5 % in the same window; otherwise it prints 999 µA, so a macro that never enables cannot pass.
+`benches/supply.sp` runs one transient from a settled operating point. EN is low for 2 µs while the trim pins
+walk through codes +15, −15, −0 and 0, 0.5 µs each, and then high for 6 µs at code 0. It prints the worst off
+current (VDDA, IREF, RSP and RSN pins, mean over the second half of each code's 0.5 µs) as iq_off_na, code 0's as
+iq_off_code0_na, and the enabled current (VDDA and IREF, mean over 4.5 µs to 6 µs after EN) as iq_on_ua. The
+enabled current counts only when OUT reads 12 times the shunt voltage within 5 % in the same window; otherwise it
+prints 999 µA, so a macro that never enables cannot pass.
 
 `benches/wake.sp` runs codes 0, +15 and −15 at 25 mV. Each run starts from a settled off state, raises EN at 1 µs,
 pulses it low for 100 ns at 7.5 µs and runs 6.5 µs after the second rise. For each rise the final output is the
