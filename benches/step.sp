@@ -27,7 +27,9 @@ let v45 = vc - 0.045
 let v05 = vc - 0.005
 alter @vrsn[pwl] = [ 0 $&vc 3u $&vc 3.1u $&v25 8u $&v25 8.1u $&v45 13u $&v45 13.1u $&v05 18u $&v05 18.1u $&v25 ]
 save v(out) v(vbs_fwd) v(vbs_fwd_nmos) v(xdut.pre)
-tran 2n 31u
+* Steps are capped at 10 ns. Without a cap ngspice takes the 2 ns print step as its
+* largest, which costs 2.6 times the CPU time and moves no figure that a row reads.
+tran 2n 31u 0 10n
 
 meas tran vbs_fwd_pmos_v max v(vbs_fwd)
 meas tran vbs_fwd_nmos_v max v(vbs_fwd_nmos)
