@@ -75,7 +75,8 @@ else
 
   alterparam en_start = 0
   reset
-  tran 2n 14.1u 0 5n
+* A 10 ns cap on the step moves the wake time by well under 1 ns against 5 ns.
+  tran 2n 14.1u 0 10n
   if $code eq 0
     set wr_singlescale
     set wr_vecnames

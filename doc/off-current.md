@@ -69,7 +69,7 @@ RSN (step bench at tt on this netlist and on commit cd1be5d). A hand copy of the
 back to RSN gave 0.1893 V, so the off switch is the cause; lengthening the RUN inverter's PMOS is not (0.2107 V with
 it back at 0.13 µm). The junction rows keep 0.08 V of margin.
 
-Runs on this netlist (schematic with the drawn core extracted, `signoff sim signoff/caelis.toml BENCH --corner
+Runs on this netlist, with the wake deck still at its 5 ns step (schematic with the drawn core extracted, `signoff sim signoff/caelis.toml BENCH --corner
 CORNERS -j 1`):
 
 | Row | Corners run | Worst | Where |
@@ -83,7 +83,10 @@ CORNERS -j 1`):
 | gain_error | tt, fast_hot, slow_cold | −0.562 % | fast_hot, VCM 0.95 V |
 | function_corners | tt, fast_hot, slow_cold | 595.55 mV | slow_cold, VCM 0.95 V |
 | phase_margin | tt, fast_hot, slow_cold | 63.74° | fast_hot, VCM = VDDA, 50 mV |
-| iq_on | fast_hot (the row is at tt) | 50.43 µA | VCM 0.95 V |
+| iq_on | tt | 37.38 µA | VCM 0.95 V |
+
+The planted fault iref_switch_wrong_enable now puts both gates of the stacked IREF switch on ENA_N. With it
+applied to a copy, the wake deck prints 99 µs at tt at both VCM ends, so the wakeup row still catches it.
 
 The tail's smallest VSD over the gain sweep is 0.160 V at slow_cold, VCM = VDDA, with the tail switch at twice the
 shortest length. The step and junction rows were not run at slow_cold, and the sequencing deck of the datasheet
