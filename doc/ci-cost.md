@@ -34,8 +34,9 @@ cut was run at slow_cold, the corner where wake-up is slowest (`signoff sim sign
 slow_cold -j 1`), and compared with the run of all three corners before it on the same netlist. Per-run wake
 times come from the finishing times of the runs, one after another, on a shared machine, and carry some 10 % of
 noise. The six slow_cold runs of every wake row took 765 s of CPU time in all after the cut, where the same six
-had taken about 950 s before it. The supply
-figures compare the deck of four transients, each from its own operating point, with the deck of one transient on
+had taken about 950 s before it.
+
+The supply figures compare the deck of four transients, each from its own operating point, with the deck of one transient on
 the same netlist at fast_hot (`signoff sim signoff/caelis.toml supply --corner fast_hot --samples 0 -j 1`). The
 "before" CPU time of supply is the deck at commit cd1be5d.
 
