@@ -9,7 +9,10 @@ vdrv vdrv 0 {vdd}
 vrsp shunt_p 0 {vcm}
 rrsp shunt_p rsp 10
 vrsn shunt_n 0 {vcm-vsense}
-rrsn shunt_n rsn 10
+* 0 V unless a deck alters it. The trim bench sets it to add an input offset of the
+* bench's own, which lowers RSN and so counts as a positive offset of the part.
+vinject shunt_n shunt_i 0
+rrsn shunt_i rsn 10
 
 * ADC SAMPLING CAPACITOR
 cout out 0 2p

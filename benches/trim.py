@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
 from trimsearch import (OFF_TARGET, TARGET, TrimError, check_netlist, common_mode, deck, environment, find_code, header_vdd,
-                        simulate, typical_header)
+                        injected_offset, simulate, typical_header)
 
 # OFFSET READ
 LOW_VSENSE = 0.015
@@ -41,8 +42,12 @@ def main():
         given = environment("SIGNOFF_VCM").strip()
         typical_header(header)  # a header that the search can't use fails before any run
         vcm = common_mode(given, header_vdd(header))
+        inject = injected_offset(os.environ.get("SIGNOFF_INJECT"))
+        if inject:
+            print(f"trim: the bench adds {inject * 1e3:+g} mV in series with the input, counted as the part's own offset",
+                  file=sys.stderr)
 
-        code, measured = find_code(header, netlist, folder)
+        code, measured = find_code(header, netlist, folder, inject)
         for tried in sorted(measured):
             print(f"trim: code {tried:+d} gives OUT {measured[tried] * 1e3:.3f} mV at typical", file=sys.stderr)
         if abs(measured[code] - TARGET) > OFF_TARGET:
@@ -50,7 +55,7 @@ def main():
                   file=sys.stderr)
 
         points = [LOW_VSENSE, HIGH_VSENSE, CHECK_VSENSE]
-        text = deck(f"CAELIS trimmed offset, code {code:+d}", header, netlist, vcm, points, code)
+        text = deck(f"CAELIS trimmed offset, code {code:+d}", header, netlist, vcm, points, code, inject)
         vout_low, vout_high, vout_check = simulate(folder, "corner", text, points)
         offset = input_offset(vout_low, vout_high)
         check = check_offset(vout_check)

@@ -16,6 +16,7 @@ SEARCH_VCM = 1.1
 SEARCH_VSENSE = 0.005
 CODES = range(-15, 16)
 OFF_TARGET = 0.012  # a best code further off is noted
+INJECT_LIMIT = 0.05  # the shunt range; a larger series source is taken for a unit slip
 
 TYPICAL_SECTIONS = {"moslv": "mos_tt", "moshv": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"}
 NEEDED = ("moslv", "res", "cap", "temp", "vdd")
@@ -81,6 +82,19 @@ def common_mode(given, vdd):
         raise TrimError(f"SIGNOFF_VCM is '{given}', neither a number nor vdd") from None
 
 
+def injected_offset(given):
+    """The bench's series input offset in volts from SIGNOFF_INJECT, 0 V when the run sets none."""
+    if given is None:
+        return 0.0
+    try:
+        value = float(given)
+    except ValueError:
+        raise TrimError(f"SIGNOFF_INJECT is '{given}', not a number of volts") from None
+    if not math.isfinite(value) or abs(value) > INJECT_LIMIT:
+        raise TrimError(f"SIGNOFF_INJECT is '{given}', outside -{INJECT_LIMIT:g} V to +{INJECT_LIMIT:g} V")
+    return value
+
+
 def without_params(text, names):
     """The header less its own definitions of the parameters that the deck sets."""
     lines = []
@@ -110,8 +124,9 @@ def trim_pins(code):
     return [int(code < 0)] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def deck(title, header, netlist, vcm, points, code):
-    """One operating point for each shunt voltage in points, with the trim code held."""
+def deck(title, header, netlist, vcm, points, code, inject=0.0):
+    """One operating point for each shunt voltage in points, with the trim code held. inject is the fixture's series
+    source on the RSN side (vinject), which adds to the part's own input offset."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise TrimError("PDK_ROOT is not set, so the kit's standard cells can't be found")
@@ -121,7 +136,7 @@ def deck(title, header, netlist, vcm, points, code):
              f".param vcm={vcm:.9g} vsense={points[0]:.9g}", "ven en_in 0 {vdd}"]
     for bit, level in zip((4, 3, 2, 1, 0), trim_pins(code)):
         lines.append(f"vtrim{bit} trim{bit}_in 0 " + ("{vdd}" if level else "0"))
-    lines += ["", ".control", "set num_threads=1", "set numdgt=10"]
+    lines += ["", ".control", "set num_threads=1", "set numdgt=10", f"alter vinject dc = {inject:.9g}"]
     for index, vsense in enumerate(points, 1):
         if index > 1:
             lines.append(f"alter vrsn dc = {vcm - vsense:.9g}")
@@ -228,16 +243,16 @@ def search_code(measure, target=TARGET, codes=CODES):
     return nearest_code({code: measured[code] for code in (low - 1, low, low + 1) if code in measured}, target, low), measured
 
 
-def trim_condition(header, netlist, folder):
+def trim_condition(header, netlist, folder, inject=0.0):
     """OUT at a code at the trim condition, on the sample that the header draws, with its model sections set to typical."""
     typical = typical_header(header)
 
     def measure(code):
-        text = deck(f"CAELIS trim search, code {code:+d}", typical, netlist, SEARCH_VCM, [SEARCH_VSENSE], code)
+        text = deck(f"CAELIS trim search, code {code:+d}", typical, netlist, SEARCH_VCM, [SEARCH_VSENSE], code, inject)
         return simulate(folder, f"search{code:+d}", text, [SEARCH_VSENSE])[0]
 
     return measure
 
 
-def find_code(header, netlist, folder):
-    return search_code(trim_condition(header, netlist, folder))
+def find_code(header, netlist, folder, inject=0.0):
+    return search_code(trim_condition(header, netlist, folder, inject))

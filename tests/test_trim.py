@@ -182,6 +182,29 @@ def test_header_params_are_dropped():
     assert trimsearch.header_vdd((CASES / "header_slow_cold_seed7.spice").read_text()) == 1.08
 
 
+# INJECTED OFFSET
+
+@pytest.mark.parametrize("given, volts", [
+    (None, 0.0), ("0", 0.0), ("0.01", 0.01), ("-0.01", -0.01), ("-5e-2", -0.05), ("0.05", 0.05),
+])
+def test_injected_offset(given, volts):
+    assert trimsearch.injected_offset(given) == volts
+
+
+@pytest.mark.parametrize("given, message", [
+    ("", "not a number"),
+    ("ten", "not a number"),
+    ("10m", "not a number"),
+    ("10", "outside"),      # millivolts written as volts
+    ("-0.0501", "outside"),
+    ("nan", "outside"),
+    ("inf", "outside"),
+])
+def test_injected_offset_refuses_bad_values(given, message):
+    with pytest.raises(trimsearch.TrimError, match=message):
+        trimsearch.injected_offset(given)
+
+
 # NGSPICE OUTPUT
 
 POINTS = [0.015, 0.035, 0.004]
@@ -224,6 +247,14 @@ def test_deck_sets_pins_and_points():
     assert ".param vcm=1.32 vsense=0.015\n" in text
     assert "vtrim4 trim4_in 0 {vdd}\nvtrim3 trim3_in 0 0\nvtrim2 trim2_in 0 {vdd}\nvtrim1 trim1_in 0 {vdd}\nvtrim0 trim0_in 0 0\n" in text
     assert "alter vrsn dc = 1.285\n" in text and "alter vrsn dc = 1.316\n" in text
+    assert "alter vinject dc = 0\n" in text
+
+
+def test_deck_sets_the_injection_before_the_first_point():
+    text = trimsearch.deck("title", (CASES / "header_typical.spice").read_text(), CASES / "leaf_stub.spice", 1.1, POINTS, 9,
+                           -0.01)
+    assert text.index("alter vinject dc = -0.01\n") < text.index("\nop\n")
+    assert text.count("alter vinject") == 1
 
 
 # WHOLE BENCH, WITH A STAND-IN FOR NGSPICE
@@ -276,6 +307,30 @@ def test_bench_holds_the_typical_code_at_fast_hot(tmp_path):
     assert ".temp 105\n" in (tmp_path / "run" / "corner.sp").read_text()
 
 
+@pytest.mark.parametrize("inject, code, residual", [
+    ("0.01", -14, 0.16),    # raw +12.2 mV: -14 gives 61.92 mV, -15 gives 51.60 mV
+    ("-0.01", 9, -0.06),    # raw -7.8 mV: 9 gives 59.28 mV, 10 gives 69.60 mV
+])
+def test_bench_trims_an_injected_offset(tmp_path, inject, code, residual):
+    done = run_bench(tmp_path, "header_typical.spice", SIGNOFF_VCM="1.1", SIGNOFF_INJECT=inject)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["code"] == code
+    assert found["offset_trimmed_mv"] == pytest.approx(residual, abs=1e-3)
+    assert found["offset_4mv_mv"] == pytest.approx(residual, abs=1e-3)
+    for deck in (tmp_path / "run").glob("*.sp"):
+        assert f"alter vinject dc = {inject}\n" in deck.read_text()
+
+
+def test_bench_holds_the_code_of_an_injected_offset_at_fast_hot(tmp_path):
+    # Code 9 is found at 25 C and held at 105 C, where the step is 1.090766 mV: -7.8 + 9.816894 mV.
+    done = run_bench(tmp_path, "header_fast_hot.spice", SIGNOFF_INJECT="-0.01")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["code"] == 9
+    assert found["offset_trimmed_mv"] == pytest.approx(2.0169, abs=1e-3)
+
+
 @pytest.mark.parametrize("log, exit_code, message", [
     ("ngspice_garbled.log", 0, "not a number"),
     ("ngspice_truncated.log", 0, "no value"),
@@ -294,6 +349,9 @@ def test_bench_fails_on_bad_ngspice_output(tmp_path, log, exit_code, message):
     ({"SIGNOFF_NETLIST": str(CASES / "ngspice_corner.log")}, "holds no subcircuit"),
     ({"SIGNOFF_VCM": "high"}, "neither a number nor vdd"),
     ({"SIGNOFF_DIR": ""}, "SIGNOFF_DIR is not set"),
+    ({"SIGNOFF_INJECT": "10mV"}, "not a number of volts"),
+    ({"SIGNOFF_INJECT": "10"}, "outside"),
+    ({"SIGNOFF_INJECT": ""}, "not a number"),
 ])
 def test_bench_fails_on_bad_environment(tmp_path, changes, message):
     done = run_bench(tmp_path, "header_typical.spice", **changes)

@@ -29,7 +29,7 @@ pins = {int(bit): level == "{vdd}" for bit, level in re.findall(r"(?m)^vtrim(\d)
 code = (-1 if pins[4] else 1) * sum(1 << bit for bit in range(4) if pins[bit])
 
 # RESPONSE
-# A raw offset of +2.2 mV and a PTAT step of 0.86 mV at 25 C, gain 12, output held between 0 V and 1.2 V.
+# A raw offset of +2.2 mV (plus any alter of vinject) and a PTAT step of 0.86 mV at 25 C, gain 12, output held between 0 V and 1.2 V.
 # FAKE_NGSPICE_OFFSETS ("seed:mV,...") gives the raw offset of other seeds, and FAKE_NGSPICE_STEP (mV) another step
 # at 25 C.
 offsets = {int(seed): float(value) * 1e-3 for seed, value in
@@ -41,6 +41,8 @@ control = deck.split(".control", 1)[1]
 for line in control.splitlines():
     if match := re.match(r"alter vrsn dc = (\S+)$", line):
         vsense = vcm - float(match[1])
+    elif match := re.match(r"alter vinject dc = (\S+)$", line):
+        offset += float(match[1])
     elif match := re.match(r"print (vout_\d+) (vsense_\d+)$", line):
         print(f"{match[1]} = {min(1.2, max(0.0, 12 * (vsense + offset + step * code))):.10e}")
         # With FAKE_NGSPICE_NOTES set, a note on stderr lands inside the line, as ngspice's gmin notes can.
