@@ -21,13 +21,39 @@ xtl tl BP VDDA VDDA sg13_lv_pmos w=100u l=1u ng=10
 xswt TAIL ENA_N tl VDDA sg13_lv_pmos w=10u l=0.13u ng=1 ; enable, 3 mV at 8 uA
 
 * DAC REFERENCE FEED
-* Four PMOS units in series give a quarter of a unit's current, about 0.29 uA, which
-* sets the DAC unit near 19 nA (an LSB of 0.86 mV against the pair's bulk gm).
-xbd1 bf1 BP VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1
-xbd2 bf2 BP bf1 VDDA sg13_lv_pmos w=10u l=1u ng=1
-xbd3 bf3 BP bf2 VDDA sg13_lv_pmos w=10u l=1u ng=1
-xbd4 bf BP bf3 VDDA sg13_lv_pmos w=10u l=1u ng=1
+* The input-referred LSB is the DAC current over the pair's bulk gm, and that gm is
+* about constant under a PTAT tail, so a PTAT feed alone grows the held correction by
+* a fifth at fast_hot. Most of the feed is therefore the VGS of a long NMOS, biased
+* near its zero-temperature point by one PTAT unit, across rppd, which moves a few
+* percent over the corners. A sixth is still a plain PTAT copy, which tilts the sum
+* towards the offset of a flat input source.
+xbd1 bf BP VDDA VDDA sg13_lv_pmos w=2.5u l=8u ng=1 ; PTAT part, about 45 nA
 xswd BD ENA_N bf VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+
+* VGS OVER R
+xztcfeed ztc_feed BP VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1 ; one unit, 1.2 uA
+xztcfeedsw ztc_gate ENA_N ztc_feed VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xztcoff ztc_gate ENA_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; follower off while off
+xztcref ztc_gate ztc_top VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; W/L 0.25, near its zero-temperature point at 1.2 uA PTAT
+xztcfollow ztc_drain ztc_gate ztc_top VSS sg13_lv_nmos w=10u l=1u ng=1 ; wide, so ztc_gate leaves the feed its headroom at slow_cold
+xztcr1 ztc_top ztc_r1 VSS rppd w=0.5u l=96u ; eight legs, 400 kohm
+xztcr2 ztc_r1 ztc_r2 VSS rppd w=0.5u l=96u
+xztcr3 ztc_r2 ztc_r3 VSS rppd w=0.5u l=96u
+xztcr4 ztc_r3 ztc_r4 VSS rppd w=0.5u l=96u
+xztcr5 ztc_r4 ztc_r5 VSS rppd w=0.5u l=96u
+xztcr6 ztc_r5 ztc_r6 VSS rppd w=0.5u l=96u
+xztcr7 ztc_r6 ztc_r7 VSS rppd w=0.5u l=96u
+xztcr8 ztc_r7 ztc_bottom VSS rppd w=0.5u l=96u
+xztcrsw ztc_bottom ENA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xztcsw ztc_diode ENA ztc_drain VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* ZTC MIRROR, A QUARTER
+xztcdiode ztc_diode ztc_diode VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1 ; about 0.95 uA
+xztcm1 ztc_m1 ztc_diode VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1
+xztcm2 ztc_m2 ztc_diode ztc_m1 VDDA sg13_lv_pmos w=10u l=1u ng=1
+xztcm3 ztc_m3 ztc_diode ztc_m2 VDDA sg13_lv_pmos w=10u l=1u ng=1
+xztcm4 ztc_out ztc_diode ztc_m3 VDDA sg13_lv_pmos w=10u l=1u ng=1
+xswz BD ENA_N ztc_out VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xoffd BD ENA_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; BD low while off
 
 * WIRE ESTIMATES
@@ -35,4 +61,6 @@ xcw1 BP VSS cparasitic c=30f ; estimate: BP to the tail and stage2
 xcw2 BN VSS cparasitic c=30f ; estimate: BN to vgen and stage2
 xcw3 BD VSS cparasitic c=20f ; estimate
 xcw4 TAIL VSS cparasitic c=20f ; estimate
+xcw5 ztc_gate VSS cparasitic c=5f ; estimate
+xcw6 ztc_diode VSS cparasitic c=10f ; estimate: five gates
 .ends bias
