@@ -10,7 +10,7 @@ CONFIG = signoff/caelis.toml
 ANALOG_CONFIGS = signoff/bdpair.toml signoff/nload.toml signoff/trimdac.toml
 BENCHES = gain offset dac trim wake step stab dacstab supply
 
-.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc mc-gain crossings datasheet trim \
+.PHONY: sim test pytest signoff generated check-generated pending layout pictures junctions mc mc-gain mc-trim crossings datasheet trim \
     model-records logic flow flow-update stale-fuses
 
 LAYOUTS = bdpair nload trimdac
@@ -98,18 +98,16 @@ datasheet: check-generated junctions
 	$(PYTHON) tools/datasheet_plots.py --run build/signoff/caelis --events build/events \
 	    --source "schematic, drawn core extracted" --output doc
 
-# production trim: part N is mismatch sample N of the trim bench's runs at tt, whose header and netlist the tool
-# searches again at the trim condition; the fuse file is written only when every part has a code, and then holds
-# every part's row, rejected ones too (the tool exits non-zero on a reject)
+# production trim: part N is mismatch sample N of the sign-off's trim runs at the trim condition (tt, VCM 1.1 V, from
+# the offset_trimmed_stretch row), so make signoff must run first, as in make test; the tool reads the bench's own
+# search back from those run folders and simulates only what they lack. The fuse file is written only when every part
+# has a code, and then holds every part's row, rejected ones too (the tool exits non-zero on a reject)
 TRIM_PARTS = 20
-TRIM_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_PARTS) --at vcm=1.1 -j $(JOBS) --out build/trim/signoff
-trim: stale-fuses check-generated junctions
-	@mkdir -p build/trim
-	$(TRIM_COMMAND) > build/trim/signoff.log 2>&1 || { tail -n 20 build/trim/signoff.log; \
-	    echo "trim: the signoff run failed (build/trim/signoff.log), so no part is trimmed" >&2; exit 1; }
-	tail -n 5 build/trim/signoff.log
-	status=0; $(PYTHON) tools/production_trim.py --signoff build/trim/signoff --parts $(TRIM_PARTS) --work build/trim/parts \
-	    --output build/trim/fuses.csv -j $(JOBS) || status=$$?; \
+TRIM_RUN = build/signoff/caelis
+trim: stale-fuses
+	@test -d $(TRIM_RUN)/spec/trim || { echo "trim: $(TRIM_RUN) holds no run of the trim bench: run make signoff first" >&2; exit 1; }
+	status=0; $(PYTHON) tools/production_trim.py --signoff $(TRIM_RUN) --condition "tt vcm=1.1" --parts $(TRIM_PARTS) \
+	    --work build/trim/parts --output build/trim/fuses.csv -j $(JOBS) || status=$$?; \
 	if [ -f build/trim/fuses.csv ]; then cat build/trim/fuses.csv; fi; \
 	exit $$status
 
@@ -134,6 +132,7 @@ mc: check-generated junctions
 	    --title "Monte Carlo run of the trim DAC and the offset" --command "$(MC_COMMAND)" \
 	    --text "$(MC_TEXT)" --output $(MC_RECORD) || exit 1; \
 	$(MAKE) --no-print-directory mc-gain || status=1; \
+	$(MAKE) --no-print-directory mc-trim || status=1; \
 	exit $$status
 
 # appends its section to MC_RECORD, so it runs alone only on a copy of the record
@@ -150,6 +149,23 @@ mc-gain:
 	    --runs build/mc-gain/spec/gain --row gain_error_3sigma --log build/mc-gain.log --by sample --spread \
 	    --title "Monte Carlo run of the gain" --command "$(MC_GAIN_COMMAND)" \
 	    --text "$(MC_GAIN_TEXT)" --section --output $(MC_RECORD) || exit 1; \
+	exit $$status
+
+# appends its section to MC_RECORD, so it runs alone only on a copy of the record (MC_RECORD=build/scratch.md)
+MC_TRIM_SAMPLES = 200
+MC_TRIM_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner fast_hot --samples $(MC_TRIM_SAMPLES) --at vcm=vdd -j $(JOBS) \
+    --out build/mc-trim
+MC_TRIM_TEXT = Schematic of the logic and the analog cells, with the drawn blocks extracted. Each part is trimmed at the \
+    trim condition (tt, VCM 1.1 V, VDDA 1.2 V, 25 C, 5 mV) and read with its code held at fast_hot (ff, 1.32 V, 105 C, \
+    passives bcs), VCM = VDDA, where the held correction drifted most before the DAC feed was made flat. Mean and \
+    sigma are over the mismatch samples.
+mc-trim:
+	@mkdir -p build
+	status=0; $(MC_TRIM_COMMAND) > build/mc-trim.log 2>&1 || status=$$?; tail -n 10 build/mc-trim.log; \
+	$(PYTHON) tools/sweep_report.py --config $(CONFIG) --values build/mc-trim/spec/values.csv \
+	    --row offset_trimmed --log build/mc-trim.log --by sample --spread \
+	    --title "Monte Carlo run of the trimmed offset at fast_hot" --command "$(MC_TRIM_COMMAND)" \
+	    --text "$(MC_TRIM_TEXT)" --section --output $(MC_RECORD) || exit 1; \
 	exit $$status
 
 # each block's benches at the crossings of the specification's ranges that the three sign-off corners leave out,

@@ -16,6 +16,7 @@ SEARCH_VCM = 1.1
 SEARCH_VSENSE = 0.005
 CODES = range(-15, 16)
 OFF_TARGET = 0.012  # a best code further off is noted
+EXIT_LINE = "* ngspice exit code "
 INJECT_LIMIT = 0.05  # the shunt range; a larger series source is taken for a unit slip
 
 TYPICAL_SECTIONS = {"moslv": "mos_tt", "moshv": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"}
@@ -198,7 +199,7 @@ def run_deck(folder, name, text):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
     whole = done.stdout + (f"\n* ngspice stderr\n{done.stderr}" if done.stderr else "")
-    log.write_text(whole)
+    log.write_text(whole + f"\n{EXIT_LINE}{done.returncode}\n")
     check_log(whole, done.returncode, log)
     if "Transient op finished" in whole:
         print(f"note: the operating point of {name} converged only through a transient (see {log})", file=sys.stderr)
@@ -208,6 +209,19 @@ def run_deck(folder, name, text):
 def simulate(folder, name, text, points):
     stdout, log = run_deck(folder, name, text)
     return outputs(stdout, points, log)
+
+
+def recorded(folder, name, text, points):
+    """OUT at each point from an earlier run of exactly this deck in folder, or None when there is no such run."""
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    if not (path.is_file() and log.is_file()) or path.read_text() != text:
+        return None
+    whole = log.read_text()
+    body, _, code = whole.rstrip("\n").rpartition(f"\n{EXIT_LINE}")
+    if not code.isdigit():
+        return None
+    check_log(body, int(code), log)
+    return outputs(body.split("\n* ngspice stderr\n", 1)[0], points, log)
 
 
 # SEARCH
@@ -243,13 +257,17 @@ def search_code(measure, target=TARGET, codes=CODES):
     return nearest_code({code: measured[code] for code in (low - 1, low, low + 1) if code in measured}, target, low), measured
 
 
-def trim_condition(header, netlist, folder, inject=0.0):
-    """OUT at a code at the trim condition, on the sample that the header draws, with its model sections set to typical."""
+def trim_condition(header, netlist, folder, inject=0.0, earlier=None):
+    """OUT at a code at the trim condition, on the sample that the header draws, with its model sections set to typical.
+    A code whose deck the folder earlier already ran, word for word, is read from that run's log."""
     typical = typical_header(header)
 
     def measure(code):
+        name = f"search{code:+d}"
         text = deck(f"CAELIS trim search, code {code:+d}", typical, netlist, SEARCH_VCM, [SEARCH_VSENSE], code, inject)
-        return simulate(folder, f"search{code:+d}", text, [SEARCH_VSENSE])[0]
+        if earlier is not None and (found := recorded(earlier, name, text, [SEARCH_VSENSE])) is not None:
+            return found[0]
+        return simulate(folder, name, text, [SEARCH_VSENSE])[0]
 
     return measure
 

@@ -736,3 +736,61 @@ def test_tool_runs_ngspice_with_the_runs_own_init(tmp_path):
     done = run_tool(tmp_path, FAKE_NGSPICE_INIT=str(tmp_path))
     assert done.returncode != 0
     assert "Error on line 920" in done.stderr
+
+
+# ONE SEARCH A PART
+
+def bench_in_run(tmp_path, folder, **changes):
+    """The trim bench run in a copied sign-off run folder, as signoff runs it there."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))} | {
+        "PATH": f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path),
+        "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_VCM": "1.1", "FAKE_NGSPICE_OFFSETS": OFFSETS} | changes
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_tool_reads_the_benchs_search_back(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"tt_vcm_1.1_sample_1": "tt_vcm_1.1_sample_1"})
+    done = bench_in_run(tmp_path, runs / "tt_vcm_1.1_sample_1")
+    assert done.returncode == 0, done.stderr
+    assert "* ngspice exit code 0\n" in (runs / "tt_vcm_1.1_sample_1" / "search-3.log").read_text()
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440,-0.380,fuse,"
+    assert not list((tmp_path / "parts" / "part_1").glob("search*.sp"))
+
+
+def test_tool_simulates_a_code_whose_deck_differs(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"tt_vcm_1.1_sample_1": "tt_vcm_1.1_sample_1"})
+    folder = runs / "tt_vcm_1.1_sample_1"
+    assert bench_in_run(tmp_path, folder).returncode == 0
+    (folder / "search-3.sp").write_text((folder / "search-3.sp").read_text().replace("vtrim4", "vtrim4 "))
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in (tmp_path / "parts" / "part_1").glob("search*.sp")) == ["search-3.sp"]
+
+
+@pytest.mark.parametrize("ending", ["* ngspice exit code 1\n", ""])
+def test_tool_never_reads_back_a_failed_or_unfinished_run(tmp_path, ending):
+    signoff, runs = copy_runs(tmp_path, {"tt_vcm_1.1_sample_1": "tt_vcm_1.1_sample_1"})
+    folder = runs / "tt_vcm_1.1_sample_1"
+    assert bench_in_run(tmp_path, folder).returncode == 0
+    log = folder / "search-3.log"
+    log.write_text(log.read_text().replace("* ngspice exit code 0\n", ending))
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    if ending:
+        assert done.returncode != 0 and "exited with code 1" in done.stderr
+    else:
+        assert done.returncode == 0, done.stderr
+        assert (tmp_path / "parts" / "part_1" / "search-3.sp").is_file()
+
+
+def test_tool_takes_only_the_runs_at_the_condition(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"tt": "tt_vcm_1.1_sample_1", "fast_hot": "tt_vcm_1.1_sample_1"})
+    text = (CASES / "header_fast_hot.spice").read_text().replace("* fast_hot vcm=vdd\n", "* fast_hot vcm=vdd sample 1\n")
+    (runs / "fast_hot" / "header.spice").write_text(text)
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440,-0.380,fuse,"
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "ss vcm=1.1"))
+    assert done.returncode != 0 and "whose title is 'ss vcm=1.1 sample N'" in done.stderr

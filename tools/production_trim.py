@@ -42,14 +42,17 @@ def simulator_init(signoff):
     return folder
 
 
-def sample_folders(signoff):
-    """{sample: run folder}, from the title line of each run's header.spice."""
+def sample_folders(signoff, condition=None):
+    """{sample: run folder}, from the title line of each run's header.spice; with a condition ("tt vcm=1.1"), only the
+    runs whose title is that condition and a sample."""
     runs = Path(signoff) / "spec" / "trim"
     if not runs.is_dir():
         raise TrimError(f"{runs} is not a folder, so {signoff} holds no run of the trim bench")
     folders = {}
     for header in sorted(runs.glob("*/header.spice")):
         title = header.read_text().split("\n", 1)[0]
+        if condition is not None and not re.fullmatch(rf"\* {re.escape(condition)} sample \d+\s*", title):
+            continue
         match = TITLE.match(title)
         if not match:
             raise TrimError(f"the title line of {header} ('{title}') names no mismatch sample")
@@ -58,7 +61,8 @@ def sample_folders(signoff):
             raise TrimError(f"sample {sample} has two runs, {folders[sample]} and {header.parent}, so its part is ambiguous")
         folders[sample] = header.parent
     if not folders:
-        raise TrimError(f"{runs} holds no run folder with a header.spice")
+        raise TrimError(f"{runs} holds no run folder with a header.spice"
+                        + (f" whose title is '{condition} sample N'" if condition is not None else ""))
     return folders
 
 
@@ -83,12 +87,14 @@ def trim_part(part, folder, work):
     if folder is None:
         raise TrimError(f"the runs hold no sample {part}")
     header = (folder / "header.spice").read_text()
-    netlist = folder / "cells.spice"
+    netlist = folder.absolute() / "cells.spice"
     check_netlist(netlist)
     place = work / f"part_{part}"
     shutil.rmtree(place, ignore_errors=True)
     place.mkdir(parents=True)
-    measure = trim_condition(header, netlist, place)
+    # The trim bench's own search in the same run folder is read back wherever its deck is the same, so the part is
+    # searched once per sign-off rather than again here.
+    measure = trim_condition(header, netlist, place, earlier=folder)
     code, measured = search_code(measure)
     for neighbour in (code - 1, code + 1):
         if neighbour in CODES and neighbour not in measured:
@@ -170,6 +176,8 @@ def main(argv=None):
     parser.add_argument("--parts", required=True, type=int, help="parts 1 to N, each the mismatch sample of that number")
     parser.add_argument("--work", required=True, help="folder for each part's decks and logs")
     parser.add_argument("--output", required=True, help="fuse file (CSV) to write")
+    parser.add_argument("--condition", help="take only the runs titled CONDITION sample N, as 'tt vcm=1.1' of a whole "
+                                            "sign-off run that also holds other corners")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="parts searched at once")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file whose trim_step row sets the residual limit")
     args = parser.parse_args(argv)
@@ -183,7 +191,7 @@ def main(argv=None):
     try:
         limit = residual_limit(args.limits)
         os.environ["SPICE_USERINIT_DIR"] = str(simulator_init(args.signoff))
-        folders = sample_folders(args.signoff)
+        folders = sample_folders(args.signoff, args.condition)
     except (TrimError, OSError) as error:
         print(f"production_trim: error: {error}", file=sys.stderr)
         return 1

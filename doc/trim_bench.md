@@ -63,11 +63,21 @@ header and netlist and in a folder of its own. The tie rule and the failure chec
 
 ### Headers and netlists of the parts
 
-The parts come from a run of the trim bench at tt:
+The parts come from the sign-off's own runs of the trim bench at the trim condition (the offset_trimmed_stretch
+row, tt, VCM 1.1 V, 20 samples), which `make test` leaves in build/signoff/caelis just before `make trim`:
 
 ```
-signoff sim signoff/caelis.toml trim --corner tt --samples 20 --at vcm=1.1 -j 2 --out build/trim/signoff
+python3 tools/production_trim.py --signoff build/signoff/caelis --condition "tt vcm=1.1" --parts 20 \
+    --work build/trim/parts --output build/trim/fuses.csv -j 8
 ```
+
+With `--condition`, only the runs whose header title is exactly `* tt vcm=1.1 sample N` are parts, and the other
+corners and common-mode points of the same run folder are skipped. The bench's search decks and logs are in each run
+folder. For each code the tool builds its deck as before and, when the run folder holds a deck of exactly the same
+text and a log that ends in `* ngspice exit code 0`, reads OUT from that log instead of running ngspice again. A deck
+that differs, or a log without that line, is simulated in the part's own folder, and a log with another exit code
+fails the part. In `make test` the search therefore runs once for each part, inside the sign-off, and the tool only
+adds a missing neighbour.
 
 We read from that run's folders how it numbers its runs and seeds:
 

@@ -1,0 +1,92 @@
+# Trim over temperature
+
+The trim code is found once, at the trim condition (typical, VCM 1.1 V, VDDA 1.2 V, 25 °C), and held at every
+corner. The input-referred LSB is the DAC's unit current over the pair's bulk transconductance. Under a PTAT tail the
+pair's gm is nearly flat, so a PTAT DAC feed makes the held correction grow with absolute temperature, while a
+mismatch offset does not. This note records how large that drift was, what the feed was changed to, and what the
+new row offset_trimmed_extreme shows.
+
+## Measurements before the change
+
+The runs below are at commit cd1be5d, schematic with bdpair, nload and trimdac extracted.
+
+DAC range (dac bench, `signoff sim signoff/caelis.toml dac --corner tt,slow_cold,fast_hot --at vcm=1.1`, samples 1
+and 2; the tt row is over 20 samples):
+
+| Corner | range_pos (mV) | range_neg (mV) | Against tt |
+|---|---|---|---|
+| tt | 12.71 to 13.11 | 13.05 to 13.37 | 1 |
+| slow_cold | 12.27, 12.35 | 12.51, 12.58 | 0.94 |
+| fast_hot | 15.56, 15.51 | 15.87, 15.91 | 1.20 |
+| tt at 0 °C (`--corner tt --at temp=0`) | 12.08, 12.14 | 12.31, 12.35 | 0.93 |
+| tt at 105 °C (`--corner tt --at temp=105`) | 15.77, 15.79 | 16.14, 16.16 | 1.21 |
+
+Most of the drift is temperature, not process. The feed current into BD, from a deck of the bias cell alone with
+an ideal PTAT IREF and BD held at 0.65 V, moved by 0.835 at slow_cold and 1.36 at fast_hot against tt.
+
+Untrimmed offset at code 0 (offset bench, `signoff sim signoff/caelis.toml offset --corner tt,slow_cold,fast_hot
+--samples 10 --at vcm=1.1,vdd`), a few of the ten samples:
+
+| Sample | tt, 1.1 V | fast_hot, 1.1 V | fast_hot, VDDA | slow_cold, 1.1 V | slow_cold, VDDA |
+|---|---|---|---|---|---|
+| 2 | −2.081 | −1.712 | −1.767 | −2.447 | −2.430 |
+| 7 | +1.335 | +1.314 | +1.314 | +1.148 | +1.156 |
+| 8 | −1.864 | −1.325 | −1.371 | −2.254 | −2.241 |
+| 10 | +0.195 | +0.261 | +0.247 | −0.050 | −0.039 |
+
+The mismatch offset moves little. Over the ten samples it fits a shift of about +0.2 mV and a scale of about 0.83
+at fast_hot, and a shift of about −0.27 mV and a scale of about 1.06 at slow_cold. The DAC range scaled by 1.20 and
+0.94 instead, so a large code leaves a residual of the wrong sign at fast_hot.
+
+## Change to the DAC feed
+
+We kept the bias as it is (IREF mirrored into the tail and the DAC) and reshaped only the current fed into BD.
+Five sixths of it is now the gate voltage of a long NMOS (1u/4u, W/L 0.25) across eight legs of rppd (about
+400 kΩ), mirrored down by a quarter. The NMOS is biased by one PTAT unit from BP, which puts it close to its
+zero-temperature point, so VGS/R stays within about 1 % over the corners in the bias-cell deck. The remaining sixth
+is a small PTAT copy (2.5u/8u from BP), which tilts the sum towards the case of a flat input offset. The drawn
+array, the reference loop and the switches are unchanged.
+
+| Feed into BD (bias-cell deck) | tt 25 °C | tt 0 °C | tt 105 °C | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| PTAT, before | 285.5 nA | 0.911 | 1.285 | 0.835 | 1.360 |
+| VGS over R plus a sixth PTAT, after | 284.1 nA | 0.982 | 1.058 | 0.952 | 1.091 |
+
+The VGS over R alone, with a W/L of 1 or more, came out CTAT (0.84 or less at fast_hot), and with 1u/4u nearly
+flat (0.999 to 1.012). A mix with about 30 % PTAT moved fast_hot to 1.13, closer to a flat input offset but further
+from a mismatch offset, which shrinks at fast_hot. The sixth is between the two.
+
+DAC range after the change (`signoff sim signoff/caelis.toml dac --corner tt,slow_cold,fast_hot --samples 2
+--at vcm=1.1`, commit c0001d0 for slow_cold and fast_hot):
+
+| Corner | range_pos (mV) | range_neg (mV) | max_step (mV) |
+|---|---|---|---|
+| slow_cold | 13.97, 13.25 | 14.20, 13.60 | 1.009, 0.941 |
+| fast_hot | 12.45, 11.91 | 12.69, 12.20 | 0.888, 0.860 |
+
+The tt runs of that command ran on the merged netlist with the new gain resistors. Sample 2 gave a range of
+12.36 mV and 12.67 mV, and sample 1 gave no value, because one operating point (code +7) did not converge. The
+feed adds devices to the netlist, so every sample number now draws a different part than before. Both are open.
+
+Other benches after the change (`signoff sim signoff/caelis.toml supply dacstab --corner fast_hot,slow_cold
+--samples 0`, after the merge of the gain resistors): off current 255.4 nA at fast_hot, VCM = VDDA (300 nA limit),
+enabled current 52.6 µA at most, and the DAC loop's phase margin 65.8° at least (55° limit).
+
+## Parts at the ends of the trim range
+
+The row offset_trimmed_extreme adds +10 mV or −10 mV in series with RSN on the fixture side (vinject in
+benches/sources.spice). The search at the trim condition then lands at code −11 or +12, the code is held, and the
+residual is read at every corner and both ends of VCM, counting the injected source as the part's own offset.
+The run is `signoff sim signoff/caelis.toml trim --corner tt,slow_cold,fast_hot --samples 0` (no mismatch).
+
+| Corner, VCM | +10 mV before | −10 mV before | +10 mV after | −10 mV after |
+|---|---|---|---|---|
+| tt, 0.95 V | +0.582 | −0.703 | +0.686 | +0.027 |
+| tt, VDDA | +0.044 | −0.143 | +0.153 | +0.633 |
+| slow_cold, 0.95 V | +1.033 | −1.532 | −0.092 | +0.460 |
+| slow_cold, VDDA | +0.696 | −1.218 | −0.469 | +0.851 |
+| fast_hot, 0.95 V | −1.242 | +1.273 | +1.069 | −0.185 |
+| fast_hot, VDDA | −1.962 | +2.033 | +0.490 | +0.474 |
+
+Residuals are in mV. Before the change the codes were −11 and +11 at commit cd1be5d with the bench changes applied,
+and the worst was +2.03 mV. After it (commit c0001d0) the worst is +1.07 mV, within the goal of ±1.5 mV.
