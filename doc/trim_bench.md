@@ -79,9 +79,14 @@ that differs, or a log without that line, is simulated in the part's own folder,
 fails the part. In `make test` the search therefore runs once for each part, inside the sign-off, and the tool only
 adds a missing neighbour.
 
+On the runs of `signoff sim signoff/caelis.toml trim --corner tt,slow_cold,fast_hot --samples 3` (commit 9c1d761),
+every search deck of the three parts at tt, VCM 1.1 V, was rebuilt by the tool word for word and read back from its
+log. The only deck left to run was code −1 of part 3, the neighbour below a code that the search kept beside its
+landing code.
+
 We read from that run's folders how it numbers its runs and seeds:
 
-- every run has its own folder under build/trim/signoff/spec/trim, named tt_vcm_1.1_sample_N for N = 1 to 20,
+- every run has its own folder under build/signoff/caelis/spec/trim, named tt_vcm_1.1_sample_N for N = 1 to 20,
 - the first line of the folder's header.spice is the title `* tt vcm=1.1 sample N`, and its `.option` line sets
   `seed=N`,
 - cells.spice in the same folder is the netlist that the bench received as SIGNOFF_NETLIST (its search decks
@@ -96,7 +101,7 @@ section shows that the kit draws the same mismatch at every process corner for a
 The tool takes part N from the run whose header title ends in `sample N`, never from the folder's name. Two runs of
 one sample are an error, because the part would be ambiguous, and a part without a run gets no code.
 
-Command benches run with SPICE_USERINIT_DIR set to the spice folder of the run (build/trim/signoff/spice), whose
+Command benches run with SPICE_USERINIT_DIR set to the spice folder of the run (build/signoff/caelis/spice), whose
 .spiceinit loads the kit's OSDI models. We saw this in the environment that a command bench receives, with a scratch
 configuration under build/ whose bench wrote `env` into its run folder. The tool sets the same variable for its own
 ngspice runs and stops if that .spiceinit is missing. Without it ngspice reads psp103va as an unknown model type and
@@ -104,15 +109,9 @@ every search fails.
 
 ### Fuse file
 
-`make trim` removes build/trim/fuses.csv, runs the signoff command above and then the tool:
-
-```
-python3 tools/production_trim.py --signoff build/trim/signoff --parts 20 --work build/trim/parts \
-    --output build/trim/fuses.csv -j 2
-```
-
-JOBS sets `-j` for both (`make trim JOBS=2`; the default is 8). When the signoff run fails, `make trim` stops there
-with the tail of build/trim/signoff.log, and the tool is not run. Each part's decks and logs stay in
+`make trim` removes build/trim/fuses.csv and runs the tool as above. It stops at once when build/signoff/caelis
+holds no run of the trim bench, so `make signoff` must come first (`make test` runs both in that order), and
+TRIM_RUN points it at another run folder. JOBS sets `-j` (the default is 8). Each part's decks and logs stay in
 build/trim/parts/part_N. The fuse file is a CSV with one header line and one row a part, rejected parts included, so
 that the test floor sees every part.
 
