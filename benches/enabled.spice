@@ -24,6 +24,16 @@
 .nodeset v(xdut.xsense.o9)={3*vsense} v(xdut.xsense.h10)={2.5*vsense} v(xdut.xsense.o10)={2*vsense}
 .nodeset v(xdut.xsense.h11)={1.5*vsense} v(xdut.xsense.o11)={vsense} v(xdut.xsense.h12)={0.5*vsense}
 
+* The DAC feed's VGS-over-R leg is the fourth. Its rppd legs are far outside their range
+* in the first steps from scratch, and one dac run at tt with mismatch (sample 1, code +7)
+* failed in every homotopy. The levels below, those of the typical part, let it converge
+* (hand rerun of that sample).
+.nodeset v(xdut.xbias.ztc_feed)=0.62 v(xdut.xbias.ztc_gate)=0.6 v(xdut.xbias.ztc_drain)=0.68
+.nodeset v(xdut.xbias.ztc_top)=0.38 v(xdut.xbias.ztc_r1)=0.33 v(xdut.xbias.ztc_r2)=0.285
+.nodeset v(xdut.xbias.ztc_r3)=0.235 v(xdut.xbias.ztc_r4)=0.19 v(xdut.xbias.ztc_r5)=0.14
+.nodeset v(xdut.xbias.ztc_r6)=0.095 v(xdut.xbias.ztc_r7)=0.048 v(xdut.xbias.ztc_bottom)=0
+.nodeset v(xdut.xbias.ztc_diode)={vdd-0.36} v(xdut.xbias.ztc_out)=0.65 v(xdut.xbias.bf)=0.65
+
 * Even so, the plain Newton iteration from the hint has not converged in these benches:
 * ngspice always goes on to gmin stepping. Going there at once saves the iterations before
 * it (hand reruns: 33 s against 27 s for the dac deck, results equal to 1e-7 mV).

@@ -41,5 +41,13 @@ instanced last in the top cell every draw changed, and the rerun of `make mc` at
 (doc/monte-carlo.md) lists it; a path to the operating point that does not depend on where ngspice starts (a code
 sweep that follows the circuit continuously from code 0) is left open.
 
+The DAC feed's VGS-over-R leg (cells/bias.spice) brought a new case. Its eight rppd legs warned of voltages beyond
+their range in the first steps from scratch, and sample 1 of `signoff sim signoff/caelis.toml dac --corner tt
+--samples 2 --at vcm=1.1` gave no value at code +7 (netlist before the new gain resistors). Hints for the leg's nodes
+at their typical levels (gate, follower, the resistor taps, the quarter mirror's diode and output) were added to
+benches/enabled.spice. A hand rerun of the failing deck with them converged in 34 s and gave a range of 13.02 mV, the
+value that the same sample gives on the current netlist. Every one of the 20 samples of the dac run at tt converged
+with them.
+
 The plain Newton iteration still fails from the hint, and ngspice always goes on to gmin stepping, so the enabled
 decks also set `.option noopiter`, which starts there: 27 s for the same dac run, results equal to 1e-7 mV.
