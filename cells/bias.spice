@@ -27,7 +27,7 @@ xswt TAIL ENA_N tl VDDA sg13_lv_pmos w=10u l=0.13u ng=1 ; enable, 3 mV at 8 uA
 * near its zero-temperature point by one PTAT unit, across rppd, which moves a few
 * percent over the corners. A sixth is still a plain PTAT copy, which tilts the sum
 * towards the offset of a flat input source.
-xbd1 bf BP VDDA VDDA sg13_lv_pmos w=2.5u l=8u ng=1 ; PTAT part, about 45 nA
+xbd1 bf BP VDDA VDDA sg13_lv_pmos w=2.52u l=8u ng=1 ; PTAT part, about 45 nA
 xswd BD ENA_N bf VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VGS OVER R
@@ -36,14 +36,14 @@ xztcfeedsw ztc_gate ENA_N ztc_feed VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xztcoff ztc_gate ENA_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; follower off while off
 xztcref ztc_gate ztc_top VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; W/L 0.25, near its zero-temperature point at 1.2 uA PTAT
 xztcfollow ztc_drain ztc_gate ztc_top VSS sg13_lv_nmos w=10u l=1u ng=1 ; wide, so ztc_gate leaves the feed its headroom at slow_cold
-xztcr1 ztc_top ztc_r1 VSS rppd w=0.5u l=96u ; eight legs, 400 kohm
-xztcr2 ztc_r1 ztc_r2 VSS rppd w=0.5u l=96u
-xztcr3 ztc_r2 ztc_r3 VSS rppd w=0.5u l=96u
-xztcr4 ztc_r3 ztc_r4 VSS rppd w=0.5u l=96u
-xztcr5 ztc_r4 ztc_r5 VSS rppd w=0.5u l=96u
-xztcr6 ztc_r5 ztc_r6 VSS rppd w=0.5u l=96u
-xztcr7 ztc_r6 ztc_r7 VSS rppd w=0.5u l=96u
-xztcr8 ztc_r7 ztc_bottom VSS rppd w=0.5u l=96u
+xztcr1 ztc_top ztc_r1 VSS rppd w=0.5u l=95.2u ; eight legs, 397 kohm, a length that centres the DAC range at tt
+xztcr2 ztc_r1 ztc_r2 VSS rppd w=0.5u l=95.2u
+xztcr3 ztc_r2 ztc_r3 VSS rppd w=0.5u l=95.2u
+xztcr4 ztc_r3 ztc_r4 VSS rppd w=0.5u l=95.2u
+xztcr5 ztc_r4 ztc_r5 VSS rppd w=0.5u l=95.2u
+xztcr6 ztc_r5 ztc_r6 VSS rppd w=0.5u l=95.2u
+xztcr7 ztc_r6 ztc_r7 VSS rppd w=0.5u l=95.2u
+xztcr8 ztc_r7 ztc_bottom VSS rppd w=0.5u l=95.2u
 xztcrsw ztc_bottom ENA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xztcsw ztc_diode ENA ztc_drain VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
