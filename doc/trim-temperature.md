@@ -64,9 +64,55 @@ DAC range after the change (`signoff sim signoff/caelis.toml dac --corner tt,slo
 | slow_cold | 13.97, 13.25 | 14.20, 13.60 | 1.009, 0.941 |
 | fast_hot | 12.45, 11.91 | 12.69, 12.20 | 0.888, 0.860 |
 
-The tt runs of that command ran on the merged netlist with the new gain resistors. Sample 2 gave a range of
-12.36 mV and 12.67 mV, and sample 1 gave no value, because one operating point (code +7) did not converge. The
-feed adds devices to the netlist, so every sample number now draws a different part than before. Both are open.
+The tt runs of that command gave 12.36 mV and 12.67 mV for sample 2, and no value for sample 1, because the
+operating point at code +7 did not converge. The netlist of that tt run was still the one before the new gain
+resistors. Hints for the new feed's nodes in benches/enabled.spice fixed it (doc/failures/operating-point-from-scratch.md).
+
+## Feed value at tt and the spread of the range
+
+The 20-sample dac run at tt with the new feed (`signoff sim signoff/caelis.toml dac --corner tt --samples 20 --at
+vcm=1.1`, commit de18200) moved the mean of range_pos only from 12.95 mV to 12.83 mV
+against the PTAT feed on the same sample numbers (run at commit cd1be5d). Its spread grew from a sigma of 0.11 mV to
+0.30 mV, so the worst of the 20 fell from 12.71 mV to 12.25 mV while the largest step rose from 0.941 mV to
+0.966 mV. The cause is that the feed no longer shares the BP mirror's mismatch with the tail
+(doc/failures/dac-range-spread.md).
+
+We raised the feed at tt by 0.8 %, so that the worst range and the worst step of the 20 samples have the same margin
+to their limits, as they had with the PTAT feed (5.9 % each). The eight rppd legs went from 96 µm to 95.2 µm and the
+PTAT part from 2.5 µm to 2.52 µm wide, which scales both parts alike and keeps the temperature shape. In the
+bias-cell deck the feed went from 284.1 nA to 286.4 nA at tt, with the same ratios over the corners to four digits
+(0.982 at 0 °C, 1.058 at 105 °C, 0.952 at slow_cold, 1.091 at fast_hot).
+
+The figures below are from commit 5939f1c, on the schematic with bdpair, nload and trimdac extracted.
+
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| trim_range_pos | 12 mV or more | 12.35 mV | tt, VCM 1.1 V, sample 14 | `dac --corner tt --samples 20 --at vcm=1.1` |
+| trim_range_neg | 12 mV or more | 12.59 mV | tt, VCM 1.1 V, sample 14 | same |
+| trim_step | 1.0 mV or less | 0.974 mV | tt, VCM 1.1 V, sample 12 | same |
+| trim_monotonic | 0 mV or more | 0.785 mV | tt, VCM 1.1 V, sample 18 | same |
+| offset_trimmed | ±3 mV | −0.767 mV | fast_hot, VCM = VDDA, sample 20 | `trim --corner tt,slow_cold,fast_hot --samples 20 --at vcm=0.95,vdd` |
+| offset_4mv | ±3 mV | −0.730 mV | slow_cold, VCM 0.95 V, sample 1 | same |
+| offset_trimmed_stretch | ±0.5 mV | −0.416 mV | tt, VCM 1.1 V, sample 1 | `trim --corner tt --samples 20 --at vcm=1.1` |
+| wakeup | 2 µs | 1.32 µs | slow_cold, VCM = VDDA | `wake --corner slow_cold` |
+| junction_wake | 0.3 V | 0.208 V | slow_cold, VCM 0.95 V | same |
+| wakeup_slow_hot | 2 µs | 1.62 µs | slow_cold at 105 °C, VCM 0.95 V | same |
+| wakeup_low_input | 2 µs | 1.57 µs | slow_cold, 10 mV, VCM = VDDA | same |
+
+Each run is `signoff sim signoff/caelis.toml` followed by the bench and options shown, with -j 2. The offset_trimmed
+row was −1.81 mV at worst (fast_hot, VCM = VDDA, sample 20) in the sign-off run at commit 61a3bad, with the PTAT
+feed. The netlist has changed since in more than the feed, so the two are not compared sample for sample. Over the 20
+samples at tt, range_pos has a mean of 12.93 mV and a sigma of 0.30 mV, and the largest step a mean of 0.917 mV
+and a sigma of 0.028 mV. Taken as normal, the worst of 200 parts would sit near 12.1 mV and 0.99 mV. Both are inside
+their limits, but the range keeps far less margin than with the PTAT feed (12.45 mV and 0.982 mV over 200 samples
+in the Monte Carlo record). This is an estimate, not a run.
+
+The wake-up at slow_cold was 1.41 µs in the sign-off run at commit 61a3bad and is 1.32 µs here, with the junctions
+unchanged at 0.208 V. The feed at slow_cold is now 0.95 of its tt value rather than 0.84, so the DAC's reference
+charges faster. That reading was not checked with a run of the PTAT feed on the same netlist.
+
+`make mc-trim MC_TRIM_SAMPLES=2 MC_RECORD=<scratch copy>` ran through and wrote its section (two samples at fast_hot,
+VCM = VDDA, 0.005 mV worst). The 200-sample run has not been made with the retuned feed.
 
 Other benches after the change (`signoff sim signoff/caelis.toml supply dacstab --corner fast_hot,slow_cold
 --samples 0`, after the merge of the gain resistors): off current 255.4 nA at fast_hot, VCM = VDDA (300 nA limit),
@@ -79,14 +125,16 @@ benches/sources.spice). The search at the trim condition then lands at code −1
 residual is read at every corner and both ends of VCM, counting the injected source as the part's own offset.
 The run is `signoff sim signoff/caelis.toml trim --corner tt,slow_cold,fast_hot --samples 0` (no mismatch).
 
-| Corner, VCM | +10 mV before | −10 mV before | +10 mV after | −10 mV after |
-|---|---|---|---|---|
-| tt, 0.95 V | +0.582 | −0.703 | +0.686 | +0.027 |
-| tt, VDDA | +0.044 | −0.143 | +0.153 | +0.633 |
-| slow_cold, 0.95 V | +1.033 | −1.532 | −0.092 | +0.460 |
-| slow_cold, VDDA | +0.696 | −1.218 | −0.469 | +0.851 |
-| fast_hot, 0.95 V | −1.242 | +1.273 | +1.069 | −0.185 |
-| fast_hot, VDDA | −1.962 | +2.033 | +0.490 | +0.474 |
+| Corner, VCM | +10 mV before | −10 mV before | +10 mV after | −10 mV after | +10 mV retuned | −10 mV retuned |
+|---|---|---|---|---|---|---|
+| tt, 0.95 V | +0.582 | −0.703 | +0.686 | +0.027 | +0.611 | −0.731 |
+| tt, VDDA | +0.044 | −0.143 | +0.153 | +0.633 | +0.074 | −0.173 |
+| slow_cold, 0.95 V | +1.033 | −1.532 | −0.092 | +0.460 | −0.171 | −0.347 |
+| slow_cold, VDDA | +0.696 | −1.218 | −0.469 | +0.851 | −0.551 | +0.012 |
+| fast_hot, 0.95 V | −1.242 | +1.273 | +1.069 | −0.185 | +0.998 | −0.912 |
+| fast_hot, VDDA | −1.962 | +2.033 | +0.490 | +0.474 | +0.414 | −0.303 |
 
 Residuals are in mV. Before the change the codes were −11 and +11 at commit cd1be5d with the bench changes applied,
-and the worst was +2.03 mV. After it (commit c0001d0) the worst is +1.07 mV, within the goal of ±1.5 mV.
+and the worst was +2.03 mV. After it (commit c0001d0) the worst is +1.07 mV, within the goal of ±1.5 mV. With the
+feed retuned at tt (commit 5939f1c, the same run with `--samples 20 --at vcm=0.95,vdd`, whose runs without mismatch
+are these) both parts land at code −11 and +11, and the worst is +1.00 mV at fast_hot, VCM 0.95 V.

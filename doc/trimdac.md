@@ -2,7 +2,7 @@
 
 The trim DAC sinks a whole number of unit currents from the first-stage mirror load. A positive code sinks from DS,
 which raises OUT, and a negative code sinks from DR. The unit is the current that the bias cell feeds into BD (about
-0.29 µA at 25 °C, PTAT) divided by the fifteen reference units, near 19 nA, and one code step is about 0.86 mV at
+0.29 µA at 25 °C, mostly flat over temperature) divided by the fifteen reference units, near 19 nA, and one code step is about 0.86 mV at
 the trim condition.
 
 The DAC is four cells:
@@ -80,7 +80,7 @@ and drain, five seeds, σ of each unit's current against the mean. The 0.3/30 µ
 
 | Item | Value |
 |---|---|
-| I_BD | about 0.29 µA at 25 °C, PTAT |
+| I_BD | about 0.29 µA at 25 °C, 0.95 of that at slow_cold and 1.09 at fast_hot |
 | BD while off | held at VSS by the bias cell |
 | preset feed | one BP finger, only during PRE |
 | supply current from VDDA while enabled | about 2.6 µA (follower and its load), plus 1 µA during PRE |

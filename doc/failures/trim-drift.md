@@ -7,4 +7,5 @@ mismatch offset did not.
 
 The fix feeds the DAC mostly from VGS/R of a long NMOS biased near its zero-temperature point, with a sixth left
 PTAT (cells/bias.spice, DAC REFERENCE FEED). With ±10 mV injected at the input, the worst held residual went from
-2.03 mV to 1.07 mV over the three corners and both VCM ends (doc/trim-temperature.md).
+2.03 mV to 1.07 mV over the three corners and both VCM ends, and to 1.00 mV once the feed was retuned at tt
+(doc/trim-temperature.md). The flat feed widened the spread of the DAC range (doc/failures/dac-range-spread.md).
