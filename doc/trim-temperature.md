@@ -91,6 +91,7 @@ The figures below are from commit 5939f1c, on the schematic with bdpair, nload a
 | trim_range_neg | 12 mV or more | 12.59 mV | tt, VCM 1.1 V, sample 14 | same |
 | trim_step | 1.0 mV or less | 0.974 mV | tt, VCM 1.1 V, sample 12 | same |
 | trim_monotonic | 0 mV or more | 0.785 mV | tt, VCM 1.1 V, sample 18 | same |
+| trim_monotonic | 0 mV or more | 0.711 mV | fast_hot, VCM 0.95 V, sample 19 | `dac --corner slow_cold,fast_hot --samples 20 --at vcm=0.95,vdd` |
 | offset_trimmed | ±3 mV | −0.767 mV | fast_hot, VCM = VDDA, sample 20 | `trim --corner tt,slow_cold,fast_hot --samples 20 --at vcm=0.95,vdd` |
 | offset_4mv | ±3 mV | −0.730 mV | slow_cold, VCM 0.95 V, sample 1 | same |
 | offset_trimmed_stretch | ±0.5 mV | −0.416 mV | tt, VCM 1.1 V, sample 1 | `trim --corner tt --samples 20 --at vcm=1.1` |
@@ -99,7 +100,8 @@ The figures below are from commit 5939f1c, on the schematic with bdpair, nload a
 | wakeup_slow_hot | 2 µs | 1.62 µs | slow_cold at 105 °C, VCM 0.95 V | same |
 | wakeup_low_input | 2 µs | 1.57 µs | slow_cold, 10 mV, VCM = VDDA | same |
 
-Each run is `signoff sim signoff/caelis.toml` followed by the bench and options shown, with -j 2. The offset_trimmed
+Each run is `signoff sim signoff/caelis.toml` followed by the bench and options shown, with -j 2. Every run of
+these gave its figures, 20 of 20 at tt and 80 of 80 at slow_cold and fast_hot for the dac bench. The offset_trimmed
 row was −1.81 mV at worst (fast_hot, VCM = VDDA, sample 20) in the sign-off run at commit 61a3bad, with the PTAT
 feed. The netlist has changed since in more than the feed, so the two are not compared sample for sample. Over the 20
 samples at tt, range_pos has a mean of 12.93 mV and a sigma of 0.30 mV, and the largest step a mean of 0.917 mV
