@@ -182,6 +182,29 @@ def test_header_params_are_dropped():
     assert trimsearch.header_vdd((CASES / "header_slow_cold_seed7.spice").read_text()) == 1.08
 
 
+# INJECTED OFFSET
+
+@pytest.mark.parametrize("given, volts", [
+    (None, 0.0), ("0", 0.0), ("0.01", 0.01), ("-0.01", -0.01), ("-5e-2", -0.05), ("0.05", 0.05),
+])
+def test_injected_offset(given, volts):
+    assert trimsearch.injected_offset(given) == volts
+
+
+@pytest.mark.parametrize("given, message", [
+    ("", "not a number"),
+    ("ten", "not a number"),
+    ("10m", "not a number"),
+    ("10", "outside"),      # millivolts written as volts
+    ("-0.0501", "outside"),
+    ("nan", "outside"),
+    ("inf", "outside"),
+])
+def test_injected_offset_refuses_bad_values(given, message):
+    with pytest.raises(trimsearch.TrimError, match=message):
+        trimsearch.injected_offset(given)
+
+
 # NGSPICE OUTPUT
 
 POINTS = [0.015, 0.035, 0.004]
@@ -224,6 +247,14 @@ def test_deck_sets_pins_and_points():
     assert ".param vcm=1.32 vsense=0.015\n" in text
     assert "vtrim4 trim4_in 0 {vdd}\nvtrim3 trim3_in 0 0\nvtrim2 trim2_in 0 {vdd}\nvtrim1 trim1_in 0 {vdd}\nvtrim0 trim0_in 0 0\n" in text
     assert "alter vrsn dc = 1.285\n" in text and "alter vrsn dc = 1.316\n" in text
+    assert "alter vinject dc = 0\n" in text
+
+
+def test_deck_sets_the_injection_before_the_first_point():
+    text = trimsearch.deck("title", (CASES / "header_typical.spice").read_text(), CASES / "leaf_stub.spice", 1.1, POINTS, 9,
+                           -0.01)
+    assert text.index("alter vinject dc = -0.01\n") < text.index("\nop\n")
+    assert text.count("alter vinject") == 1
 
 
 # WHOLE BENCH, WITH A STAND-IN FOR NGSPICE
@@ -276,6 +307,30 @@ def test_bench_holds_the_typical_code_at_fast_hot(tmp_path):
     assert ".temp 105\n" in (tmp_path / "run" / "corner.sp").read_text()
 
 
+@pytest.mark.parametrize("inject, code, residual", [
+    ("0.01", -14, 0.16),    # raw +12.2 mV: -14 gives 61.92 mV, -15 gives 51.60 mV
+    ("-0.01", 9, -0.06),    # raw -7.8 mV: 9 gives 59.28 mV, 10 gives 69.60 mV
+])
+def test_bench_trims_an_injected_offset(tmp_path, inject, code, residual):
+    done = run_bench(tmp_path, "header_typical.spice", SIGNOFF_VCM="1.1", SIGNOFF_INJECT=inject)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["code"] == code
+    assert found["offset_trimmed_mv"] == pytest.approx(residual, abs=1e-3)
+    assert found["offset_4mv_mv"] == pytest.approx(residual, abs=1e-3)
+    for deck in (tmp_path / "run").glob("*.sp"):
+        assert f"alter vinject dc = {inject}\n" in deck.read_text()
+
+
+def test_bench_holds_the_code_of_an_injected_offset_at_fast_hot(tmp_path):
+    # Code 9 is found at 25 C and held at 105 C, where the step is 1.090766 mV: -7.8 + 9.816894 mV.
+    done = run_bench(tmp_path, "header_fast_hot.spice", SIGNOFF_INJECT="-0.01")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["code"] == 9
+    assert found["offset_trimmed_mv"] == pytest.approx(2.0169, abs=1e-3)
+
+
 @pytest.mark.parametrize("log, exit_code, message", [
     ("ngspice_garbled.log", 0, "not a number"),
     ("ngspice_truncated.log", 0, "no value"),
@@ -294,6 +349,9 @@ def test_bench_fails_on_bad_ngspice_output(tmp_path, log, exit_code, message):
     ({"SIGNOFF_NETLIST": str(CASES / "ngspice_corner.log")}, "holds no subcircuit"),
     ({"SIGNOFF_VCM": "high"}, "neither a number nor vdd"),
     ({"SIGNOFF_DIR": ""}, "SIGNOFF_DIR is not set"),
+    ({"SIGNOFF_INJECT": "10mV"}, "not a number of volts"),
+    ({"SIGNOFF_INJECT": "10"}, "outside"),
+    ({"SIGNOFF_INJECT": ""}, "not a number"),
 ])
 def test_bench_fails_on_bad_environment(tmp_path, changes, message):
     done = run_bench(tmp_path, "header_typical.spice", **changes)
@@ -678,3 +736,61 @@ def test_tool_runs_ngspice_with_the_runs_own_init(tmp_path):
     done = run_tool(tmp_path, FAKE_NGSPICE_INIT=str(tmp_path))
     assert done.returncode != 0
     assert "Error on line 920" in done.stderr
+
+
+# ONE SEARCH A PART
+
+def bench_in_run(tmp_path, folder, **changes):
+    """The trim bench run in a copied sign-off run folder, as signoff runs it there."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "FAKE_NGSPICE"))} | {
+        "PATH": f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}", "PDK_ROOT": str(tmp_path),
+        "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_VCM": "1.1", "FAKE_NGSPICE_OFFSETS": OFFSETS} | changes
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_tool_reads_the_benchs_search_back(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"tt_vcm_1.1_sample_1": "tt_vcm_1.1_sample_1"})
+    done = bench_in_run(tmp_path, runs / "tt_vcm_1.1_sample_1")
+    assert done.returncode == 0, done.stderr
+    assert "* ngspice exit code 0\n" in (runs / "tt_vcm_1.1_sample_1" / "search-3.log").read_text()
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440,-0.380,fuse,"
+    assert not list((tmp_path / "parts" / "part_1").glob("search*.sp"))
+
+
+def test_tool_simulates_a_code_whose_deck_differs(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"tt_vcm_1.1_sample_1": "tt_vcm_1.1_sample_1"})
+    folder = runs / "tt_vcm_1.1_sample_1"
+    assert bench_in_run(tmp_path, folder).returncode == 0
+    (folder / "search-3.sp").write_text((folder / "search-3.sp").read_text().replace("vtrim4", "vtrim4 "))
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in (tmp_path / "parts" / "part_1").glob("search*.sp")) == ["search-3.sp"]
+
+
+@pytest.mark.parametrize("ending", ["* ngspice exit code 1\n", ""])
+def test_tool_never_reads_back_a_failed_or_unfinished_run(tmp_path, ending):
+    signoff, runs = copy_runs(tmp_path, {"tt_vcm_1.1_sample_1": "tt_vcm_1.1_sample_1"})
+    folder = runs / "tt_vcm_1.1_sample_1"
+    assert bench_in_run(tmp_path, folder).returncode == 0
+    log = folder / "search-3.log"
+    log.write_text(log.read_text().replace("* ngspice exit code 0\n", ending))
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    if ending:
+        assert done.returncode != 0 and "exited with code 1" in done.stderr
+    else:
+        assert done.returncode == 0, done.stderr
+        assert (tmp_path / "parts" / "part_1" / "search-3.sp").is_file()
+
+
+def test_tool_takes_only_the_runs_at_the_condition(tmp_path):
+    signoff, runs = copy_runs(tmp_path, {"tt": "tt_vcm_1.1_sample_1", "fast_hot": "tt_vcm_1.1_sample_1"})
+    text = (CASES / "header_fast_hot.spice").read_text().replace("* fast_hot vcm=vdd\n", "* fast_hot vcm=vdd sample 1\n")
+    (runs / "fast_hot" / "header.spice").write_text(text)
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "tt vcm=1.1"))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "fuses.csv").read_text().splitlines()[1] == "1,-3,1,0,0,1,1,55.440,-0.380,fuse,"
+    done = run_tool(tmp_path, signoff, parts=1, extra=("--condition", "ss vcm=1.1"))
+    assert done.returncode != 0 and "whose title is 'ss vcm=1.1 sample N'" in done.stderr
