@@ -31,10 +31,10 @@ xbd1 bf BP VDDA VDDA sg13_lv_pmos w=2.52u l=8u ng=1 ; PTAT part, about 45 nA
 xswd BD ENA_N bf VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VGS OVER R
-xztcfeed ztc_feed BP VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1 ; one unit, 1.2 uA
+xztcfeed ztc_feed BP VDDA VDDA sg13_lv_pmos w=20u l=2u ng=2 ; a unit's W/L at four times its area, for the match to the tail
 xztcfeedsw ztc_gate ENA_N ztc_feed VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xztcoff ztc_gate ENA_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; follower off while off
-xztcref ztc_gate ztc_top VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; W/L 0.25, near its zero-temperature point at 1.2 uA PTAT
+xztcref ztc_gate ztc_top VSS VSS sg13_lv_nmos w=2u l=8u ng=1 ; W/L 0.25, near its zero-temperature point at 1.2 uA PTAT, 16 um2 for its VGS match
 xztcfollow ztc_drain ztc_gate ztc_top VSS sg13_lv_nmos w=10u l=1u ng=1 ; wide, so ztc_gate leaves the feed its headroom at slow_cold
 xztcr1 ztc_top ztc_r1 VSS rppd w=0.5u l=95.2u ; eight legs, 397 kohm, a length that centres the DAC range at tt
 xztcr2 ztc_r1 ztc_r2 VSS rppd w=0.5u l=95.2u
@@ -48,11 +48,12 @@ xztcrsw ztc_bottom ENA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xztcsw ztc_diode ENA ztc_drain VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * ZTC MIRROR, A QUARTER
-xztcdiode ztc_diode ztc_diode VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1 ; about 0.95 uA
-xztcm1 ztc_m1 ztc_diode VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1
-xztcm2 ztc_m2 ztc_diode ztc_m1 VDDA sg13_lv_pmos w=10u l=1u ng=1
-xztcm3 ztc_m3 ztc_diode ztc_m2 VDDA sg13_lv_pmos w=10u l=1u ng=1
-xztcm4 ztc_out ztc_diode ztc_m3 VDDA sg13_lv_pmos w=10u l=1u ng=1
+xztcdiode ztc_diode ztc_diode VDDA VDDA sg13_lv_pmos w=20u l=2u ng=2 ; about 0.95 uA in weak inversion, 40 um2 for its match
+* Two half-width units in series make the quarter. Four diode units would add 120 um2
+* on ztc_diode, which the leg's 1 uA discharges at turn-on, and BD settled 0.3 us later
+* at slow_cold and 105 C.
+xztcm1 ztc_m1 ztc_diode VDDA VDDA sg13_lv_pmos w=10u l=2u ng=1
+xztcm2 ztc_out ztc_diode ztc_m1 VDDA sg13_lv_pmos w=10u l=2u ng=1
 xswz BD ENA_N ztc_out VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xoffd BD ENA_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; BD low while off
 
@@ -62,5 +63,5 @@ xcw2 BN VSS cparasitic c=30f ; estimate: BN to vgen and stage2
 xcw3 BD VSS cparasitic c=20f ; estimate
 xcw4 TAIL VSS cparasitic c=20f ; estimate
 xcw5 ztc_gate VSS cparasitic c=5f ; estimate
-xcw6 ztc_diode VSS cparasitic c=10f ; estimate: five gates
+xcw6 ztc_diode VSS cparasitic c=10f ; estimate: three gates
 .ends bias

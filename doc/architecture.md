@@ -54,7 +54,7 @@ simulates their extraction.
 | dacdrive | VDDA VSS BD GATE | Source follower from VDDA at about 2.3 µA that drives the gate line (about 3 pF) from BD. |
 | stage2 | VDDA VSS RSN X G BP BN ENA ENA_N PRE | NMOS common source (8u/4u) at 16 µA with a 160u/1u PMOS load from BP. The common source has four times the load side's W/L at four times its current, so X sits at the load's VGS and the first stage has no systematic offset. Cc 0.5 pF (cap_cmim) in series with Rz 10 kΩ (rppd). The stage drives G only while RUN = ENA and not PRE, made locally: a short-channel switch on RUN sits under the common source and another in the load's drain, so neither long device is a leakage path while off. During PRE, G is joined through a transmission gate to a diode-connected one-finger replica of MS fed from RSN at 2.5 µA (MS at 5 µA), and X to a copy of one load side at 4 µA. A follower from VDDA with its gate on BN holds X near 0 V at the start of PRE, before the X preset is fed. While off, G is held at RSN and X at VSS. |
 | sense | RSP N1 G OUT VSS | MS is 20u/1u (W/L 20, moderate inversion, VSG 0.25 V at 2 µA in fast_hot), well on its source. R1 is one quad (two parallel pairs in series) and R2 twelve quads and a 120 Ω piece, from one 1.5u × 28.8u rppd unit (5.0 kΩ), in one row with R1 in common centroid and end dummies (doc/sense.md). |
-| bias | VDDA VSS IREF TAIL BP BN BD ENA ENA_N | IREF flows through a switch into an NMOS diode (BN, 1 µA). Mirrors from identical units feed a PMOS diode (BP, 2 µA nominal, 2.36 µA at tt because the sink sees more VDS than the diode), the 10 µA tail (8 µA for the pair, 2 µA for vgen's replica), and the DAC's feed into BD, about 0.29 µA at tt: a quarter of VGS/R from a long NMOS (1u/4u) biased by one PTAT unit across about 400 kΩ of rppd, plus about 45 nA of plain PTAT current. While off, BN and BD are held at VSS and BP is pulled to VDDA by a weak device. |
+| bias | VDDA VSS IREF TAIL BP BN BD ENA ENA_N | IREF flows through a switch into an NMOS diode (BN, 1 µA). Mirrors from identical units feed a PMOS diode (BP, 2 µA nominal, 2.36 µA at tt because the sink sees more VDS than the diode), the 10 µA tail (8 µA for the pair, 2 µA for vgen's replica), and the DAC's feed into BD, about 0.29 µA at tt: a quarter of VGS/R from a long NMOS (2u/8u) biased by a PTAT unit of four times the area across about 400 kΩ of rppd, plus about 45 nA of plain PTAT current. While off, BN and BD are held at VSS and BP is pulled to VDDA by a weak device. |
 | wake | VDDA VSS EN END | One-shot delay. A cap_cmim (1.6 pF) is held at VDDA while EN is low and runs down through 306 kΩ of rppd once EN rises; END is the NOR of EN inverted and the ramp. t_pre is 0.31 µs to 0.45 µs over the corners and crossings. END falls at once with EN, and a low pulse of 10 ns or more refills the capacitor, so PRE fires again in full; a shorter pulse gives a shorter precharge, while the bias has had no time to fall either. No static current in either state. |
 | ctrl | VDDA VSS EN END TRIM4..TRIM0 ENA ENA_N PRE TP3..TP0 TN3..TN0 | ENA = EN, ENA_N = not EN, PRE = EN and not END, TP[k] = EN and not TRIM4 and TRIM[k], TN[k] = EN and TRIM4 and TRIM[k]. Written in SystemVerilog (rtl/ctrl.sv) and taken through the PDK's stock OpenROAD flow; the SPICE cell is generated from the routed netlist (15 kit cells, doc/ctrl.md). |
 

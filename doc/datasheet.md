@@ -194,9 +194,28 @@ Every whole-circuit figure in this datasheet was simulated with the extraction o
 
 ### IREF
 
-IREF must be a PTAT current of 1.00 µA at 25 °C, sunk into the macro. The tail current, the DAC's reference current
-and so the trim step all follow it, and the trim step stays proportional to absolute temperature because the pair
-runs in weak inversion. The IREF input is opened while EN is low, so the reference may stay on.
+IREF must be a PTAT current of 1.00 µA at 25 °C, sunk into the macro. The IREF input is opened while EN is low, so
+the reference may stay on.
+
+The tail current follows IREF, and with it the pair's transconductance. The DAC's reference current does not: five
+sixths of it is the gate voltage of an NMOS across a resistor, so that the trim holds over temperature. The trim step
+and range therefore fall as IREF rises. An IREF error that is the same at test and in use changes only the step,
+because the code is found with the part's own IREF. An IREF that differs between test and use moves the held
+correction by the same proportion as the step. The table is from a hand copy of the run deck of sample 1 of `signoff
+sim signoff/caelis.toml dac --corner tt --samples 20 --at vcm=1.1` (tt, VCM 1.1 V, 25 mV), with the kit's typical
+libraries in place of the mismatch ones and the fixture's PTAT source (bptat) scaled by 0.95 and 1.05 (schematic,
+core extracted).
+
+| IREF at 25 °C | Range, positive | Range, negative | Largest step | Smallest step |
+|---|---|---|---|---|
+| 0.95 µA | 13.23 mV | 13.53 mV | 0.903 mV | 0.881 mV |
+| 1.00 µA | 12.95 mV | 13.25 mV | 0.884 mV | 0.863 mV |
+| 1.05 µA | 12.70 mV | 12.99 mV | 0.867 mV | 0.846 mV |
+
+A 5 % change of IREF moves the step and the range by about 2 % the other way. Over 20 samples at the trim condition (`signoff
+sim signoff/caelis.toml dac --corner tt --samples 20 --at vcm=1.1`) the largest step was 0.954 mV and the smallest
+positive range 12.45 mV. Scaled by the table, an IREF 5 % low would put that step near 0.97 mV, against its limit
+of 1.0 mV (an estimate, not a run).
 
 Without IREF the bias has no current, and OUT is not a reading. In the sequencing deck (25 mV, VCM 1.1 V, EN high
 after VDDA's ramp) OUT settled at 3.1 mV at slow_cold, 119 mV to 137 mV at tt and 476 mV to 484 mV at fast_hot, with
@@ -226,11 +245,10 @@ residual_mv, result and reason (doc/trim_bench.md). A part is rejected rather th
 residual is more than 0.5 mV (half the largest allowed step), or its output is clipped or does not move with the
 code. In `make test` at commit 61a3bad, all 20 parts were fused, with codes −5 to +3 and residuals within ±0.416 mV.
 
-The held correction grows with absolute temperature (the DAC current and the pair's weak-inversion gm are both
-PTAT), by about 27 % at 105 °C. A part that needs a large code therefore keeps more offset when hot: part 20 (code
-−5) gives the worst trimmed offset of the run, −1.81 mV at fast_hot. By the same proportion a part that needs most of
-the ±12.9 mV range would keep more than 3 mV at 105 °C; none of the 20 samples comes near that, and no such part has
-been simulated.
+The DAC's current moves little with temperature, so the held correction does too. A part whose offset at the
+trim condition is ±10 mV (code −11 or +11) kept 0.89 mV at most at any corner and either end of VCM, at fast_hot
+and VCM 0.95 V (row offset_trimmed_extreme, `signoff sim signoff/caelis.toml trim --corner tt,slow_cold,fast_hot
+--samples 0`, schematic, core extracted).
 
 ### Changing TRIM while enabled
 

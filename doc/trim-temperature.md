@@ -120,6 +120,67 @@ Other benches after the change (`signoff sim signoff/caelis.toml supply dacstab 
 --samples 0`, after the merge of the gain resistors): off current 255.4 nA at fast_hot, VCM = VDDA (300 nA limit),
 enabled current 52.6 µA at most, and the DAC loop's phase margin 65.8° at least (55° limit).
 
+## Larger devices in the feed
+
+Most of the wider spread came from the new leg's PMOS diode and its quarter mirror, 10u/1u units in weak inversion
+at about 1 µA, and from the tail's own mirror chain, which the PTAT feed used to share
+(the failure note DAC range spread from the flat feed gives the contribution of each group). We kept every device's W/L and made the
+leg's devices larger:
+
+| Device | Before | After | Gate area |
+|---|---|---|---|
+| feed's PMOS diode (xztcdiode) | 10u/1u | 20u/2u | 10 µm² to 40 µm² |
+| quarter mirror (xztcm) | four 10u/1u in series | two 10u/2u in series | 40 µm² |
+| reference NMOS (xztcref) | 1u/4u | 2u/8u | 4 µm² to 16 µm² |
+| its bias unit from BP (xztcfeed) | 10u/1u | 20u/2u | 10 µm² to 40 µm² |
+
+The mirror was first built from four diode units in series (160 µm²). BD then settled 0.33 µs later at ss, 1.08 V
+and 105 °C in the bias-cell deck (EN to 99 % of the feed, 0.52 µs against 0.20 µs), because the leg's 1 µA
+discharges ztc_diode at turn-on. In the wake bench at slow_cold that version took 1.48 µs (VCM = VDDA) and 1.89 µs
+at 105 °C (wakeup_slow_hot, 2 µs limit), against 1.32 µs and 1.62 µs before. With two half-width units the feed's
+start-up in the bias-cell deck is 0.19 µs. The wake bench still gives 1.42 µs at slow_cold and VCM = VDDA, 0.10 µs
+more than before, while the other cases are within 0.03 µs of their earlier figures. What adds the 0.10 µs was not
+looked into. BP carries 30 µm² more gate, against about 350 µm² already on
+it.
+
+In the bias-cell deck (ideal PTAT IREF, BD at 0.65 V, no mismatch) the feed is 287.7 nA at tt, against 286.4 nA
+before, and over the corners against tt:
+
+| Feed into BD | tt 0 °C | tt 105 °C | slow_cold | fast_hot |
+|---|---|---|---|---|
+| before | 0.982 | 1.058 | 0.952 | 1.091 |
+| larger devices | 0.985 | 1.052 | 0.943 | 1.099 |
+
+The longer reference NMOS moves its zero-temperature point a little, so the sum leans slightly more PTAT at the
+process corners. With mismatch (tt, 60 seeds) the sigma of the feed over the tail current fell from 2.42 % to
+1.68 %.
+
+The figures below are on the schematic with bdpair, nload and trimdac extracted, at the commit of this change. Each
+run is `signoff sim signoff/caelis.toml` followed by the bench and options shown, with -j 1.
+
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| trim_range_pos | 12 mV or more | 12.45 mV | tt, VCM 1.1 V, sample 19 | `dac --corner tt --samples 20 --at vcm=1.1` |
+| trim_range_neg | 12 mV or more | 12.79 mV | tt, VCM 1.1 V, sample 19 | same |
+| trim_step | 1.0 mV or less | 0.954 mV | tt, VCM 1.1 V, sample 7 | same |
+| trim_monotonic | 0 mV or more | 0.792 mV | tt, VCM 1.1 V, sample 14 | same |
+| offset_trimmed_extreme | ±3 mV | +0.887 mV | fast_hot, VCM 0.95 V, +10 mV part | `trim --corner tt,slow_cold,fast_hot --samples 0` |
+| wakeup | 2 µs | 1.42 µs | slow_cold, VCM = VDDA | `wake --corner slow_cold` |
+| junction_wake | 0.3 V | 0.208 V | slow_cold, VCM 0.95 V | same |
+| wakeup_slow_hot | 2 µs | 1.62 µs | slow_cold at 105 °C, VCM 0.95 V | same |
+| wakeup_low_input | 2 µs | 1.60 µs | slow_cold, 10 mV, VCM = VDDA | same |
+
+Over the 20 samples range_pos has a mean of 12.99 mV and a sigma of 0.287 mV, and the largest step a mean of
+0.912 mV and a sigma of 0.023 mV (0.30 mV and 0.028 mV before). The range's sigma did not follow the 30 % drop of
+the feed-to-tail sigma. A sigma from 20 samples is only good to about ±16 %, and the four-unit version gave 0.264 mV
+on the same command, so the two cannot be told apart at this sample count. The goal of about 0.15 mV is not reached.
+The tail's mirror chain, about 1.4 % of the remaining 1.68 %, is shared with vgen, stage2 and dacref and was not
+changed.
+
+The mean of range_pos moved by +0.4 % (12.99 mV against 12.93 mV), with the feed at tt. The range keeps 3.7 % to its
+limit and the step 4.6 %. A feed 0.44 % higher would give both about 4.2 %, which is less than the spread of the
+worst of 20 samples, so the feed was not retuned.
+
 ## Parts at the ends of the trim range
 
 The row offset_trimmed_extreme adds +10 mV or −10 mV in series with RSN on the fixture side (vinject in
@@ -139,4 +200,7 @@ The run is `signoff sim signoff/caelis.toml trim --corner tt,slow_cold,fast_hot 
 Residuals are in mV. Before the change the codes were −11 and +11 at commit cd1be5d with the bench changes applied,
 and the worst was +2.03 mV. After it (commit c0001d0) the worst is +1.07 mV, within the goal of ±1.5 mV. With the
 feed retuned at tt (commit 5939f1c, the same run with `--samples 20 --at vcm=0.95,vdd`, whose runs without mismatch
-are these) both parts land at code −11 and +11, and the worst is +1.00 mV at fast_hot, VCM 0.95 V.
+are these) both parts land at code −11 and +11, and the worst is +1.00 mV at fast_hot, VCM 0.95 V. With the larger
+devices in the feed (same command as the first, at the commit of that change) the codes are again −11 and +11, and
+the worst is +0.887 mV at fast_hot, VCM 0.95 V (+0.570, +0.031, −0.105, −0.482, +0.887 and +0.297 mV for the
++10 mV part, −0.691, −0.130, −0.413, −0.056, −0.804 and −0.188 mV for the −10 mV part, in the order of the table).
