@@ -31,7 +31,7 @@ xbd1 bf BP VDDA VDDA sg13_lv_pmos w=2.52u l=8u ng=1 ; PTAT part, about 45 nA
 xswd BD ENA_N bf VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VGS OVER R
-xztcfeed ztc_feed BP VDDA VDDA sg13_lv_pmos w=20u l=2u ng=2 ; a unit's W/L at four times its area, for the match to the tail
+xztcfeed ztc_feed BP VDDA VDDA sg13_lv_pmos w=20u l=2u ng=2 ; a unit's W/L at four times its area, for its match to the BP diode
 xztcfeedsw ztc_gate ENA_N ztc_feed VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xztcoff ztc_gate ENA_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; follower off while off
 xztcref ztc_gate ztc_top VSS VSS sg13_lv_nmos w=2u l=8u ng=1 ; W/L 0.25, near its zero-temperature point at 1.2 uA PTAT, 16 um2 for its VGS match
