@@ -66,7 +66,7 @@ and 0.954 mV for the step.
 
 ## What is left
 
-The tail chain (xdn against xsnk, xdp against xtl) now sets most of the ratio's sigma, about 1.4 % of the 1.67 %.
+The tail chain (xdn against xsnk, xdp against xtl) now sets most of the ratio's sigma, about 1.4 % of the 1.68 %.
 Its units are shared with vgen, stage2 and dacref through BN and BP, so they cannot be made larger at the same W/L
 and L without changing every mirror on those lines. The range's sigma therefore stays well above the 0.11 mV of the PTAT
 feed.
