@@ -197,7 +197,7 @@ offset of the first stage that decay with the settling of the pair's bias. Trans
 with the input held, or driven by a servo, give them. The model bench measures every parameter as one number from block decks at the run's own corner, never from the
 amplifier and the sense cell closed together, then compares the model's settled output with the whole circuit at
 25 mV (row model_agreement) and over 10 mV to 50 mV at codes 0, ±15, +5, −10 and +7 (row model_agreement_range), and
-its wake-up with the circuit's (row model_wakeup, ±20 %).
+its wake-up with the circuit's (row model_wakeup, −5 % to +20 %).
 The control logic is the RTL of doc/ctrl.md, checked in Icarus and routed by the stock flow with a virtual clock of
 10 ns. The production trim (tools/production_trim.py, doc/trim_bench.md) shares the trim bench's search and writes
 the code to fuse for each part, or rejects a part whose residual after trim is more than half the trim_step limit

@@ -155,9 +155,10 @@ and print no figure.
 
 Four rows read the bench at every corner and both ends of the common mode: model_agreement holds dout_mv to 3 mV,
 and our own rows model_agreement_range hold dout_max_mv to 3 mV, model_gain_error hold gain_error_pct to ±1.5 %,
-the gain_error row's limit, and model_wakeup hold wake_error_pct to ±20 %. The wakeup row's limit is 2 µs and the
-schematic is held to 1.6 µs, so a model within 20 % of a wake-up at 1.6 µs still reads below 2 µs. A system
-that plans its first sample from the model's wake-up is then not planned on a time that the part can't meet.
+the gain_error row's limit, and model_wakeup hold wake_error_pct within −5 % and +20 %. A system that plans its first
+sample from the model's wake-up must not be planned on a time that the part can't meet, so the model may read at
+most 5 % faster than the circuit. The wakeup row's limit is 2 µs and the schematic is held to 1.6 µs, so a model
+up to 20 % slower than a wake-up at 1.6 µs still reads below 2 µs.
 
 The planted fault sense_r2_unit_missing leaves one unit of R2 open, so R2 is 12.5 times R1, the sense deck reads
 R2 at 12.5/12 of its value, and model_gain_error fails. With the patch applied to a copy of the project (`patch -p1`, `make layout junctions`),
@@ -231,6 +232,9 @@ drawn all the same; a bench error stops the target.
   0.95 V.
   The loop starts from Gkick at END, while in the circuit G reaches it about 0.1 µs later.
 - The parameters hold the circuit only at the run's own VCM, and the model is not meant for another.
+- MS is held as one transconductance about its point at 25 mV. Its VSG is not linear in its current over a decade,
+  so below a few millivolts, where the circuit's output leaves its line, the model stays linear. The agreement rows
+  start at 10 mV, and the model is meant for 10 mV to 50 mV.
 - The DAC's weights are taken at the reference RSN (25 mV), so the step's move with the pair's input level shows
   as up to 1.2 mV at 50 mV and code −15.
 - The bench refuses a header that draws mismatch, because every deck draws its values in its own device order and
