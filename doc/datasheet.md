@@ -53,7 +53,7 @@ TRIM1 TRIM0 IREF).
 |---|---|---|---|
 | VDDA to VSS | −0.3 V | 1.6 V | the kit's bound for sg13_lv devices (1.6 V between any two terminals), not run |
 | RSP, RSN to VSS | −0.3 V | VDDA + 0.3 V, and 1.6 V | p+ diffusions at RSP and RSN sit in wells tied to VDDA (sequencing run below) |
-| RSP − RSN | −0.3 V | 0.3 V | swept at VCM 1.1 V with EN high: RSN draws 0.07 µA at most, no junction forward beyond the VDDA rule |
+| RSP − RSN | −0.3 V | 0.3 V | swept at VCM 1.1 V with EN high: RSN draws 0.044 µA at most, no junction forward beyond the VDDA rule |
 | EN, TRIM4 to TRIM0 | −0.3 V | VDDA + 0.3 V | gates of standard cells, not run |
 
 Within these ratings but outside the operating conditions the macro is not damaged, but its output is not specified.
@@ -63,18 +63,18 @@ The figures of this section come from the sequencing deck of our own (`signoff s
 ### Power sequencing
 
 VDDA should be up before the shunt rail, or with it. While the rail is live and VDDA is low, RSP and RSN forward-bias
-the p+ diffusions that they drive in VDDA's wells (the G off switch, the preset's hold and its transmission gate), and
+the p+ diffusions that they drive in VDDA's wells (the G off switch on N1, fed through R1, and the preset's hold and its transmission gate), and
 the rail back-powers VDDA:
 
 | Case, shunt rail at 1.1 V with 25 mV across the shunt | slow_cold | tt | fast_hot |
 |---|---|---|---|
-| VDDA held at 0 V: current from the rail into the macro (10 Ω a side) | 4.58 mA | 5.46 mA | 9.34 mA |
-| VDDA held at 0 V: OUT | 7.7 mV | 361 mV | 952 mV |
-| VDDA below which the rail current passes 100 nA | 0.76 V | 0.85 V | 1.01 V |
-| VDDA floating (1 MΩ to VSS): VDDA pulled up to | 0.70 V | 0.78 V | 0.90 V |
-| VDDA floating: current from the rail | 0.70 µA | 0.78 µA | 1.06 µA |
-| VDDA at its corner level, EN low: rail level for 1 µA more than at VCM = VDDA | VDDA + 0.41 V | VDDA + 0.33 V | VDDA + 0.19 V |
-| VDDA at its corner level, EN high: the same | VDDA + 0.45 V | VDDA + 0.36 V | VDDA + 0.23 V |
+| VDDA held at 0 V: current from the rail into the macro (10 Ω a side) | 3.15 mA | 3.64 mA | 5.92 mA |
+| VDDA held at 0 V: OUT | 0.01 mV | 0.76 mV | 58.1 mV |
+| VDDA below which the rail current passes 100 nA | 0.78 V | 0.87 V | 1.03 V |
+| VDDA floating (1 MΩ to VSS): VDDA pulled up to | 0.72 V | 0.80 V | 0.92 V |
+| VDDA floating: current from the rail | 0.72 µA | 0.80 µA | 1.06 µA |
+| VDDA at its corner level, EN low: rail level for 1 µA more than at VCM = VDDA | VDDA + 0.39 V | VDDA + 0.31 V | VDDA + 0.17 V |
+| VDDA at its corner level, EN high: the same | VDDA + 0.45 V | VDDA + 0.38 V | VDDA + 0.25 V |
 
 With VDDA held at 0 V the rail current is limited only by the source's resistance and is outside the absolute
 maximum ratings, and no rating of the junctions at that current has been run. A system whose rail can be live while
@@ -82,8 +82,8 @@ VDDA is off must keep RSP and RSN within 0.3 V of VDDA by its sequencing, or lim
 which add to the shunt source's 10 Ω and so to the gain error (−0.02 % for each ohm).
 
 When VDDA drops to 0 V for 12 µs with the rail live and comes back over 10 µs with EN following it, OUT rises while
-VDDA is low (to 0.67 V at slow_cold, 0.93 V at tt and 0.97 V at fast_hot, above the 0.6 V full scale) and is back
-within 3 mV of its settled value by 0.16 µs after VDDA reaches its level. After the ramp no junction is forward
+VDDA is low (to 0.32 V at slow_cold, 0.33 V at tt and 0.48 V at fast_hot) and is back within 3 mV of its settled
+value by 0.17 µs after VDDA reaches its level. After the ramp no junction is forward
 biased. An ADC must not take OUT as a reading while VDDA is below its range.
 
 ## Electrical characteristics
@@ -218,7 +218,7 @@ positive range 12.45 mV. Scaled by the table, an IREF 5 % low would put that ste
 of 1.0 mV (an estimate, not a run).
 
 Without IREF the bias has no current, and OUT is not a reading. In the sequencing deck (25 mV, VCM 1.1 V, EN high
-after VDDA's ramp) OUT settled at 3.1 mV at slow_cold, 119 mV to 137 mV at tt and 476 mV to 484 mV at fast_hot, with
+after VDDA's ramp) OUT settled at 25 mV at slow_cold, 278 mV to 324 mV at tt and 472 mV to 486 mV at fast_hot, with
 the IREF pin open and with the reference's own supply at 0 V. These lie inside the output range, so telemetry can't
 tell a missing reference from a load, and the system must check the reference by its own means.
 
