@@ -20,21 +20,27 @@ let vout = vector(31)
 let offset = vector(31)
 let ends = vector(2)
 let shunt = vector(3)
+let middle = 0
+let points = 0
 let clipped = 0
 
-* SLOPE AT CODE 0 FROM 15 MV AND 35 MV
-alter vrsn dc = vcm_level - 0.015
-op
-let const.ends[0] = v(out)
-let const.shunt[0] = v(shunt_p) - v(shunt_n)
-alter vrsn dc = vcm_level - 0.035
-op
-let const.ends[1] = v(out)
-let const.shunt[1] = v(shunt_p) - v(shunt_n)
-alter vrsn dc = vcm_level - 0.025
-op
-let const.shunt[2] = v(shunt_p) - v(shunt_n)
+* SLOPE AT CODE 0 FROM 15 MV TO 35 MV, AND CODE 0 AT 25 MV
+* One dc sweep in 1 mV steps, so only its first point is solved from scratch. Steps of
+* 10 mV fail Newton from the previous point and fall back to gmin stepping.
+let first = vcm_level - 0.015
+let last = vcm_level - 0.035
+dc vrsn $&first $&last -0.001
+let const.ends[0] = v(out)[0]
+let const.ends[1] = v(out)[20]
+let const.middle = v(out)[10]
+let const.shunt[0] = v(shunt_p)[0] - v(shunt_n)[0]
+let const.shunt[1] = v(shunt_p)[20] - v(shunt_n)[20]
+let const.shunt[2] = v(shunt_p)[10] - v(shunt_n)[10]
+let const.points = length(v(out))
 setplot const
+if points ne 21
+  echo "Error: the shunt sweep gave $&points points, not 21"
+end
 if abs(shunt[0] - 0.015) gt 1u or abs(shunt[1] - 0.035) gt 1u or abs(shunt[2] - 0.025) gt 1u
   echo "Error: the shunt source does not reach 15 mV, 35 mV and 25 mV"
 end
@@ -46,6 +52,9 @@ if slope le 0
 end
 
 * CODES -15 TO +15 AT 25 MV
+* Code 0 is the sweep's middle point. A change of code fails Newton from the previous
+* solution even in small steps of the trim pins, so every other code is solved from scratch.
+alter vrsn dc = vcm_level - 0.025
 let k = 0
 while k lt 31
   let code = k - 15
@@ -59,9 +68,13 @@ while k lt 31
   alter vtrim2 dc = vdd_level * bit2
   alter vtrim1 dc = vdd_level * bit1
   alter vtrim0 dc = vdd_level * bit0
-  op
-  let const.vout[const.k] = v(out)
-  setplot const
+  if code eq 0
+    let vout[k] = middle
+  else
+    op
+    let const.vout[const.k] = v(out)
+    setplot const
+  end
   let offset[k] = vout[k] / slope - 0.025
 
   * A clipped or dead output would read as a zero step, so it fails the deck.

@@ -20,6 +20,7 @@ about 20 s an invocation.
 | step | tt and fast_hot, both VCM ends (4 runs) | 679 s | 170 s | 6 |
 | supply | fast_hot, both VCM ends (2 runs) | 42 s | 21 s | 4, and 40 for iq_off_mismatch |
 | gain and stab | tt and fast_hot (12 runs) | 23 s | 1 s to 2 s | 24 |
+| dac | tt at VCM = 1.1 V, slow_cold and fast_hot at both VCM ends, nominal and two samples (15 runs in 6 invocations) | 432 s | 29 s, of which each `op` from scratch is about 0.7 s | 149 |
 
 ## Cuts
 
@@ -27,6 +28,7 @@ about 20 s an invocation.
 |---|---|---|---|---|
 | step | largest time step capped at 10 ns, where ngspice took the 2 ns print step | 679 s | 272 s | junction_step 0.210503 V against 0.210502 V, function_typ 298.933 mV in both; every row figure within 10 µV |
 | wake | largest time step 10 ns in place of 5 ns | about 200 s a run with three codes (11 runs, 187 s to 211 s) | 157 s to 169 s (4 runs at slow_cold) | wakeup 1.42297 µs against 1.4227 µs and 1.41704 µs against 1.41696 µs, wakeup_slow_hot 1.62989 µs against 1.62952 µs and 1.5712 µs against 1.57107 µs, wakeup_low_input 1.59085 µs against 1.59031 µs, junction_wake within 5 µV |
+| dac | slope points and code 0 from one dc sweep of the shunt in 1 mV steps, in place of three `op` analyses and the one at code 0 | 432 s | 413 s | every figure within 0.07 µV, codes.txt within 0.04 µV of offset and 0.6 µV of OUT |
 | supply | one transient, with the trim pins walking through the four codes while EN is low, in place of four transients of 4 µs and 10 µs | 42.0 s | 35.9 s | iq_off 212.649 nA and iq_on 49.33 µA, as with four separate off windows on the same netlist |
 
 Runs for the step cut were tt and fast_hot at both VCM ends, before and after, on the same netlist. The wake
@@ -40,6 +42,40 @@ The supply figures compare the deck of four transients, each from its own operat
 the same netlist at fast_hot (`signoff sim signoff/caelis.toml supply --corner fast_hot --samples 0 -j 1`). The
 "before" CPU time of supply is the deck at commit cd1be5d.
 
+The dac figures compare the bench before and after on the same netlist, 15 runs: tt at VCM = 1.1 V nominal and
+samples 1 and 2, slow_cold at VCM = 0.95 V and 1.08 V, fast_hot at VCM = 0.95 V and 1.32 V, each nominal and samples 1
+and 2 (`signoff sim signoff/caelis.toml dac --corner C --samples 0` and `--samples 2`, `--at vcm=...`, `-j 2`), all
+from the schematic with the drawn blocks extracted. Every run gave its four figures and no error. The largest
+difference was 0.063 µV in range_pos_mv (fast_hot, VCM = 1.32 V, sample 1). CPU time is user and system time of the
+six invocations, extraction included. A single tt run of ngspice alone took 25.4 s before and 24.3 s after.
+
+## The dac bench
+
+Every `op` of the dac bench is solved by dynamic gmin stepping from the nodeset hints, about 200 Newton iterations
+(`.option acct`, one `op` at code 0, tt). Plain Newton does not converge from the hints, so the bench skips it with
+`noopiter`. A dc sweep solves each point after the first from the previous solution, and that is cheap when the step
+is small: 21 points of the shunt in 1 mV steps cost about as much as one `op`. Steps of 10 mV already fail, and ngspice
+then falls back to gmin stepping from scratch after spending its iteration limit, so each failed point costs more than
+an `op`.
+
+A change of trim code fails in the same way, however small the step. These attempts were run at tt, nominal, VCM =
+1.1 V, with the trim pins driven by B-sources of a swept bench voltage and ngspice run directly on the deck that
+signoff wrote:
+
+| Attempt | Points | CPU time | Gmin fallbacks |
+|---|---|---|---|
+| codes -15 to +15 in one sweep, step 1, after the slope sweep in 10 mV steps | 34 | 49.8 s | 32 |
+| trim pins ramped linearly between codes, step 0.25 | 121 | 274 s | 45 |
+| same, step 0.1 | 301 | 118 s | 45 |
+| codes -15 to -13, step 0.01 (12 mV at the buffer inputs) | 201 | 6.2 s | 4 |
+| codes -15 to -13, pins crossing 0.48 V to 0.72 V in 3 mV steps | 201 | 8.5 s | 6 |
+| codes -15 to -13, step 1, itl2 = 1000 | 3 | 20.5 s | 3 |
+
+The failed points print vmax warnings of the rppd units and singular matrices at the sense cell's resistor chain, as
+the operating point from scratch did before its nodesets were added, so Newton's first steps after a switch of the
+trim logic throw the output chain far out. The codes other than 0 therefore stay as separate `op` analyses. The
+bench's share of the sign-off remains about 68 CPU minutes.
+
 ## Balance
 
 The step cut saves about 104 s on each of its 6 runs in a sign-off, about 10 CPU minutes. The wake cut saves about
@@ -48,3 +84,6 @@ little on the planted bias fault's six reruns, which stop after code 0. The new 
 CPU time (40 sample runs and two nominal ones at fast_hot, VCM = VDDA), about 12 CPU minutes, and would have cost
 14 with the old supply deck. The sum is near 172 CPU minutes, against 175 before the row and 180 allowed. The whole
 sign-off and `.ci/run` were not run to confirm it.
+
+The dac cut saves about 1.2 s on each of its 149 runs, about 3 CPU minutes. It does not bring CI, with `make sim`, the
+drawn blocks' sign-offs and `make trim`, under 180 CPU minutes.
