@@ -51,3 +51,10 @@ with them.
 
 The plain Newton iteration still fails from the hint, and ngspice always goes on to gmin stepping, so the enabled
 decks also set `.option noopiter`, which starts there: 27 s for the same dac run, results equal to 1e-7 mV.
+
+The larger DAC feed leg moved the mismatch draws again, and a sign-off run at that netlist
+(`signoff run signoff/caelis.toml -j 4`) found three more runs without an operating point: dac at slow_cold, VCM
+0.95 V, sample 7 and VCM = VDDA, sample 11, and gain at fast_hot, VCM 0.95 V, sample 18. Their logs show the wake
+timer's rppd chain and stage2's Rz far outside their range during the homotopy. Hints for the chain's taps (at VSS
+with EN high) and for Rz's inner node (at G) were added to benches/enabled.spice. Hand reruns of the three decks with
+them converged and gave the figures of their neighbours (largest steps 0.924 mV and 0.995 mV, gain error −0.38 %).
