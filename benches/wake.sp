@@ -9,9 +9,10 @@ CAELIS wake-up from enable at 25 mV
 .csparam code_count={codes}
 
 * STIMULUS
-* EN rises at 1 us, drops for 100 ns at 7.5 us and rises again at 7.6 us.
+* EN rises at 1 us, drops for 100 ns at 5 us and rises again at 5.1 us. Each rise has 4 us,
+* twice the wake-up limit, and its final output is the mean of the last 0.5 us.
 * en_start=1 holds EN high from the start, for the settled operating points.
-ven en_in 0 pwl(0 {en_start*vdd} 1u {en_start*vdd} 1.005u {vdd} 7.5u {vdd} 7.505u 0 7.6u 0 7.605u {vdd})
+ven en_in 0 pwl(0 {en_start*vdd} 1u {en_start*vdd} 1.005u {vdd} 5u {vdd} 5.005u 0 5.1u 0 5.105u {vdd})
 vtrim4 trim4_in 0 {trim_neg*vdd}
 vtrim3 trim3_in 0 {bit3*vdd}
 vtrim2 trim2_in 0 {bit2*vdd}
@@ -76,7 +77,7 @@ else
   alterparam en_start = 0
   reset
 * A 10 ns cap on the step moves the wake time by well under 1 ns against 5 ns.
-  tran 2n 14.1u 0 10n
+  tran 2n 9.1u 0 10n
   if $code eq 0
     set wr_singlescale
     set wr_vecnames
@@ -91,8 +92,8 @@ else
   let half = 0.5*v(vdda)[0]
   meas tran en_rise1 when v(en)=half rise=1
   meas tran en_rise2 when v(en)=half rise=2
-  meas tran final1 avg v(out) from=7u to=7.5u
-  meas tran final2 avg v(out) from=13.6u to=14.1u
+  meas tran final1 avg v(out) from=4.5u to=5u
+  meas tran final2 avg v(out) from=8.6u to=9.1u
 
 * LAST EXIT FROM THE 1 % BAND, for each rise
   let index = vector(length(time))
@@ -100,11 +101,11 @@ else
   while k le 2
     if k eq 1
       let start = en_rise1
-      let stop = 7.5e-6
+      let stop = 5e-6
       let final = final1
     else
       let start = en_rise2
-      let stop = 14.1e-6
+      let stop = 9.1e-6
       let final = final2
     end
     let band = 0.01*abs(final)

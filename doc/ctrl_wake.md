@@ -81,7 +81,7 @@ enabled current counts only when OUT reads 12 times the shunt voltage within 5 %
 prints 999 µA, so a macro that never enables cannot pass.
 
 `benches/wake.sp` runs codes 0, +15 and −15 at 25 mV. Each run starts from a settled off state, raises EN at 1 µs,
-pulses it low for 100 ns at 7.5 µs and runs 6.5 µs after the second rise. For each rise the final output is the
+pulses it low for 100 ns at 5 µs and runs 4 µs after the second rise. For each rise the final output is the
 mean of its last 0.5 µs, and the wake time is the last exit from the ±1 % band around it, from the 50 % point of
 EN. A rise fails (99 µs) when its final output is more than 5 % of 300 mV away from the expected value, or when the
 output is still outside the band at the end of the window. The expected value at code 0 is 12 times the shunt
