@@ -436,3 +436,187 @@ Its findings, and what was done:
      - Not changed. The datasheet states it. Over 200 samples the untrimmed offset stayed within -4.35 mV to
        6.75 mV (doc/monte-carlo.md).
      - offset_trimmed (20 samples)
+
+Review of the built IP
+----------------------
+
+The signed-off IP was read cell by cell, its layouts measured from the GDS and the extraction, its model and trim
+tool read in full and run at tt, and a few cases run by hand at one corner each. The findings bore on production
+yield and on what the views claim. What was done about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 37 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Gain error never saw resistor mismatch. R1 was one 1u x 19.2u rppd unit, σ(R2/R1) about 0.4 %, and 30
+       samples at fast_hot, VCM 0.95 V read -1.32 % to +0.39 %, so about 1 % of parts missed ±1.5 %.
+     - serious
+     - R1 and R2 are quads of one 1.5u x 28.8u unit in one row, R1's units in common centroid among R2's, with
+       end dummies and a Kelvin connection at RSP (cells/sense.spice gives the placement). σ(R2/R1) is 0.13 % over
+       300 seeds of a deck of the sense cell. R2 carries 120 Ω more for the 10 Ω source on RSP. The systematic
+       error is explained term by term in doc/sense.md (source, loop, ratio) and lies within ±0.3 % at every
+       corner except fast_hot at VCM 0.95 V (-0.36 %), where the loop's finite gain alone takes -0.34 %. A
+       sizing of R2 can't take that out without tuning the ratio to one corner, so it stays.
+     - gain_error_3sigma (20 samples, every corner, both VCM ends: mean less three sigma -0.78 % at worst, fast_hot, VCM 0.95 V); make mc, 200 samples at fast_hot, VCM 0.95 V: mean -0.372 %, σ 0.135 %, worst -0.669 %
+   * - 2
+     - The trim did not hold over temperature for large codes. The DAC range grew 24 % from tt to fast_hot (PTAT
+       feed) while the offset that it cancels does not. Sample 29 of the 200 (fused at code -8) read -2.79 mV at
+       fast_hot, VCM = VDDA.
+     - serious
+     - The drift was measured first (doc/trim-temperature.md). Five sixths of the DAC feed is now the VGS of a long
+       NMOS near its zero-temperature point across rppd, and a sixth stays PTAT. The bias still mirrors IREF into
+       the tail and, through the NMOS's bias and the PTAT sixth, into the DAC feed. Parts fused with ±10 mV of
+       the fixture's own in series with RSN (codes -11 and +11) keep -0.75 mV to +0.81 mV at every corner and both VCM ends (worst at fast_hot, VCM 0.95 V). The flat feed
+       no longer shares the tail's mirror mismatch, which widened the spread of the DAC range
+       (doc/failures/dac-range-spread.md): σ of the positive range 0.29 mV over 20 samples against 0.11 mV. Larger devices in the feed's own leg were tried and kept, but the tail's mirror chain now sets most of it. Over 200 samples the range stays at 12.39 mV or more and the largest step at 0.991 mV or less, both met with little margin. The LSB now scales with 1/IREF (datasheet).
+     - offset_trimmed_extreme; offset_trimmed; make mc, 200 parts trimmed and read at fast_hot, VCM = VDDA: worst 0.965 mV, σ 0.355 mV
+   * - 3
+     - Off current 251.5 nA nominal and up to 265 nA over three samples at fast_hot, against 300 nA, at 25 mV only
+       and without samples.
+     - moderate
+     - Switches that hold VDDA while off are stacks of two, the PMOS switches are twice the shortest length, and G
+       is held at N1 while off, so MS sits at VSG = 0 (doc/off-current.md gives the budget by device). The off current is 216.5 nA nominal and at most 225.9 nA over 20 samples at 25 mV and 50 mV. The
+       goal of 200 nA is not reached: the control logic's 15 kit cells take 129 nA, about 9 nA each, and a shared
+       TRIM4 inverter would save about 27 nA through the RTL and the flow. Not done.
+     - iq_off_mismatch (20 samples, fast_hot, 25 mV and 50 mV, VCM = VDDA)
+   * - 4
+     - The behavioural model solved its loop from the transistors' own DC curves held as tables, so its agreement
+       could hardly fail, and its wake-up was 30 % to 42 % faster than the circuit's with no overshoot and no row.
+     - serious
+     - The model is now the loop's equation with scalar parameters from block decks (R1, R2, MS's gm, the
+       amplifier's gain, poles, zero and offset with its common-mode shift, each DAC segment's weight, the
+       presets, the kick of stage2's switches at END and the first stage's settling bias). No parameter comes
+       from the closed loop or the whole circuit (doc/model.md). Its wake-up was brought within +5 % to +9 % of
+       the circuit's in three recorded attempts (doc/failures/model-wake-start.md). The range check adds codes
+       +5, -10 and +7, whose bits are unequal.
+     - model_wakeup (±20 %); model_agreement_range; model_gain_error
+   * - 5
+     - The pair's n-well junction capacitance (about 44 fF a well) was in no whole-circuit bench, because Magic's
+       extraction leaves it out.
+     - moderate
+     - The amplifier cell carries the kit's ddnwpsub diode on IN_S and IN_R, sized from the drawn wells, until the
+       extraction carries them. Phase margin stays 63.7° or more at fast_hot.
+     - phase_margin; wakeup; bdpair cin_s
+   * - 6
+     - Wake-up overshoots (450 mV against 300 mV at tt, VCM = VDDA), so the wake time is the overshoot's recovery,
+       and the 1 µs stretch row was missed with no attempt recorded.
+     - moderate
+     - Not fixed. The cause is the bias chain: BP slews for 0.3 µs and the tail, the pair's gate bias and the DAC's
+       reference start after it, so the first stage is still starting at END. Three attempts are recorded in
+       doc/failures/wake-stretch.md (a longer precharge, stage2's load switch at its source, a start boost of BP);
+       none improved the worst case. A preset of the pair's gate bias and the DAC's gate line, or an END that waits
+       for the bias, changes the plan and is left for later.
+     - wakeup_stretch (stretch, missed); wakeup
+   * - 7
+     - RSN and nodes held at it drive p+ diffusions in wells tied to VDDA, so the shunt rail back-powers VDDA when
+       VDDA is off, and the datasheet had no absolute maximum or sequencing rule.
+     - moderate
+     - The datasheet gives absolute maximum ratings and power sequencing from the sequence deck of our own (VDDA
+       off, floating and ramping with the rail live at 1.1 V, the pins beyond their range). The wells were not
+       moved. G's off switch now holds G at N1, so that path runs through R1.
+     - the sequence deck (no row), recorded in the datasheet
+   * - 8
+     - With IREF absent, OUT reads near 0 V on a live rail, which telemetry would read as no load.
+     - minor
+     - The datasheet states it, with OUT from the sequence deck.
+     - datasheet
+   * - 9
+     - The crossings record predates the routed logic, and CI took 29 min to 34 min on 8 cores, about 240
+       core-minutes. The trim search ran three times in make test.
+     - moderate
+     - .ci/run prints its CPU and wall time. The step and wake transients take a 10 ns step cap and the supply
+       deck is one transient (doc/ci-cost.md records each saving). make trim reads the search back from the
+       sign-off's own trim runs, so each part is searched once. CI still takes more than 180 CPU minutes: the sign-off of caelis alone took 172 CPU minutes before the last two cuts (the dac bench's slope from one sweep, and 4 µs wake windows), and the attempts to cut the dac bench further are recorded in doc/ci-cost.md. The crossings were not rerun (make
+       crossings, outside CI): doc/crossings.md still names the earlier logic.
+     - the CI log; doc/ci-cost.md
+
+Review of the changed plan (fourth): resistors, DAC feed, off state, model
+--------------------------------------------------------------------------
+
+The gain resistors, the DAC's reference feed, the off state, the pair's well diodes and the behavioural model
+changed the plan. One fresh reviewer read only the specification and the changed plan (doc/architecture.md), and
+simulated single devices and small parts with the kit's models (the feed's NMOS and the rppd unit over corners and
+temperature, one side of the pair, MS, the kit's n-well diode). The reviewer ran none of the project's benches.
+Its findings, and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 37 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The DAC's preset during PRE is still fed from one BP finger (PTAT), while the loop now settles at the mostly
+       flat feed. By the reviewer's device figures the preset is 1.24 times the feed at fast_hot and 0.91 times at
+       slow_cold, so at codes ±15 the hold capacitor must settle after END.
+     - serious
+     - Not fixed yet. Measured: at fast_hot the wake bench's worst over codes 0 and ±15 is 1.24 µs at both VCM ends, where the model
+       bench's circuit run at code 0 alone gives 1.00 µs and 1.12 µs (VCM 0.95 V and VDDA), so codes ±15 cost up to
+       about 0.25 µs there, inside the 2 µs limit. The repair (the preset's replica fed from a copy of the BD feed)
+       needs a new port from bias to dacref and is left for the next change of the DAC.
+     - wakeup (codes 0 and ±15, every corner)
+   * - 2
+     - The feed is flat only where the sign-off corners pair the resistor and MOS corners (ss with wcs, ff with
+       bcs). At the crossings ss x bcs and ff x wcs the held correction moves about +21 % and -19 % while a
+       mismatch offset moves +2 % and -8 %, so a part fused near ±12 mV could land about 2.3 mV off.
+     - moderate
+     - Not run. The crossings record (make crossings, outside CI) was not rerun with this feed; offset_trimmed_extreme
+       runs at the three sign-off corners only. Left for the crossings rerun.
+     - offset_trimmed_extreme (three corners)
+   * - 3
+     - The VGS-over-R generator is a local loop around a 400 kΩ node, with no stability, start-up or settling
+       figure of its own in the plan or the benches.
+     - moderate
+     - Not added. Every whole-circuit transient (wake, step, supply) starts it from off and settles within its
+       rows at every corner, which shows it starts and does not ring, but no bench prints its own loop gain.
+     - wakeup, junction_wake (indirectly)
+   * - 4
+     - The model holds MS as one transconductance, so it stays linear below a few millivolts where the circuit's
+       output leaves its line, and no agreement point lies below 10 mV.
+     - moderate
+     - The model note now says the model is meant for 10 mV to 50 mV. No agreement point below 10 mV was added.
+     - model_agreement_range (10 mV to 50 mV)
+   * - 5
+     - The nodes between the DAC's stacked select switches stay above the junction limit only because they carry
+       wire estimates; unselected units leave their SEG lines floating.
+     - moderate
+     - Not changed (the switches predate this change). The junction rows run with the estimates in place.
+     - junction_wake, junction_step
+   * - 6
+     - The model's wake-up tolerance of ±20 % lets the model read faster than the part.
+     - minor
+     - model_wakeup is now one-sided, from -5 % to +20 %. The model reads 5 % to 9 % slower than the circuit.
+     - model_wakeup
+   * - 7
+     - The 120 Ω piece in R2 tunes the gain to the bench's 10 Ω lead.
+     - minor
+     - Kept, and the datasheet gives the gain's change with the source's resistance (-0.02 % for each ohm).
+     - gain_error, datasheet
+   * - 8
+     - The kit's ddnwpsub is a deep n-well diode used for a plain n-well, and other separate wells (MS, vgen's
+       replica, the G preset's replica) have none.
+     - minor
+     - The plan says the diodes stand in until the extraction carries the wells. The other wells were not added.
+     - phase_margin (pair's wells only)
+   * - 9
+     - G's off switch holds G at N1 through a PMOS whose well is on VDDA, so with VDDA down and the rail live N1
+       forward-biases into the VDDA well through R1.
+     - minor
+     - The datasheet's sequencing rule covers it (RSP and RSN within 0.3 V of VDDA, from the sequence deck rerun on
+       this netlist).
+     - the sequence deck (no row), datasheet
+   * - 10
+     - The trim step is 0.86 mV, not the specification's 0.8 mV nominal, and the range margin now depends on the
+       feed's own mismatch.
+     - minor
+     - The datasheet gives the step, its change with IREF, and the 200-sample range and step (doc/monte-carlo.md).
+     - trim_range_pos, trim_range_neg, trim_step; make mc
