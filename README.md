@@ -41,75 +41,81 @@ The whole circuit is simulated from its schematic with the three drawn blocks (t
 nload and the DAC's unit array trimdac) replaced by their extracted netlists (Magic, capacitance to substrate and
 between nets); the other cells (logic, bias, wake, sense, stage2, the DAC's reference and switches) are schematic,
 with wire estimates, and the logic is the netlist that the OpenROAD flow routed. `signoff` reports such rows as "met
-on the schematic", because not every cell is drawn; the column "Netlist" below says which. Every figure comes from
-one `make test` at commit 61a3bad (`signoff run` on signoff/bdpair.toml, nload.toml, trimdac.toml and caelis.toml,
--j 8), which ended in SIGNOFF PASS for all four. Corners are tt (1.2 V, 25 °C), slow_cold (ss, 1.08 V, 0 °C,
-passives wcs) and fast_hot (ff, 1.32 V, 105 °C, passives bcs), each at VCM = 0.95 V and VCM = VDDA; mismatch rows
-draw 20 or 30 fixed-seed samples. "Worst" is the figure nearest its limit and where it occurred. The datasheet
-(doc/datasheet.md) gives the same figures with their conditions and the typical curves.
+on the schematic", because not every cell is drawn; the column "Netlist" below says which. Corners are tt (1.2 V,
+25 °C), slow_cold (ss, 1.08 V, 0 °C, passives wcs) and fast_hot (ff, 1.32 V, 105 °C, passives bcs), each at VCM =
+0.95 V and VCM = VDDA; mismatch rows draw 20 or 30 fixed-seed samples. "Worst" is the figure nearest its limit.
+
+The figures come from `signoff run signoff/caelis.toml -j 4` at commit 1cb8209 (the design of today; later commits
+changed benches and documents only), except where the row says otherwise. That run was started without `make
+junctions`, so the rows of the wake and step benches could not run in it; they come from `signoff sim
+signoff/caelis.toml wake --corner tt,slow_cold,fast_hot` (the wake bench with its 4 µs windows, which gave the same
+figures as the longer ones within 0.2 ns at slow_cold) and `signoff sim signoff/caelis.toml step --corner
+tt,slow_cold,fast_hot`, on the same cells. In the same run three mismatch runs found no operating point (two of the
+dac bench, one of the gain bench); they were rerun by hand with the hints now in benches/enabled.spice, and their
+rows below count those reruns. The datasheet (doc/datasheet.md) gives the typical curves. `make test` in CI runs the
+whole sign-off again on every landing.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain_error | ±1.5 % | −0.56 % | fast_hot, VCM 0.95 V | drawn core extracted | met |
-| function_typ (25 mV) | 285 mV to 315 mV | 299.06 mV | tt, VCM 0.95 V | drawn core extracted | met |
-| function_corners (50 mV) | 570 mV to 630 mV | 595.68 mV | slow_cold, VCM 0.95 V | drawn core extracted | met |
-| offset_untrimmed (30 samples) | ±12 mV | 6.79 mV | tt, VCM = VDDA, sample 29 | drawn core extracted | met |
-| offset_trimmed (20 samples, every corner) | ±3 mV | −1.81 mV | fast_hot, VCM = VDDA, sample 20 | drawn core extracted | met |
-| wakeup (codes 0, ±15) | 2 µs, with the extracted core | 1.41 µs | slow_cold, VCM 0.95 V | drawn core extracted | met |
-| phase_margin (10 mV and 50 mV) | 55° or more | 63.9° | fast_hot, VCM = VDDA, 50 mV | drawn core extracted | met |
-| iq_on | 60 µA at tt | 37.9 µA | tt, VCM 0.95 V | drawn core extracted | met |
-| iq_off (codes 0, +15, −15, −0) | 300 nA at fast_hot | 251.5 nA | fast_hot, VCM = VDDA, code +15 | drawn core extracted | met |
-| model_agreement (25 mV) | 3 mV | 0.0009 mV | fast_hot, VCM = VDDA | model against drawn core extracted | met |
-| junction_wake (every MOS junction) | 0.3 V | 0.208 V | slow_cold, VCM 0.95 V | drawn core extracted | met |
-| junction_step (every MOS junction) | 0.3 V | 0.208 V | slow_cold, VCM = VDDA | drawn core extracted | met |
-| trim_monotonic (20 samples, every corner) | 0 mV or more | 0.716 mV | slow_cold, VCM 0.95 V, sample 17 | drawn core extracted | met |
-| trim_range_pos (20 samples) | 12 mV or more | 12.71 mV | trim condition, sample 20 | drawn core extracted | met |
-| trim_range_neg (20 samples) | 12 mV or more | 13.05 mV | trim condition, sample 8 | drawn core extracted | met |
-| trim_step (20 samples) | 1.0 mV or less | 0.941 mV | trim condition, sample 11 | drawn core extracted | met |
+| gain_error | ±1.5 % | −0.362 % | fast_hot, VCM 0.95 V | drawn core extracted | met |
+| function_typ (25 mV) | 285 mV to 315 mV | 299.53 mV | tt, VCM 0.95 V (step run) | drawn core extracted | met |
+| function_corners (50 mV) | 570 mV to 630 mV | 596.73 mV | slow_cold, VCM 0.95 V | drawn core extracted | met |
+| offset_untrimmed (30 samples) | ±12 mV | −3.87 mV | tt, VCM = VDDA, sample 27 | drawn core extracted | met |
+| offset_trimmed (20 samples, every corner) | ±3 mV | −0.762 mV | slow_cold, VCM = VDDA, sample 8 | drawn core extracted | met |
+| wakeup (codes 0, ±15) | 2 µs, with the extracted core | 1.47 µs | slow_cold, VCM = VDDA (wake run) | drawn core extracted | met |
+| phase_margin (10 mV and 50 mV) | 55° or more | 63.7° | fast_hot, VCM = VDDA, 50 mV | drawn core extracted | met |
+| iq_on | 60 µA at tt | 39.7 µA | tt, VCM 0.95 V | drawn core extracted | met |
+| iq_off (codes 0, +15, −15, −0) | 300 nA at fast_hot | 216.5 nA | fast_hot, VCM = VDDA | drawn core extracted | met |
+| model_agreement (25 mV) | 3 mV | 0.0005 mV | fast_hot, VCM = VDDA | model against drawn core extracted | met |
+| junction_wake (every MOS junction) | 0.3 V | 0.216 V | slow_cold, VCM 0.95 V (wake run) | drawn core extracted | met |
+| junction_step (every MOS junction) | 0.3 V | 0.213 V | slow_cold, VCM 0.95 V (step run) | drawn core extracted | met |
+| trim_monotonic (20 samples, every corner) | 0 mV or more | 0.749 mV | fast_hot, VCM 0.95 V, sample 19 (118 runs and 2 hand reruns) | drawn core extracted | met |
+| trim_range_pos (20 samples) | 12 mV or more | 12.49 mV | trim condition, sample 18 | drawn core extracted | met |
+| trim_range_neg (20 samples) | 12 mV or more | 12.84 mV | trim condition, sample 18 | drawn core extracted | met |
+| trim_step (20 samples) | 1.0 mV or less | 0.978 mV | trim condition, sample 13 | drawn core extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL and routed netlist in Icarus | logic | met |
 | flow setup slack, slow and fast | 0 ns or more | 4.79 ns, 5.53 ns | 5 % derate | routed logic | met |
 | flow hold slack, slow and fast | 0 ns or more | 0.161 ns, 0.064 ns | 5 % derate | routed logic | met |
 | flow_violations | 0 | 0 | after detailed routing | routed logic | met |
-| wakeup_stretch | 1 µs | 1.41 µs | slow_cold, VCM 0.95 V | drawn core extracted | missed (stretch, gates nothing) |
-| offset_trimmed_stretch | ±0.5 mV | 0.437 mV | trim condition, sample 7 | drawn core extracted | met (stretch) |
+| wakeup_stretch | 1 µs | 1.47 µs | slow_cold, VCM = VDDA (wake run) | drawn core extracted | missed (stretch, gates nothing; doc/failures/wake-stretch.md) |
+| offset_trimmed_stretch | ±0.5 mV | −0.433 mV | trim condition, sample 8 | drawn core extracted | met (stretch) |
 
-Rows of the project's own, from the same run:
+Rows of the project's own, from the same runs:
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| offset_systematic (no mismatch) | ±0.5 mV | −0.19 mV | slow_cold, VCM = VDDA | drawn core extracted | met |
-| offset_4mv (trimmed DC check at 4 mV) | ±3 mV | −1.72 mV | fast_hot, VCM = VDDA, sample 20 | drawn core extracted | met |
-| dac_phase_margin (the DAC's reference loop) | 55° or more | 60.1° | fast_hot, VCM 0.95 V | drawn core extracted | met |
-| wakeup_slow_hot (slow_cold at 105 °C) | 2 µs | 1.61 µs | VCM 0.95 V | drawn core extracted | met |
-| wakeup_low_input (10 mV, code 0) | 2 µs | 1.58 µs | slow_cold, VCM = VDDA | drawn core extracted | met |
-| model_agreement_range (10 to 50 mV, codes 0, ±15, +5, −10, +7) | 3 mV | 1.22 mV | fast_hot, VCM = VDDA | model against drawn core extracted | met (model bench alone, doc/model.md) |
-| model_wakeup (the model's wake-up against the circuit's) | ±20 % | +8.0 % | fast_hot, VCM 0.95 V | model against drawn core extracted | met (model bench alone, doc/model.md) |
-| model_gain_error (the model's own gain) | ±1.5 % | −0.56 % | fast_hot, VCM 0.95 V | model | met |
-| bdpair: cin_s (capacitance at IN_S, 3 MHz) | 425 fF | 366 fF | fast_hot, VCM 0.95 V | bdpair extracted | met |
-| nload: mirror_pole | 5 MHz or more | 5.73 MHz | fast_hot | nload extracted | met |
-| trimdac: gate_cap (GATE at code +15) | 3.7 pF | 3.39 pF | fast_hot | trimdac extracted | met |
-| layout_rules (LU.b and wide-metal spacing, each block) | 0 | 0 | bdpair, nload, trimdac | drawn GDS | met |
+| gain_error_3sigma (20 samples, every corner) | ±1.5 % for mean ± 3σ | −0.78 % (mean −0.333 %, σ 0.150 %) | fast_hot, VCM 0.95 V (19 runs and 1 hand rerun) | drawn core extracted | met |
+| offset_trimmed_extreme (±10 mV in series with RSN, code held) | ±3 mV | +0.805 mV | fast_hot, VCM 0.95 V, +10 mV | drawn core extracted | met |
+| iq_off_mismatch (20 samples, 25 mV and 50 mV) | 300 nA | 225.9 nA | fast_hot, VCM = VDDA, 25 mV, sample 14 | drawn core extracted | met |
+| offset_systematic (no mismatch) | ±0.5 mV | −0.198 mV | slow_cold, VCM = VDDA | drawn core extracted | met |
+| offset_4mv (trimmed DC check at 4 mV) | ±3 mV | −0.733 mV | slow_cold, VCM = VDDA, sample 8 | drawn core extracted | met |
+| dac_phase_margin (the DAC's reference loop) | 55° or more | 65.4° | fast_hot, VCM = VDDA | drawn core extracted | met |
+| wakeup_slow_hot (slow_cold at 105 °C) | 2 µs | 1.64 µs | VCM 0.95 V (wake run) | drawn core extracted | met |
+| wakeup_low_input (10 mV, code 0) | 2 µs | 1.61 µs | slow_cold, VCM = VDDA (wake run) | drawn core extracted | met |
+| model_agreement_range (10 to 50 mV, codes 0, ±15, +5, −10, +7) | 3 mV | 1.62 mV | fast_hot, VCM = VDDA | model against drawn core extracted | met |
+| model_wakeup (the model's wake-up against the circuit's) | −5 % to +20 % | +9.9 % | fast_hot, VCM 0.95 V | model against drawn core extracted | met |
+| model_gain_error (the model's own gain) | ±1.5 % | −0.359 % | fast_hot, VCM 0.95 V | model | met |
+| bdpair: cin_s, nload: mirror_pole, trimdac: gate_cap, layout_rules | as before | unchanged blocks | the three drawn blocks' own sign-offs | extracted, drawn GDS | met (SIGNOFF PASS for all three in the same run) |
 
 The trim condition is the typical corner, VCM 1.1 V, VDDA 1.2 V and 25 °C. DRC (the kit's KLayout deck) and LVS
-(netgen) pass for all three blocks. The same run caught all four planted faults: two in circuits
+(netgen) pass for all three blocks. The planted faults are four: two in circuits
 (tests/faults/iref_switch_wrong_enable.patch, the bias never starting, on the wakeup row; and
-tests/faults/sense_r2_unit_missing.patch, R2 one unit short, on the model's gain row model_gain_error at −8.6 % to
-−8.8 %), one in the layout (tests/faults/trimdac_ring_without_tap.patch, on trimdac's layout_rules row) and one in
-the logic (tests/faults/ctrl_decode_crossed.patch, TP1 and TP0 crossed in the RTL, 41 failures on logic_bench). The
-same `make test` then fused all 20 parts with the production trim (codes −5 to +3, doc/trim_bench.md). It took
-26 minutes on 8 cores.
+tests/faults/sense_r2_unit_missing.patch, one unit of R2 open, on the model's gain row model_gain_error at +3.9 %),
+one in the layout (tests/faults/trimdac_ring_without_tap.patch, on trimdac's layout_rules row) and one in the logic
+(tests/faults/ctrl_decode_crossed.patch, TP1 and TP0 crossed in the RTL, on logic_bench). The run above caught the
+layout, logic and R2 faults; the bias fault's wakeup row could not run in it for want of build/junctions.spice, and
+CI's `make test` runs all four.
 
-200 fixed-seed samples of the trim DAC and the offset (`make mc` at commit 544c66c, doc/monte-carlo.md, tt, trim
-condition, drawn core extracted) give trim_step at most 0.982 mV, trim_range_pos at least 12.45 mV, trim_range_neg
-at least 12.77 mV and a smallest step of 0.763 mV over 198 samples, and offset_untrimmed within −4.35 mV to 6.75 mV
-over 200. Samples 45 and 196 give no value at one code of the dac bench, where ngspice finds no operating point
-(doc/failures/operating-point-from-scratch.md). The crossings of the specification's ranges beyond the three
-corners (doc/crossings.md) were run with the earlier hand-placed logic, which was instanced second in the top cell,
-and have not been rerun: at the 13 crossings every row that the specification judges at every corner held
-(wake-up at most 1.61 µs, phase margin at least 65.2°, the DAC loop's at least 61.9°, junctions at most 0.214 V).
+`make mc` at commit 1cb8209 (doc/monte-carlo.md, drawn core extracted) gives, over 200 fixed-seed samples at the trim
+condition, trim_step at most 0.991 mV, trim_range_pos at least 12.39 mV, trim_range_neg at least 12.66 mV, a
+smallest step of 0.735 mV and offset_untrimmed within ±4.95 mV; over 199 samples of the gain at fast_hot and VCM
+0.95 V a mean of −0.372 % and σ 0.135 % (worst −0.669 %; sample 18 found no operating point there before the hints
+for the wake chain were added); and over 200 parts trimmed at the trim condition and read at fast_hot, VCM = VDDA,
+a residual of σ 0.355 mV and worst 0.965 mV. The crossings of the specification's ranges beyond the three corners
+(doc/crossings.md) were run with the earlier hand-placed logic and have not been rerun.
 
 signoff/pending, which `make test` prints, is empty. Every row of the specification is built and met, apart from the
-stretch row wakeup_stretch, which gates nothing.
+stretch row wakeup_stretch, which gates nothing and has three recorded attempts.
 
 ## Use
 

@@ -87,3 +87,21 @@ sign-off and `.ci/run` were not run to confirm it.
 
 The dac cut saves about 1.2 s on each of its 149 runs, about 3 CPU minutes. It does not bring CI, with `make sim`, the
 drawn blocks' sign-offs and `make trim`, under 180 CPU minutes.
+
+## Wake windows
+
+The wake bench gave each rise 6.5 µs, and the final output was the mean of the last 0.5 µs. Each rise now has
+4 µs, twice the wake-up limit, so the transient is 9.1 µs in place of 14.1 µs, about a third fewer time points. The
+three slow_cold runs at VCM = VDDA (wakeup, wakeup_slow_hot, wakeup_low_input) on the same cells gave 1.47228 µs
+against 1.47226 µs, 1.62689 µs against 1.62675 µs and 1.61499 µs in both, and the junction figures within 2 µV
+(`signoff sim signoff/caelis.toml wake --corner slow_cold --at vcm=vdd` with the old deck, and `--corner
+tt,slow_cold,fast_hot` with the new one). The 18 runs of the new deck took 2594 CPU seconds on a loaded machine
+(144 s a run); the old deck was not timed on the same load, so the saving is taken from the time points, about 50 s
+a run and some 20 CPU minutes over the wake runs of CI.
+
+## Balance after these cuts
+
+The sign-off of caelis alone took 10302 CPU seconds (172 CPU minutes) at commit 0a7a765 (`/usr/bin/time -v signoff
+run signoff/caelis.toml -j 5`, before the dac and wake cuts above). With make sim, the three drawn blocks, the
+production trim and pytest, CI stays above the 180 CPU minutes that a 2-core machine can run in CI's two hours. The
+CI log prints the figure of each landing.

@@ -88,8 +88,10 @@ biased. An ADC must not take OUT as a reading while VDDA is below its range.
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, the `signoff run` of signoff/caelis.toml in `make test` at commit 61a3bad
-(SIGNOFF PASS, 30 of 30 rows, 3 of 3 planted faults caught), unless the row says otherwise. "Schematic, core
+Every figure below comes from `signoff run signoff/caelis.toml -j 4` at commit 1cb8209, and the wake-up, junction and
+output-at-25 mV rows from `signoff sim` runs of the wake and step benches on the same cells, as README.md lists them,
+unless the row says otherwise. The "Typical" column is of the earlier sign-off at commit 61a3bad where no newer run
+gave it. "Schematic, core
 extracted" means the whole circuit from its schematic with the three drawn blocks (bdpair, nload, trimdac) replaced by
 their Magic extraction; the logic, bias, wake, sense, stage2 and the DAC's reference and switches are schematic with
 wire estimates. The corners are tt (1.2 V, 25 °C), slow_cold (ss, 1.08 V, 0 °C, passives wcs) and fast_hot (ff,
@@ -97,35 +99,36 @@ wire estimates. The corners are tt (1.2 V, 25 °C), slow_cold (ss, 1.08 V, 0 °C
 
 | Parameter | Conditions | Limit | Typical (tt) | Worst | Where | Source |
 |---|---|---|---|---|---|---|
-| Gain error | slope from 10 mV to 50 mV against 12 V/V | ±1.5 % | −0.44 % | −0.56 % | fast_hot, VCM 0.95 V | schematic, core extracted |
-| Output at 25 mV | tt, 10 Ω a side, 2 pF | 285 mV to 315 mV | 299.1 mV | 299.06 mV | tt, VCM 0.95 V | schematic, core extracted |
-| Output at 50 mV | every corner, no clipping | 570 mV to 630 mV | 597.9 mV | 595.7 mV | slow_cold, VCM 0.95 V | schematic, core extracted |
-| Input offset before trim | code 0, 30 samples | ±12 mV | | 6.79 mV | tt, VCM = VDDA, sample 29 | schematic, core extracted |
-| Systematic offset | code 0, no mismatch | ±0.5 mV | 0.036 mV | −0.19 mV | slow_cold, VCM = VDDA | schematic, core extracted |
-| Input offset after trim | code found at the trim condition and held, 20 samples | ±3 mV | | −1.81 mV | fast_hot, VCM = VDDA, sample 20 | schematic, core extracted |
-| Trimmed output at 4 mV | Vout/12 − 4 mV, code held, 20 samples | ±3 mV | | −1.72 mV | fast_hot, VCM = VDDA, sample 20 | schematic, core extracted |
-| Trim range, positive | code +15 against code 0, trim condition, 20 samples | 12 mV or more | | 12.71 mV | sample 20 | schematic, core extracted |
-| Trim range, negative | code −15 against code 0, trim condition, 20 samples | 12 mV or more | | 13.05 mV | sample 8 | schematic, core extracted |
-| Largest trim step | trim condition, 20 samples | 1.0 mV or less | | 0.941 mV | sample 11 | schematic, core extracted |
-| Smallest trim step | every corner, 20 samples | 0 mV or more (monotonic) | | 0.716 mV | slow_cold, VCM 0.95 V, sample 17 | schematic, core extracted |
-| Wake-up | EN to 1 % of final at 25 mV, codes 0 and ±15, 2 pF | 2 µs | 1.32 µs | 1.41 µs | slow_cold, VCM 0.95 V | schematic, core extracted |
-| Wake-up, hot slow | slow_cold at 105 °C | 2 µs | | 1.61 µs | VCM 0.95 V | schematic, core extracted |
-| Wake-up, low input | 10 mV, code 0 | 2 µs | 1.45 µs | 1.58 µs | slow_cold, VCM = VDDA | schematic, core extracted |
-| Sense-loop phase margin | 10 mV and 50 mV | 55° or more | 69.2° | 63.9° | fast_hot, VCM = VDDA, 50 mV | schematic, core extracted |
-| Trim DAC loop phase margin | code +15 | 55° or more | 69.3° | 60.1° | fast_hot, VCM 0.95 V | schematic, core extracted |
-| Enabled supply current | VDDA and IREF pins, tt | 60 µA | 37.9 µA | 37.9 µA | tt, VCM 0.95 V | schematic, core extracted |
-| Off current | VDDA, IREF, RSP and RSN, EN low, worst of codes 0, +15, −15 and −0, fast_hot | 300 nA | | 251.5 nA | fast_hot, VCM = VDDA, code +15 | schematic, core extracted |
-| Junction forward bias, wake-up | every MOS source and drain against its well or the substrate | 0.3 V | 0.19 V | 0.208 V | slow_cold, VCM 0.95 V | schematic, core extracted |
-| Junction forward bias, steps | shunt steps, live trim changes, EN falling | 0.3 V | 0.19 V | 0.208 V | slow_cold, VCM = VDDA | schematic, core extracted |
-| Model agreement | model against the circuit at 25 mV, code 0 | 3 mV | 0.0001 mV | 0.0009 mV | fast_hot, VCM = VDDA | model and schematic, core extracted |
-| Model agreement over the range | 10, 25 and 50 mV, codes 0 and ±15, unclipped points | 3 mV | 0.018 mV | 0.018 mV | tt, VCM = VDDA | model and schematic, core extracted |
-| Model gain error | model's gain from its block curves against 12 V/V | ±1.5 % | −0.43 % | −0.56 % | fast_hot, VCM 0.95 V | model |
+| Gain error | slope from 10 mV to 50 mV against 12 V/V | ±1.5 % | −0.24 % | −0.36 % | fast_hot, VCM 0.95 V | schematic, core extracted |
+| Output at 25 mV | tt, 10 Ω a side, 2 pF | 285 mV to 315 mV | 299.5 mV | 299.53 mV | tt, VCM 0.95 V | schematic, core extracted |
+| Output at 50 mV | every corner, no clipping | 570 mV to 630 mV | 597.9 mV | 596.7 mV | slow_cold, VCM 0.95 V | schematic, core extracted |
+| Input offset before trim | code 0, 30 samples | ±12 mV | | −3.87 mV | tt, VCM = VDDA, sample 27 | schematic, core extracted |
+| Systematic offset | code 0, no mismatch | ±0.5 mV | 0.036 mV | −0.20 mV | slow_cold, VCM = VDDA | schematic, core extracted |
+| Input offset after trim | code found at the trim condition and held, 20 samples | ±3 mV | | −0.76 mV | slow_cold, VCM = VDDA, sample 8 | schematic, core extracted |
+| Trimmed output at 4 mV | Vout/12 − 4 mV, code held, 20 samples | ±3 mV | | −0.73 mV | slow_cold, VCM = VDDA, sample 8 | schematic, core extracted |
+| Trim range, positive | code +15 against code 0, trim condition, 20 samples | 12 mV or more | | 12.49 mV | sample 18 | schematic, core extracted |
+| Trim range, negative | code −15 against code 0, trim condition, 20 samples | 12 mV or more | | 12.84 mV | sample 18 | schematic, core extracted |
+| Largest trim step | trim condition, 20 samples | 1.0 mV or less | | 0.978 mV | sample 13 | schematic, core extracted |
+| Smallest trim step | every corner, 20 samples | 0 mV or more (monotonic) | | 0.749 mV | fast_hot, VCM 0.95 V, sample 19 | schematic, core extracted |
+| Wake-up | EN to 1 % of final at 25 mV, codes 0 and ±15, 2 pF | 2 µs | 1.30 µs | 1.47 µs | slow_cold, VCM = VDDA | schematic, core extracted |
+| Wake-up, hot slow | slow_cold at 105 °C | 2 µs | | 1.64 µs | VCM 0.95 V | schematic, core extracted |
+| Wake-up, low input | 10 mV, code 0 | 2 µs | 1.48 µs | 1.61 µs | slow_cold, VCM = VDDA | schematic, core extracted |
+| Sense-loop phase margin | 10 mV and 50 mV | 55° or more | 69.2° | 63.7° | fast_hot, VCM = VDDA, 50 mV | schematic, core extracted |
+| Trim DAC loop phase margin | code +15 | 55° or more | 69.3° | 65.4° | fast_hot, VCM = VDDA | schematic, core extracted |
+| Enabled supply current | VDDA and IREF pins, tt | 60 µA | 39.7 µA | 39.7 µA | tt, VCM 0.95 V | schematic, core extracted |
+| Off current | VDDA, IREF, RSP and RSN, EN low, worst of codes 0, +15, −15 and −0, fast_hot | 300 nA | | 216.5 nA nominal, 225.9 nA over 20 samples at 25 mV and 50 mV | fast_hot, VCM = VDDA | schematic, core extracted |
+| Junction forward bias, wake-up | every MOS source and drain against its well or the substrate | 0.3 V | 0.21 V | 0.216 V | slow_cold, VCM 0.95 V | schematic, core extracted |
+| Junction forward bias, steps | shunt steps, live trim changes, EN falling | 0.3 V | 0.21 V | 0.213 V | slow_cold, VCM 0.95 V | schematic, core extracted |
+| Model agreement | model against the circuit at 25 mV, code 0 | 3 mV | 0.0001 mV | 0.0005 mV | fast_hot, VCM = VDDA | model and schematic, core extracted |
+| Model agreement over the range | 10, 25 and 50 mV, codes 0, ±15, +5, −10 and +7, unclipped points | 3 mV | 1.17 mV | 1.62 mV | fast_hot, VCM = VDDA | model and schematic, core extracted |
+| Model gain error | model's gain from its block parameters against 12 V/V | ±1.5 % | −0.24 % | −0.36 % | fast_hot, VCM 0.95 V | model |
 
 The trim condition is tt, VCM 1.1 V, VDDA 1.2 V and 25 °C. Over 200 samples at the trim condition (`make mc` at
-commit 544c66c, doc/monte-carlo.md) the largest trim step was 0.982 mV and the smallest positive range 12.45 mV, so
-the step has little margin in a large population; two of those samples found no operating point at one code. The stretch rows of the specification are printed by the
-same run: wake-up within 1 µs is missed (1.16 µs to 1.41 µs over the corners), and the offset after trim is within
-±0.5 mV at the trim condition (worst 0.437 mV, sample 7).
+commit 1cb8209, doc/monte-carlo.md) the largest trim step was 0.991 mV and the smallest positive range 12.39 mV, so
+both have little margin in a large population. The gain error over 200 samples at fast_hot, VCM 0.95 V, has a mean
+of −0.372 % and σ 0.135 %, and 200 parts trimmed at the trim condition read within ±0.97 mV at fast_hot, VCM = VDDA. The stretch rows of the specification are printed by the
+same run: wake-up within 1 µs is missed (1.23 µs to 1.47 µs over the corners), and the offset after trim is within
+±0.5 mV at the trim condition (worst −0.433 mV, sample 8).
 
 The control logic's rows come from the same run: its testbench and reset test give 0 failures and 0 unknown outputs,
 and the routed logic has 4.79 ns of setup slack and 0.16 ns of hold slack at the slow Liberty corner, 5.53 ns and
