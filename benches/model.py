@@ -207,16 +207,20 @@ def preset_deck(header, netlist, vcm, load, precharge):
         "let g_landing = g_end", "print g_landing"]))
 
 
+def held_core(load):
+    """Bias, amplifier and sense cell with MS's source held at RSN, so that N1 is free for the deck's own source."""
+    return ["xbias vdda 0 iref tail bp bn bd ena ena_n bias",
+            "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
+            "xsense rsp n1h g out 0 sense", f"cout out 0 {load:.6g}",
+            "vrsp rsp 0 {vcm}", "vn1h n1h 0 {vcm-vsense}", "vrsn rsn 0 {vcm-vsense}"]
+
+
 def start_deck(header, netlist, vcm, load, precharge, offset):
     """Bias and amplifier from EN low with IN_S held at RSN plus the offset, and MS on G with its source held, so
     that no loop closes after END. G and X give the kick of stage2's switches, and the current of the source on
     IN_S gives the charge that the settling bias pushes into the input."""
     ena, ena_n, pre, end = enable_waves(precharge)
-    lines = deck_head("CAELIS model: amplifier start, input held", header, netlist, vcm) + [
-        "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
-        "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
-        "xsense rsp n1h g out 0 sense", f"cout out 0 {load:.6g}",
-        "vrsp rsp 0 {vcm}", "vn1h n1h 0 {vcm-vsense}", "vrsn rsn 0 {vcm-vsense}",
+    lines = deck_head("CAELIS model: amplifier start, input held", header, netlist, vcm) + held_core(load) + [
         f"vheld n1 rsn {offset:.9g}",
         *logic_sources(ena, ena_n, pre), ""]
     return "\n".join(lines + control([
@@ -229,11 +233,7 @@ def settle_deck(header, netlist, vcm, load, precharge, g_reference, feedback):
     cell's share of G that reaches the input. The amplifier then recovers from the kick at END at the loop's pace,
     and its input shows the offset of a first stage whose bias is still settling."""
     ena, ena_n, pre, end = enable_waves(precharge)
-    lines = deck_head("CAELIS model: amplifier start, servo on the input", header, netlist, vcm) + [
-        "xbias vdda 0 iref tail bp bn bd ena ena_n bias",
-        "xamp vdda 0 tail n1 rsn g bp bn bd ena ena_n pre tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 amp",
-        "xsense rsp n1h g out 0 sense", f"cout out 0 {load:.6g}",
-        "vrsp rsp 0 {vcm}", "vn1h n1h 0 {vcm-vsense}", "vrsn rsn 0 {vcm-vsense}",
+    lines = deck_head("CAELIS model: amplifier start, servo on the input", header, netlist, vcm) + held_core(load) + [
         f"vgt gt 0 {g_reference:.9g}",
         f"bservo n1 rsn v = {SERVO_SPAN:g} * tanh({feedback:.6g} * (v(g) - v(gt)) / {SERVO_SPAN:g})",
         *logic_sources(ena, ena_n, pre), ""]
