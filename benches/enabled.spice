@@ -34,13 +34,13 @@
 .nodeset v(xdut.xbias.ztc_r6)=0.095 v(xdut.xbias.ztc_r7)=0.048 v(xdut.xbias.ztc_bottom)=0
 .nodeset v(xdut.xbias.ztc_diode)={vdd-0.36} v(xdut.xbias.ztc_out)=0.65 v(xdut.xbias.bf)=0.65
 
-* The wake timer's resistor chain and stage2's compensation node are the fifth. With the
-* flat DAC feed in the netlist the mismatch draws moved, and three runs with mismatch (dac
-* at slow_cold, samples 7 and 11, and gain at fast_hot, sample 18) failed from scratch.
-* The chain sits at VSS with EN high, and nz at G. These hints let all three converge
-* (hand reruns of those decks).
+* The wake timer's resistor chain is the fifth. With the flat DAC feed in the netlist the
+* mismatch draws moved, and three runs with mismatch (dac at slow_cold, samples 7 and 11,
+* and gain at fast_hot, sample 18) failed from scratch. The chain sits at VSS with EN
+* high. This hint lets all three converge, and a fourth (dac at slow_cold, VCM = VDDA,
+* sample 3), which failed when stage2's Rz node was hinted as well (hand reruns).
 .nodeset v(xdut.xwake.r1)=0 v(xdut.xwake.r2)=0 v(xdut.xwake.r3)=0 v(xdut.xwake.r4)=0 v(xdut.xwake.r5)=0
-.nodeset v(xdut.xwake.rb)=0 v(xdut.xwake.rs)=0 v(xdut.xamp.xstage2.nz)={vcm-0.4}
+.nodeset v(xdut.xwake.rb)=0 v(xdut.xwake.rs)=0
 
 * Even so, the plain Newton iteration from the hint has not converged in these benches:
 * ngspice always goes on to gmin stepping. Going there at once saves the iterations before

@@ -56,5 +56,8 @@ The larger DAC feed leg moved the mismatch draws again, and a sign-off run at th
 (`signoff run signoff/caelis.toml -j 4`) found three more runs without an operating point: dac at slow_cold, VCM
 0.95 V, sample 7 and VCM = VDDA, sample 11, and gain at fast_hot, VCM 0.95 V, sample 18. Their logs show the wake
 timer's rppd chain and stage2's Rz far outside their range during the homotopy. Hints for the chain's taps (at VSS
-with EN high) and for Rz's inner node (at G) were added to benches/enabled.spice. Hand reruns of the three decks with
-them converged and gave the figures of their neighbours (largest steps 0.924 mV and 0.995 mV, gain error −0.38 %).
+with EN high) and for Rz's inner node (at G) made the three converge, but CI's sign-off then found dac at slow_cold,
+VCM = VDDA, sample 3 without an operating point. With the chain's hints alone all four converge in hand reruns, and
+the three gave the figures of their neighbours (largest steps 0.924 mV and 0.995 mV, gain error −0.38 %), so the
+Rz hint was dropped. The homotopy from scratch stays sensitive to every hint, and each new draw can find another
+such sample.
