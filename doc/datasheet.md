@@ -177,8 +177,9 @@ parameters set by the model bench at tt and VCM 0.95 V (`make model-records`).
 
 The model describes the sense loop by its equations, with every parameter measured by a block deck, so its transfer
 shows the clipping at the sense cell's ceiling for large codes at 50 mV. Its wake-up reads 5 % to 10 % longer than
-the circuit's at every corner (row model_wakeup in the sign-off run at commit 1cb8209, +9.9 % at worst, fast_hot,
-VCM 0.95 V), and the circuit's own figures above are the ones to use.
+the circuit's at every corner (row model_wakeup in the sign-off run at commit 1cb8209, model against the schematic
+with the core extracted, +9.9 % at worst, fast_hot, VCM 0.95 V), and the circuit's own figures above are the ones to
+use.
 
 ## Layout
 
@@ -231,7 +232,7 @@ EN high starts the bias, and during the precharge (PRE, from EN until the wake t
 G, the second stage's input and the DAC's hold capacitor are held at their working levels. The precharge lasted
 0.30 µs to 0.45 µs over the corners and crossings in hand runs of the whole macro at 25 mV (schematic, doc/ctrl_wake.md). The loop then settles;
 the output is within 1 % of its final value 1.30 µs after EN at tt and 1.47 µs at worst at 25 mV (1.64 µs at
-slow_cold and 105 °C, 1.61 µs at 10 mV), as in the table above. EN low turns every branch
+slow_cold and 105 °C, 1.61 µs at 10 mV; schematic, core extracted), as in the table above. EN low turns every branch
 off at once. A low pulse of 10 ns or more refills the timer and the next rise gives a full precharge. A supply that
 comes up with EN already high gives no precharge, and the loop then wakes without its presets.
 
